@@ -1,0 +1,58 @@
+# =============================================================================
+# Makefile  build, test and sign off rf16x16
+# =============================================================================
+
+PYTHON  ?= python3
+DESIGN  ?= designs/rf16x16.json
+SIGNOFF ?= signoff/rf16x16.toml
+STAMP   := build/.installed
+
+# Each whole-array ngspice run holds about 2.6 GB, so jobs are limited by
+# free memory and capped at 7 to keep the total below 20 GB.
+JOBS ?= $(shell awk -v cpus="$$(nproc)" \
+	'/^MemAvailable:/ { memory = $$2 } \
+	 END { jobs = int(memory / 2600000); \
+	       if (jobs > cpus) jobs = cpus; \
+	       if (jobs > 7) jobs = 7; \
+	       if (jobs < 1) jobs = 1; \
+	       print jobs }' /proc/meminfo)
+
+.PHONY: all install netlist layout signoff test clean
+.NOTPARALLEL:
+
+all: install netlist layout signoff
+
+# =============================================================================
+# Install
+# =============================================================================
+
+install: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install -e '.[test]'
+	mkdir -p $(@D)
+	touch $@
+
+# =============================================================================
+# Build
+# =============================================================================
+
+netlist: install
+	$(PYTHON) -m gosport netlist $(DESIGN)
+
+layout: install
+	$(PYTHON) -m gosport layout $(DESIGN)
+
+# =============================================================================
+# Signoff and tests
+# =============================================================================
+
+signoff:
+	signoff run $(SIGNOFF) -j $(JOBS)
+
+test: install netlist layout
+	$(PYTHON) -m pytest -q tests
+	signoff run $(SIGNOFF) -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+===================
+Design review table
+===================
+
+rf16x16 is a 16-word by 16-bit register file with one write port and one read
+port on SKY130 1.8 V devices, built from the paired-cell AND-NOR read buffer.
+This table carries each finding of the design review of the architecture and
+each case of a second review of the plan, with the change in the design and the
+test or run that covers it.
+
+1. Design review findings
+=========================
+
+The findings of "Design review of the architecture" are listed below. Section
+numbers refer to "gosport-sizer architecture". A test that belongs to a part not
+built yet is listed under that part. The parts built so far are the pair tile
+schematic and layout, the 16x16 bit array, gosport layout and netlist with their
+input validation tests, and DRC, LVS and extraction of the pair tile and the
+array in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - DR1
+     - high
+     - A keeper made of sc_hd cells (inv_1 or einvn_0) out-drives p1 and the
+       n1/n2 stack. RBL stalls part way and Q never switches.
+     - The data-out leaf is the project's own, with a long-channel keeper sized
+       by length together with p1 and n1/n2. The fight is judged as a DC level
+       against the data-out trip point with a 3-sigma mismatch allowance
+       (sections 1.3, 3.3).
+     - The sizer's keeper-level check at all 20 PVT points, with a unit case
+       whose keeper out-drives p1, which must fail (the sizer, not built yet).
+       The access bench starts every RBL and keeper opposite to the data read
+       (the access bench, not built yet).
+   * - DR2
+     - high
+     - Sizing at one corner misses the skewed points. A p1 that reads a 1 at
+       ss, 125 C fails at sf, -40 C, and the write trip is lowest at fs, 125 C.
+     - The sizer reads corners and ranges from the limits copy and checks all
+       20 PVT points. --corner only adds a point. Each row's limiting device
+       and point are printed (section 3).
+     - Sizer unit tests with two points that swap severity, in both orders, and
+       a bench run at each row's limiting point (the sizer and the benches, not
+       built yet).
+   * - DR3
+     - high
+     - The read-access estimate assumed an ideal word line and no keeper. With
+       a buf_1 word-line driver and a long-channel keeper the access at ss,
+       -40 C, 1.62 V is 1.26 to 1.49 ns against the 1.5 ns limit.
+     - The access model includes word-line slew, the keeper fight and the gate
+       load. The design file records driver strength and keeper size, and row 2
+       is treated as tight (sections 1.3, 3.2).
+     - The sizer's comparison with the access bench at ss, -40 C, 1.62 V
+       reading a 1, and unit cases with the worst point at -40 C and at 125 C
+       (the sizer and the access bench, not built yet).
+   * - DR4
+     - high
+     - Faults that repeat whole rows put the CI estimate at 82 to 93 minutes on
+       two cores, over the 60 minute limit. A 64-word split bank needs about
+       9.7 GB a run.
+     - One-cycle access bench from .ic states, one margins bench for rows 4 and
+       5, the 16x2 cut listed as a cell, release = true on the second
+       rbl_contact entry, access64 at the five corners only, and -j capped by
+       measured peak memory (sections 6, 9).
+     - CI runs signoff on the pair tile and the array today. The issue that
+       lands the access bench runs ``signoff run -j 2`` and replaces the budget
+       table with measured times (the access bench, not built yet).
+   * - DR5
+     - high
+     - A planted fault can be void. At minimum width the patch changes nothing,
+       and a fault that stops the timed event leaves a void run, which counts
+       as no catch.
+     - write_access is a quarter of the sized W/L. Every bench prints its window
+       length when the event never happens. Faults are added as soon as the
+       files they patch exist, and an n2 already at minimum stays on the pending
+       list with its reason (sections 4, 6.4).
+     - signoff's faults check. rbl_contact is planted in the bit array and
+       caught by lvs. write_access is planted and listed as pending until the
+       margins bench exists. n2_min stays pending because n2 and n4 are at the
+       minimum width, and storage_short waits for the pattern bench.
+   * - DR6
+     - high
+     - Rebuilding Liberty in CI costs 50 to 100 core-minutes across five
+       corners.
+     - Liberty is characterised at release outside CI and is not in
+       [[rebuilt]]. CI checks one arc per file against a fresh ngspice run
+       (section 8).
+     - The project's arc test, with a patch that doubles one delay, which must
+       fail (views, not built yet).
+   * - DR7
+     - medium
+     - The views read report.json before signoff wrote it, and the writers
+       overwrote the committed views, so [[rebuilt]] compared each file with
+       itself.
+     - LEF and Verilog are written to build/views before the run and compared
+       with the committed copies. The datasheet is written after the run,
+       outside [[rebuilt]] (sections 2, 8).
+     - CI from a clean clone, and a fault that edits one committed view value,
+       which must fail rebuilt (views, not built yet).
+   * - DR8
+     - medium
+     - The capacitance study compared supply power with wiring alone, because
+       Magic's sky130 extraction leaves diffusion capacitance to the device
+       models. The supply also counted X and the data-out stage.
+     - The cbl bench runs on the bit array with bench-side drivers and reads
+       1,0,1,0 against 1,1,0,0, so X activity cancels. The result is compared
+       with wiring plus junctions from AD, AS, PD and PS (sections 3.1, 7.1).
+     - Test on a known capacitor and on an off nfet of known geometry (the cbl
+       bench, not built yet). The extracted array from CI gives the wiring
+       part.
+   * - DR9
+     - medium
+     - A static gate cannot combine split read lines held by keepers. Two read
+       histories give the same sub-line values and need opposite outputs.
+     - The combine is steered by the group select, idle sub-lines are parked at
+       the gate's non-controlling level, and data is held after the gate
+       (section 1.4). Case 3 of section 2 adds the latch timing.
+     - Schematic pattern bench at rbl-split 2 and 4 with both histories, used
+       as the sweep's confirmation point (the sweep, not built yet).
+   * - DR10
+     - medium
+     - The steps of the plan were days of work, and one signoff run with the n2
+       fault takes about 50 minutes on one core.
+     - Steps are split into issues of about three hours, each ending with a
+       whole signoff run that reports OPEN or PASS. Single points are iterated
+       with ``signoff sim`` (section 11).
+     - The closing signoff run of every issue, today DRC, LVS and extraction of
+       the pair tile and the array, and the flow minutes recorded with each
+       issue.
+
+2. Second review cases
+======================
+
+A second review of the plan raised the three cases below. The runs are
+described in "Second review cases at schematic level". A case that is still
+open stays in this table until the part that carries its rule is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 38 28
+
+   * - case
+     - status
+     - rule the part carries
+     - run
+   * - 1, a read of 0 right after a read of 1 in the same pair, with RWL0
+       falling and RWL1 rising on one edge
+     - not built yet
+     - The access bench reads a 0 right after a read of 1 from the other word
+       of the same pair. The sizer's falling RBL term includes the rise of X.
+     - review2_read_after_read.sp, ss, 1.62 V, run 2026-12-23. The read
+       completes 3 ps later at -40 C and 26 ps later at 125 C than from idle
+       (section 3 of the study).
+   * - 2, back-to-back writes of opposite data to the two words of one pair,
+       D and WSEL launched from one edge
+     - still open and listed
+     - The deselected write word line falls before new data reach the bit
+       lines, with margin at every PVT point, either through a slower write
+       data driver or through a hold time of D after WSEL in the datasheet and
+       Liberty. The pattern bench writes opposite data to both words of one
+       pair on consecutive edges.
+     - review2_write_after_write.sp, run 2026-12-23. The same-edge overlap is
+       67 ps against 77 ps that corrupts word 0 at ff, 1.98 V, -40 C, and
+       159 ps against 225 ps at ss, 1.62 V, 125 C (section 4 of the study).
+   * - 3, rbl-split 4, Q loses a held 1 when its group is deselected and the
+       sub-line is parked low
+     - not built yet
+     - The split bank holds Q in a latch that is open only while a group is
+       selected and closes before parking pulls the sub-line down. The
+       access64 bench adds a deselect after a read of 1.
+     - None. The case follows from section 1.4 of "gosport-sizer
+       architecture" (section 5 of the study).

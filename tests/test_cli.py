@@ -1,0 +1,133 @@
+# =============================================================================
+# test_cli.py  command line errors and exit codes
+# =============================================================================
+
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import DESIGN, REPO
+
+
+def run(arguments, environment=None):
+    return subprocess.run(
+        [sys.executable, "-m", "gosport", *arguments],
+        cwd=REPO, capture_output=True, text=True, env=environment)
+
+
+def layout_folders():
+    return set((REPO / "build").glob(".layout-*"))
+
+
+def assert_refused(result, word):
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("gosport: ")
+    assert word in lines[0]
+    assert result.stdout == ""
+
+
+# =============================================================================
+# Bad design files
+# =============================================================================
+
+def missing(tmp_path):
+    return tmp_path / "absent.json"
+
+
+def unparsable(tmp_path):
+    path = tmp_path / "unparsable.json"
+    path.write_text("{ format: 1, kit: sky130 }\n")
+    return path
+
+
+def truncated(tmp_path):
+    text = DESIGN.read_text()
+    path = tmp_path / "truncated.json"
+    path.write_text(text[: len(text) // 2])
+    return path
+
+
+def changed(change):
+    def make(tmp_path):
+        data = json.loads(DESIGN.read_text())
+        change(data)
+        path = tmp_path / "changed.json"
+        path.write_text(json.dumps(data, indent=2))
+        return path
+    return make
+
+
+def format_2(data):
+    data["format"] = 2
+
+
+def kit_nokit(data):
+    data["kit"] = "nokit"
+
+
+def width_041(data):
+    data["devices"]["g2"]["w"] = 0.41
+
+
+CASES = {
+    "missing":    (missing,            "no such file"),
+    "unparsable": (unparsable,         "not valid JSON"),
+    "truncated":  (truncated,          "not valid JSON"),
+    "format 2":   (changed(format_2),  "format 2"),
+    "kit nokit":  (changed(kit_nokit), "kit 'nokit'"),
+    "width 0.41": (changed(width_041), "device g2: width 0.41"),
+}
+
+
+@pytest.mark.parametrize("case", list(CASES))
+def test_netlist_refuses(tmp_path, case):
+    make, word = CASES[case]
+    design = make(tmp_path)
+    out = tmp_path / "out"
+    out.mkdir()
+
+    result = run(["netlist", str(design), "--out", str(out)])
+    assert_refused(result, word)
+    assert list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("case", list(CASES))
+def test_layout_refuses(tmp_path, case):
+    make, word = CASES[case]
+    design = make(tmp_path)
+    build = tmp_path / "build"
+    before = layout_folders()
+
+    result = run(["layout", str(design), "--build", str(build)])
+    assert_refused(result, word)
+    assert not build.exists()
+    assert layout_folders() == before
+
+
+# =============================================================================
+# Missing tools and arguments
+# =============================================================================
+
+def test_layout_without_magic(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "python3").symlink_to(sys.executable)
+    environment = dict(os.environ, PATH=str(folder))
+    build = tmp_path / "build"
+    before = layout_folders()
+
+    result = run(["layout", "designs/rf16x16.json", "--build", str(build)],
+                 environment)
+    assert_refused(result, "magic")
+    assert not build.exists()
+    assert layout_folders() == before
+
+
+@pytest.mark.parametrize("arguments", [[], ["draw"], ["netlist"], ["layout"]])
+def test_usage_errors(arguments):
+    assert run(arguments).returncode == 2

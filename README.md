@@ -1,0 +1,46 @@
+# gosport-sizer
+
+gosport sizes, draws and signs off two-port register files on the SKY130 PDK at 1.8 V. The first block is rf16x16, a register file of 16 words by 16 bits with one write port and one read port. Each pair cell holds two words of one column and drives the read bit line through one shared AND-NOR read buffer.
+
+## 1. Usage
+
+The commands are run from the repository root.
+
+| Command      | Action                                                                                        |
+|--------------|-----------------------------------------------------------------------------------------------|
+| `make`       | installs gosport, builds the netlists and layout of rf16x16 and signs the block off           |
+| `make test`  | runs the same build, then `python3 -m pytest -q tests` and `signoff run signoff/rf16x16.toml` |
+| `make clean` | removes `build/`                                                                              |
+
+The number of parallel signoff jobs is set from the free memory, because each whole-array ngspice run holds about 2.6 GB. It can be given as `make JOBS=N`.
+
+## 2. Result
+
+A run is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that the block is not signed off yet, but every failure is on the pending list in `signoff/pending`.
+
+## 3. Requirements
+
+The following tools must be installed and on `PATH`.
+
+| Tool        | Use                                            |
+|-------------|------------------------------------------------|
+| Python 3.11 | gosport itself, with Jinja2 and pytest         |
+| Magic       | layout of the pair cell and array              |
+| Netgen      | signoff checks                                 |
+| ngspice     | signoff checks                                 |
+| KLayout     | signoff checks                                 |
+| `signoff`   | runs the signoff checks and reports the result |
+
+The SKY130 PDK must be installed under `$PDK_ROOT` (as `$PDK_ROOT/sky130A`).
+
+## 4. Status
+
+The pair tile and the 16x16 bit array are drawn, and both are clean in DRC, matched in LVS and extracted by signoff. The figures below are from `signoff run signoff/rf16x16.toml -j 4` of 2026-12-23 on this build.
+
+| Figure                     | Value                                           |
+|----------------------------|-------------------------------------------------|
+| pair tile abutment box     | 5.94 um by 5.78 um (34.3 um²)                   |
+| bit array, as drawn        | 95.29 um by 46.49 um (4430 um²)                 |
+| area per bit (row 1)       | 17.3 um², against a limit of 20 um²             |
+
+The drawn array is 0.125 um larger than the abutted tiles on each side, where the p-tap implant passes the edge. Every row, cell and fault not yet met or built is listed in `signoff/pending`.
