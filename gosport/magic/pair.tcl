@@ -11,8 +11,6 @@
 # Rules (um)
 # -----------------------------------------------------------------------------
 
-set rule(licon)        0.17
-set rule(licon_gate)   0.09
 set rule(diff_end)     0.06
 set rule(diff_space)   0.27
 set rule(endcap)       0.13
@@ -76,7 +74,8 @@ proc diff_contact {type x low high} {
             [expr {$x + 0.085}] [expr {$high + 0.085}]
 }
 
-# Poly contact; pad along y unless told to lie along x
+# Poly contact with its li pad along y or x; none leaves the pad to a bar
+# drawn over the contact later
 proc poly_contact {x y {along y}} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] \
               [expr {$x + 0.135}] [expr {$y + 0.165}]
@@ -117,14 +116,15 @@ proc via2 {x y} {
 # that the wider gate keeps its full overhang.
 proc strip {type contact base nodes gates} {
     global rule
+    array set edge {}
     set count [llength $gates]
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $gates $index] x length width
         set left  [expr {$x - $length / 2.0}]
         set right [expr {$x + $length / 2.0}]
-        set ::edge($index,left) $left
-        set ::edge($index,right) $right
-        set ::edge($index,width) $width
+        set edge($index,left) $left
+        set edge($index,right) $right
+        set edge($index,width) $width
         rect $type $left $base $right [expr {$base + $width}]
     }
 
@@ -132,20 +132,20 @@ proc strip {type contact base nodes gates} {
         lassign [lindex $nodes $index] x contacted
         if {$index == 0} {
             set from [expr {$x - 0.085 - $rule(diff_end)}]
-            set to $::edge(0,left)
-            set wide $::edge(0,width)
+            set to $edge(0,left)
+            set wide $edge(0,width)
             set narrow $wide
         } elseif {$index == $count} {
-            set from $::edge([expr {$count - 1}],right)
+            set from $edge([expr {$count - 1}],right)
             set to [expr {$x + 0.085 + $rule(diff_end)}]
-            set wide $::edge([expr {$count - 1}],width)
+            set wide $edge([expr {$count - 1}],width)
             set narrow $wide
         } else {
             set before [expr {$index - 1}]
-            set from $::edge($before,right)
-            set to $::edge($index,left)
-            set left_width $::edge($before,width)
-            set right_width $::edge($index,width)
+            set from $edge($before,right)
+            set to $edge($index,left)
+            set left_width $edge($before,width)
+            set right_width $edge($index,width)
             set narrow [expr {min($left_width, $right_width)}]
             set wide [expr {max($left_width, $right_width)}]
             rect $type $from $base $to [expr {$base + $narrow}]
@@ -167,6 +167,14 @@ proc strip {type contact base nodes gates} {
 # -----------------------------------------------------------------------------
 # Column positions
 # -----------------------------------------------------------------------------
+
+proc W {name} {
+    return $::design(w,$name)
+}
+
+proc L {name} {
+    return $::design(l,$name)
+}
 
 proc length_of {args} {
     set longest 0.0
@@ -263,9 +271,6 @@ proc pair_row {word} {
         array set dev {wa wa1 pda pd2 pdb pd3 wab wa1b pua pu2 pub pu3
                        gn1 g7 gn2 g8 gp1 g3 gp2 g4 nx n4 nr n3}
     }
-    proc W {name} { return $::design(w,$name) }
-    proc L {name} { return $::design(l,$name) }
-
     # storage, n side: WBL | wa | q | pd | GND | pd | qb | wa | WBLB
     strip ndiff ndc $lev(n0) \
         [list [list $col(sc0) 1] [list $col(sc1) 1] [list $col(sc2) 1] \
