@@ -414,14 +414,15 @@ proc pair_row {word} {
     rect m2 [expr {$col(vgnd) - 0.13}] 0 [expr {$col(vgnd) + 0.13}] $rule(rail_m1)
 }
 
+# Gate poly from the n row up to its contact level, and on through the p row
+# when the column has a pfet
 proc gate {x length bottom level upper} {
     set half [expr {$length / 2.0}]
+    rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $level
     if {[llength $upper] == 0} {
-        rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $level
         return
     }
     lassign $upper upper_length top
-    rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $level
     set half [expr {$upper_length / 2.0}]
     rect poly [expr {$x - $half}] $level [expr {$x + $half}] $top
 }
@@ -450,7 +451,8 @@ proc rail {tap contact low high centre inset skip} {
     foreach piece $pieces {
         lassign $piece from to
         rect li $from $low $to $high
-        for {set x [expr {$from + $inset + 0.3}]} {$x + $inset + 0.3 <= $to} {set x [expr {$x + 0.51}]} {
+        # each tap contact is followed by an mcon, which must stay on this li piece
+        for {set x [expr {$from + $inset + 0.3}]} {$x + 0.34 <= $to - $inset} {set x [expr {$x + 0.51}]} {
             square $contact $x $centre 0.085
             square mcon [expr {$x + 0.255}] $centre 0.085
         }
