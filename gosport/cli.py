@@ -30,17 +30,30 @@ def parser():
     command.add_argument("design", metavar="DESIGN", help="design JSON file")
     command.add_argument("--build", default="build", metavar="DIR",
                          help="build folder (default: build)")
+
+    # characterise
+    command = commands.add_parser(
+        "characterise", help="device and driver data at every PVT point")
+    command.add_argument("--corner", action="append", metavar="NAME",
+                         help="corner of the limits copy (default: all)")
+    command.add_argument("--out", default="build/char", metavar="DIR",
+                         help="output folder (default: build/char)")
+    command.add_argument("--limits", default="signoff/rf16x16.limits.toml",
+                         metavar="FILE", help="limits copy")
+
+    # cellcap
+    command = commands.add_parser(
+        "cellcap", help="extract the pair tile's wiring and diffusion")
+    command.add_argument("design", metavar="DESIGN", help="design JSON file")
+    command.add_argument("-o", "--out", default="designs/cellcap.json",
+                         metavar="FILE", help="output file (default: designs/cellcap.json)")
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        data = design.load(arguments.design)
-        if arguments.command == "netlist":
-            written = netlist.render(data, arguments.design, arguments.out)
-        else:
-            written = layout.run(data, arguments.design, arguments.build)
+        written = COMMANDS[arguments.command](arguments)
     except (design.DesignError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"gosport: {message}", file=sys.stderr)
@@ -49,6 +62,35 @@ def main(argv=None):
     for path in written:
         print(path)
     return 0
+
+
+def _netlist(arguments):
+    data = design.load(arguments.design)
+    return netlist.render(data, arguments.design, arguments.out)
+
+
+def _layout(arguments):
+    data = design.load(arguments.design)
+    return layout.run(data, arguments.design, arguments.build)
+
+
+def _characterise(arguments):
+    from gosport import characterise
+    return characterise.run(arguments.limits, arguments.corner, arguments.out)
+
+
+def _cellcap(arguments):
+    from gosport import cellcap
+    data = design.load(arguments.design)
+    return cellcap.run(data, arguments.design, arguments.out)
+
+
+COMMANDS = {
+    "netlist":      _netlist,
+    "layout":       _layout,
+    "characterise": _characterise,
+    "cellcap":      _cellcap,
+}
 
 
 if __name__ == "__main__":

@@ -9,11 +9,27 @@ import os
 import re
 import tempfile
 
-FORMAT     = 1
+FORMAT     = 2
 KIT        = "sky130"
 MIN_WIDTH  = 0.42
 MIN_LENGTH = 0.15
 GRID_NM    = 5
+
+# Largest sizes the generators and the characterisation cover
+MAX_PAIR_WIDTH    = 4.0
+MAX_PAIR_LENGTH   = 2.0
+MAX_PERIPH_WIDTH  = 8.0
+MAX_PERIPH_LENGTH = 8.0
+
+KEYS        = {"format", "kit", "block", "cell", "words", "bits", "rbl_split",
+               "vdd", "note", "devices", "periphery"}
+DEVICE_KEYS = {"type", "w", "l"}
+CELLS       = ("andnor-pair",)
+SPLITS      = (1, 2, 4)
+BUFFERS     = tuple(f"sky130_fd_sc_hd__buf_{drive}" for drive in (1, 2, 4, 8, 16))
+ENABLE_OR   = tuple(f"sky130_fd_sc_hd__or4_{drive}" for drive in (1, 2, 4))
+ENABLE_NOR  = tuple(f"sky130_fd_sc_hd__nor4_{drive}" for drive in (1, 2, 4))
+KEEPERS     = ("static", "gated")
 
 # Devices of the AND-NOR pair cell and their types
 DEVICES = {
@@ -85,6 +101,7 @@ def _refuse_constant(name):
 def check(data):
     if not isinstance(data, dict):
         raise DesignError("top level is not an object")
+    _known_keys(data, KEYS, "the design")
 
     if not _is_int(data.get("format")) or data["format"] != FORMAT:
         raise DesignError(f"format {data.get('format')!r} is not {FORMAT}")
@@ -102,6 +119,18 @@ def check(data):
     if data["words"] % 2:
         raise DesignError(f"words {data['words']} is odd, "
                           "but pair tiles hold two words each")
+    if data.get("cell") not in CELLS:
+        raise DesignError(f"cell {data.get('cell')!r} is not one of {', '.join(CELLS)}")
+    split = data.get("rbl_split")
+    if not _is_int(split) or split not in SPLITS:
+        raise DesignError(f"rbl_split {split!r} is not one of 1, 2 or 4")
+    if data["words"] % (2 * split):
+        raise DesignError(f"words {data['words']} does not divide into "
+                          f"{split} read bit lines of whole pairs")
+    if not _is_number(data.get("vdd")) or not 1.0 <= data["vdd"] <= 2.0:
+        raise DesignError(f"vdd {data.get('vdd')!r} is not a 1.8 V class supply")
+    if "note" in data and not isinstance(data["note"], str):
+        raise DesignError("note is not text")
 
     devices = data.get("devices")
     if not isinstance(devices, dict):
@@ -112,37 +141,95 @@ def check(data):
     for name, device in devices.items():
         if name not in DEVICES:
             raise DesignError(f"device {name} is not part of the pair cell")
-        _check_device(name, device)
+        if not isinstance(device, dict):
+            raise DesignError(f"device {name} is not an object")
+        _known_keys(device, DEVICE_KEYS, f"device {name}")
+        kind = device.get("type")
+        if kind not in ("nfet", "pfet"):
+            raise DesignError(f"device {name}: type {kind!r} is not nfet or pfet")
+        if kind != DEVICES[name]:
+            raise DesignError(f"device {name}: type {kind} "
+                              f"should be {DEVICES[name]}")
+        _check_size(f"device {name}", device, MAX_PAIR_WIDTH, MAX_PAIR_LENGTH)
+
+    _check_periphery(data.get("periphery"))
 
 
-def _check_device(name, device):
-    if not isinstance(device, dict):
-        raise DesignError(f"device {name} is not an object")
+def _check_periphery(periphery):
+    if not isinstance(periphery, dict):
+        raise DesignError("periphery is not an object")
+    _known_keys(periphery, {"rwl_driver", "wwl_driver", "write_driver",
+                            "keeper", "dataout"}, "periphery")
+    for key in ("rwl_driver", "wwl_driver", "write_driver"):
+        if periphery.get(key) not in BUFFERS:
+            raise DesignError(f"periphery {key} {periphery.get(key)!r} is not "
+                              f"one of {', '.join(BUFFERS)}")
 
-    kind = device.get("type")
-    if kind not in ("nfet", "pfet"):
-        raise DesignError(f"device {name}: type {kind!r} is not nfet or pfet")
-    if kind != DEVICES[name]:
-        raise DesignError(f"device {name}: type {kind} "
-                          f"should be {DEVICES[name]}")
+    keeper = periphery.get("keeper")
+    if not isinstance(keeper, dict):
+        raise DesignError("periphery keeper is not an object")
+    kind = keeper.get("kind")
+    if kind not in KEEPERS:
+        raise DesignError(f"periphery keeper kind {kind!r} is not static or gated")
+    allowed = {"kind", "nfet", "pfet"}
+    if kind == "gated":
+        allowed |= {"enable_or", "enable_nor"}
+        if keeper.get("enable_or") not in ENABLE_OR:
+            raise DesignError(f"periphery keeper enable_or {keeper.get('enable_or')!r} "
+                              f"is not one of {', '.join(ENABLE_OR)}")
+        if keeper.get("enable_nor") not in ENABLE_NOR:
+            raise DesignError(f"periphery keeper enable_nor {keeper.get('enable_nor')!r} "
+                              f"is not one of {', '.join(ENABLE_NOR)}")
+    _known_keys(keeper, allowed, "periphery keeper")
+    _check_pair_of_fets("periphery keeper", keeper)
 
-    for key, label, minimum in (("w", "width", MIN_WIDTH),
-                                ("l", "length", MIN_LENGTH)):
+    dataout = periphery.get("dataout")
+    if not isinstance(dataout, dict):
+        raise DesignError("periphery dataout is not an object")
+    _known_keys(dataout, {"inv1", "inv2"}, "periphery dataout")
+    for stage in ("inv1", "inv2"):
+        inverter = dataout.get(stage)
+        if not isinstance(inverter, dict):
+            raise DesignError(f"periphery dataout {stage} is not an object")
+        _known_keys(inverter, {"nfet", "pfet"}, f"periphery dataout {stage}")
+        _check_pair_of_fets(f"periphery dataout {stage}", inverter)
+
+
+def _check_pair_of_fets(where, entry):
+    for kind in ("nfet", "pfet"):
+        device = entry.get(kind)
+        if not isinstance(device, dict):
+            raise DesignError(f"{where} {kind} is not an object")
+        _known_keys(device, {"w", "l"}, f"{where} {kind}")
+        _check_size(f"{where} {kind}", device, MAX_PERIPH_WIDTH, MAX_PERIPH_LENGTH)
+
+
+def _check_size(where, device, max_width, max_length):
+    for key, label, minimum, maximum in (("w", "width", MIN_WIDTH, max_width),
+                                         ("l", "length", MIN_LENGTH, max_length)):
         value = device.get(key)
         if not _is_number(value):
-            raise DesignError(f"device {name}: {label} {value!r} "
-                              "is not a number")
+            raise DesignError(f"{where}: {label} {value!r} is not a number")
 
         # Sizes are compared in whole nanometres to avoid float noise at
         # the minimum, so 0.42 passes and 0.41 fails.
         nanometres = value * 1000
         rounded = round(nanometres)
         if abs(nanometres - rounded) > 1e-6 or rounded % GRID_NM:
-            raise DesignError(f"device {name}: {label} {value} um is off "
+            raise DesignError(f"{where}: {label} {value} um is off "
                               f"the {GRID_NM / 1000} um grid")
         if rounded < round(minimum * 1000):
-            raise DesignError(f"device {name}: {label} {value} um is below "
+            raise DesignError(f"{where}: {label} {value} um is below "
                               f"the minimum of {minimum} um")
+        if rounded > round(maximum * 1000):
+            raise DesignError(f"{where}: {label} {value} um is past "
+                              f"the largest drawn and characterised, {maximum} um")
+
+
+def _known_keys(entry, allowed, where):
+    unknown = sorted(set(entry) - set(allowed))
+    if unknown:
+        raise DesignError(f"{where} has an unknown key {unknown[0]!r}")
 
 
 def _is_int(value):

@@ -62,8 +62,8 @@ def changed(change):
     return make
 
 
-def format_2(data):
-    data["format"] = 2
+def format_1(data):
+    data["format"] = 1
 
 
 def kit_nokit(data):
@@ -78,7 +78,7 @@ CASES = {
     "missing":    (missing,            "no such file"),
     "unparsable": (unparsable,         "not valid JSON"),
     "truncated":  (truncated,          "not valid JSON"),
-    "format 2":   (changed(format_2),  "format 2"),
+    "format 1":   (changed(format_1),  "format 1"),
     "kit nokit":  (changed(kit_nokit), "kit 'nokit'"),
     "width 0.41": (changed(width_041), "device g2: width 0.41"),
 }

@@ -1,0 +1,138 @@
+# =============================================================================
+# limits.py  corners and PVT points from the limits copy
+# =============================================================================
+
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from gosport.design import KIT, DesignError
+
+LIMITS    = Path("signoff") / "rf16x16.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+POINT     = re.compile(r"([a-z]+):([^:]+):([^:]+)")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Point:
+    """One PVT point: a process corner at one supply and temperature."""
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def label(self):
+        return f"{self.corner}:{self.vdd:g}:{self.temp:g}"
+
+
+@dataclass(frozen=True)
+class Limits:
+    path: str
+    corners: tuple
+    temps: tuple
+    vdds: tuple
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise DesignError(f"{self.path}: no corner named {name}")
+
+    def points(self, corners=None):
+        """Every corner at every (temp, vdd) of the rows' ranges."""
+        chosen = self.corners if corners is None else [self.corner(name) for name in corners]
+        return [Point(corner.name, corner.process, vdd, temp)
+                for corner in chosen for temp in self.temps for vdd in self.vdds]
+
+    def point(self, text):
+        """A point written as corner:vdd:temp, inside the specification's ranges."""
+        match = POINT.fullmatch(text)
+        if match is None:
+            raise DesignError(f"corner {text!r} is not written as corner:vdd:temp")
+        name, vdd, temp = match.groups()
+        corner = self.corner(name) if name in self.names else None
+        if corner is None:
+            raise DesignError(f"corner {text!r}: {name} is not a corner of {self.path}")
+        try:
+            vdd, temp = float(vdd), float(temp)
+        except ValueError:
+            raise DesignError(f"corner {text!r}: supply and temperature must be numbers") from None
+        if not (math.isfinite(vdd) and math.isfinite(temp)):
+            raise DesignError(f"corner {text!r}: supply and temperature must be numbers")
+        if not min(self.vdds) <= vdd <= max(self.vdds):
+            raise DesignError(f"corner {text!r}: supply {vdd:g} V is outside "
+                              f"{min(self.vdds):g} to {max(self.vdds):g} V")
+        if not min(self.temps) <= temp <= max(self.temps):
+            raise DesignError(f"corner {text!r}: temperature {temp:g} C is outside "
+                              f"{min(self.temps):g} to {max(self.temps):g} C")
+        return Point(corner.name, corner.process, vdd, temp)
+
+    @property
+    def names(self):
+        return [corner.name for corner in self.corners]
+
+
+# =============================================================================
+# Reading
+# =============================================================================
+
+def load(path=LIMITS):
+    path = os.fspath(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not valid TOML, {error}") from None
+    except OSError as error:
+        raise DesignError(f"{path}: {error.strerror or error}") from None
+
+    if data.get("kit") != KIT:
+        raise DesignError(f"{path}: kit {data.get('kit')!r} is not {KIT}")
+
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]),
+                            float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise DesignError(f"{path}: a corner lacks name, process, vdd or temp") from None
+        if corner.process not in PROCESSES:
+            raise DesignError(f"{path}: corner {corner.name}: process "
+                              f"{corner.process!r} is not one of {', '.join(PROCESSES)}")
+        corners.append(corner)
+    if not corners:
+        raise DesignError(f"{path}: no corner is listed")
+    if len({corner.name for corner in corners}) != len(corners):
+        raise DesignError(f"{path}: a corner name appears twice")
+
+    temps, vdds = set(), set()
+    for row in data.get("spec", []):
+        ranges = row.get("at", {})
+        temps.update(_numbers(path, row, ranges.get("temp", [])))
+        vdds.update(_numbers(path, row, ranges.get("vdd", [])))
+    if not temps or not vdds:
+        raise DesignError(f"{path}: no row gives temperature and supply ranges")
+    return Limits(path, tuple(corners), tuple(sorted(temps)), tuple(sorted(vdds)))
+
+
+def _numbers(path, row, value):
+    values = value if isinstance(value, list) else [value]
+    for item in values:
+        if isinstance(item, bool) or not isinstance(item, (int, float)):
+            raise DesignError(f"{path}: row {row.get('name')}: range value "
+                              f"{item!r} is not a number")
+    return [float(item) for item in values]
