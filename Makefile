@@ -17,7 +17,7 @@ JOBS ?= $(shell awk -v cpus="$$(nproc)" \
 	       if (jobs < 1) jobs = 1; \
 	       print jobs }' /proc/meminfo)
 
-.PHONY: all install netlist layout signoff test clean
+.PHONY: all install netlist layout char cellcap signoff test clean
 .NOTPARALLEL:
 
 all: install netlist layout signoff
@@ -43,6 +43,14 @@ netlist: install
 layout: install
 	$(PYTHON) -m gosport layout $(DESIGN)
 
+# Device and cell data of every corner, for the sizing equations
+char: install
+	$(PYTHON) -m gosport characterise
+
+# The pair tile's wiring and diffusion, committed in designs/cellcap.json
+cellcap: install
+	$(PYTHON) -m gosport cellcap $(DESIGN)
+
 # =============================================================================
 # Signoff and tests
 # =============================================================================
@@ -50,7 +58,7 @@ layout: install
 signoff:
 	signoff run $(SIGNOFF) -j $(JOBS)
 
-test: install netlist layout
+test: install netlist layout char
 	$(PYTHON) -m pytest -q tests
 	signoff run $(SIGNOFF) -j $(JOBS)
 

@@ -131,3 +131,27 @@ def test_layout_without_magic(tmp_path):
 @pytest.mark.parametrize("arguments", [[], ["draw"], ["netlist"], ["layout"]])
 def test_usage_errors(arguments):
     assert run(arguments).returncode == 2
+
+
+# =============================================================================
+# Survivors of the layout probe
+# =============================================================================
+
+def test_layout_refuses_unknown_key(tmp_path):
+    def extra(data):
+        data["colour"] = "blue"
+    design = changed(extra)(tmp_path)
+    build = tmp_path / "build"
+    result = run(["layout", str(design), "--build", str(build)])
+    assert_refused(result, "unknown key 'colour'")
+    assert not build.exists()
+
+
+def test_layout_refuses_huge_width_before_magic(tmp_path):
+    def huge(data):
+        data["devices"]["p1"]["w"] = 1e6
+    design = changed(huge)(tmp_path)
+    build = tmp_path / "build"
+    result = run(["layout", str(design), "--build", str(build)])
+    assert_refused(result, "past the largest")
+    assert not build.exists()

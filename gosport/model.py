@@ -1,0 +1,700 @@
+# =============================================================================
+# model.py  sizing equations of the pair cell and its column
+# =============================================================================
+
+import bisect
+
+import numpy as np
+
+from gosport.design import DesignError
+from gosport.parasitics import Tile
+
+LOAD_Q_FF      = 10.0
+WINDOW_NS      = 4.0
+DV_MAX         = 0.01
+DT_MAX_NS      = 0.01
+QUIET          = 0.01
+STACK_OFF      = 0.1
+MAX_STEPS      = 40000
+STACK_STEPS    = 40
+DC_STEPS       = 40
+KEEPER_RULE    = 0.2
+KEEPER_SIGMAS  = 3.0
+RBLB_WIRE_FF   = 0.5
+VTC_POINTS     = 145
+LOBE_OPEN      = 0.001
+ENABLE_WIRE    = "RWL0"
+
+READS = ("read1_idle", "read0_idle", "read0_after1_same", "read0_after1_other",
+         "read1_after0_same", "read1_after0_other")
+
+
+class ModelError(DesignError):
+    """An equation that cannot be evaluated, with a one-line reason."""
+
+
+# =============================================================================
+# Waveforms
+# =============================================================================
+
+class Ramp:
+    """A linear edge from start to end, crossing its middle at t50."""
+
+    def __init__(self, start, end, t50, slew):
+        self.start, self.end = start, end
+        self.length = max(slew / 0.8, 1e-4)
+        self.begin = t50 - self.length / 2.0
+
+    def __call__(self, t):
+        fraction = (t - self.begin) / self.length
+        fraction = min(max(fraction, 0.0), 1.0)
+        return self.start + (self.end - self.start) * fraction
+
+
+class Level:
+    def __init__(self, value):
+        self.value = value
+
+    def __call__(self, t):
+        return self.value
+
+
+class Trace:
+    """A sampled node voltage, linear between samples."""
+
+    def __init__(self, times, values):
+        self.times, self.values = times, values
+
+    def __call__(self, t):
+        times = self.times
+        if t <= times[0]:
+            return self.values[0]
+        if t >= times[-1]:
+            return self.values[-1]
+        index = bisect.bisect_right(times, t) - 1
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = self.values[index], self.values[index + 1]
+        return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+
+    def crossing(self, level, rising):
+        """First time the trace passes level in the given sense, or None."""
+        values = self.values
+        for index in range(1, len(values)):
+            before, after = values[index - 1], values[index]
+            if (rising and before < level <= after) or (not rising and before > level >= after):
+                t0, t1 = self.times[index - 1], self.times[index]
+                return t0 + (t1 - t0) * (level - before) / (after - before)
+        return None
+
+    def minimum(self):
+        return min(self.values)
+
+
+def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None):
+    """Explicit integration of node voltages, C dV/dt = I (uA / fF = V/ns).
+
+    The step is limited so that no node moves more than DV_MAX. Past
+    quiet_after the run ends once every node has stopped moving, and a Trace
+    holds its last value after its end.
+    """
+    values = list(start)
+    times = [t0]
+    traces = [[value] for value in values]
+    t = t0
+    for _ in range(MAX_STEPS):
+        if t >= t1 or (until is not None and until(t, values)):
+            break
+        flows = currents(t, values)
+        rates = [flow / cap for flow, cap in zip(flows, caps)]
+        fastest = max(abs(rate) for rate in rates)
+        if quiet_after is not None and t > quiet_after and fastest < QUIET:
+            break
+        step = min(DT_MAX_NS, t1 - t)
+        if fastest > 0:
+            step = min(step, DV_MAX / fastest)
+        step = max(step, 1e-6)
+        values = [min(max(value + rate * step, -0.3), vdd + 0.3)
+                  for value, rate in zip(values, rates)]
+        t += step
+        times.append(t)
+        for trace, value in zip(traces, values):
+            trace.append(value)
+    else:
+        raise ModelError(f"node integration did not end within {MAX_STEPS} steps")
+    return [Trace(times, trace) for trace in traces]
+
+
+# =============================================================================
+# Device networks
+# =============================================================================
+
+def stack(top, bottom, drain, rail=0.0):
+    """Current of two series groups from drain to rail, in rail coordinates.
+
+    Each group is a list of (fet, gate voltage) in parallel. The inner node
+    is solved by bisection, which is bounded by count.
+    """
+    if drain <= rail + 1e-9:
+        return 0.0
+
+    # A group whose every gate sits near the rail leaves only leakage
+    if max(gate for _, gate in top) < STACK_OFF or max(gate for _, gate in bottom) < STACK_OFF:
+        return 0.0
+    low, high = rail, drain
+    for _ in range(STACK_STEPS):
+        middle = (low + high) / 2.0
+        upper = sum(fet.current(gate, drain, middle) for fet, gate in top)
+        lower = sum(fet.current(gate, middle, rail) for fet, gate in bottom)
+        if upper > lower:
+            low = middle
+        else:
+            high = middle
+        if high - low < 1e-4:
+            break
+    middle = (low + high) / 2.0
+    return sum(fet.current(gate, middle, rail) for fet, gate in bottom)
+
+
+class Circuit:
+    """The devices of one design at one PVT point."""
+
+    def __init__(self, design, cellcap, point):
+        self.design = design
+        self.point = point
+        self.vdd = point.vdd
+        self.tile = Tile(design, cellcap)
+        self.fets = {name: point.fet(entry["type"], entry["w"], entry["l"])
+                     for name, entry in design["devices"].items()}
+        periphery = design["periphery"]
+        self.periphery = periphery
+        self.keeper = periphery["keeper"]
+        self.gated = self.keeper["kind"] == "gated"
+        self.keep_n = point.fet("nfet", self.keeper["nfet"]["w"], self.keeper["nfet"]["l"])
+        self.keep_p = point.fet("pfet", self.keeper["pfet"]["w"], self.keeper["pfet"]["l"])
+        self.inv = {}
+        for stage in ("inv1", "inv2"):
+            entry = periphery["dataout"][stage]
+            self.inv[stage] = (point.fet("nfet", entry["nfet"]["w"], entry["nfet"]["l"]),
+                               point.fet("pfet", entry["pfet"]["w"], entry["pfet"]["l"]))
+        self.tiles = design["words"] // design["rbl_split"] // 2
+        self._timing = None
+        self._reads = {}
+
+    # -------------------------------------------------------------------------
+    # Single devices in node voltages
+    # -------------------------------------------------------------------------
+
+    def nfet(self, fet, gate, drain, source=0.0):
+        if drain >= source:
+            return fet.current(gate, drain, source)
+        return -fet.current(gate, source, drain)
+
+    def pfet(self, fet, gate, drain, source=None):
+        vdd = self.vdd
+        source = vdd if source is None else source
+        if drain <= source:
+            return fet.current(vdd - gate, vdd - drain, vdd - source)
+        return -fet.current(vdd - gate, vdd - source, vdd - drain)
+
+    def nstack(self, top, bottom, drain):
+        return stack(top, bottom, drain)
+
+    def pstack(self, top, bottom, drain):
+        vdd = self.vdd
+        return stack([(fet, vdd - gate) for fet, gate in top],
+                     [(fet, vdd - gate) for fet, gate in bottom], vdd - drain)
+
+    def inverter(self, stage, vin, vout):
+        nfet, pfet = self.inv[stage]
+        return self.pfet(pfet, vin, vout) - self.nfet(nfet, vin, vout)
+
+    # -------------------------------------------------------------------------
+    # Capacitances (fF)
+    # -------------------------------------------------------------------------
+
+    def keeper_drains(self):
+        point, tile = self.point, self.tile
+        return (tile.periphery_drain(point, "nfet", self.keeper["nfet"]["w"])
+                + tile.periphery_drain(point, "pfet", self.keeper["pfet"]["w"]))
+
+    def inverter_gates(self, stage):
+        entry = self.periphery["dataout"][stage]
+        return sum(self.point.gate_cap(kind, entry[kind]["w"], entry[kind]["l"])
+                   for kind in ("nfet", "pfet"))
+
+    def inverter_drains(self, stage):
+        entry = self.periphery["dataout"][stage]
+        return sum(self.tile.periphery_drain(self.point, kind, entry[kind]["w"])
+                   for kind in ("nfet", "pfet"))
+
+    def c_rbl(self):
+        return (self.tiles * self.tile.net(self.point, "RBL") + self.keeper_drains()
+                + self.inverter_gates("inv1"))
+
+    def c_rblb(self):
+        keeper = sum(self.point.gate_cap(kind, self.keeper[kind]["w"], self.keeper[kind]["l"])
+                     for kind in ("nfet", "pfet"))
+        return self.inverter_drains("inv1") + self.inverter_gates("inv2") + keeper + RBLB_WIRE_FF
+
+    def c_q(self):
+        return self.inverter_drains("inv2") + LOAD_Q_FF
+
+    def c_rwl(self):
+        return self.design["bits"] * self.tile.net(self.point, "RWL0")
+
+    def c_wwl(self):
+        return self.design["bits"] * self.tile.net(self.point, "WWL0")
+
+    def c_enable(self, kind):
+        """One enable line of the gated keeper across every column."""
+        device = self.keeper[kind]
+        gates = self.design["bits"] * self.point.gate_cap(kind, device["w"], device["l"])
+        return gates + self.design["bits"] * self.tile.cellcap["wire_ff"][ENABLE_WIRE]
+
+    # -------------------------------------------------------------------------
+    # Word-line and enable timing
+    # -------------------------------------------------------------------------
+
+    def timing(self):
+        """Edges relative to the rising RWL at its driver's output (ns)."""
+        if self._timing is not None:
+            return self._timing
+        point, periphery = self.point, self.periphery
+        driver = periphery["rwl_driver"]
+        load = self.c_rwl()
+        wire = 0.5 * self.tile.rwl_resistance() * self.design["bits"] * load * 1e-6
+        rise_delay, rise_slew = point.cell(driver, "rise", load)
+        fall_delay, fall_slew = point.cell(driver, "fall", load)
+
+        # RSEL reaches the driver and the enable tree through a bench buf_1
+        rsel_load = point.cell_input(driver)
+        if self.gated:
+            rsel_load += point.cell_input("sky130_fd_sc_hd__or4_1")
+        bench = "sky130_fd_sc_hd__buf_1"
+        rsel_rise = point.cell(bench, "rise", rsel_load)[0]
+        rsel_fall = point.cell(bench, "fall", rsel_load)[0]
+        origin = rsel_rise + rise_delay
+        timing = {
+            "rise": (wire, rise_slew),
+            "fall": (rsel_fall + fall_delay - origin + wire, fall_slew),
+            "driver_rise_ns": rise_delay,
+            "driver_slew_ns": rise_slew,
+            "wire_ns": wire,
+        }
+
+        # Enable: first or4_1 level, then the or4 (pfet enable) and nor4 (nfet enable)
+        if self.gated:
+            first = "sky130_fd_sc_hd__or4_1"
+            second_load = point.cell_input(self.keeper["enable_or"]) + point.cell_input(self.keeper["enable_nor"])
+            first_delay = point.cell(first, "rise", second_load)[0]
+            or_delay, or_slew = point.cell(self.keeper["enable_or"], "rise", self.c_enable("pfet"))
+            nor_delay, nor_slew = point.cell(self.keeper["enable_nor"], "fall", self.c_enable("nfet"))
+            timing["any_rise"] = (rsel_rise + first_delay + or_delay - origin, or_slew)
+            timing["anyb_fall"] = (rsel_rise + first_delay + nor_delay - origin, nor_slew)
+        self._timing = timing
+        return timing
+
+    def rising_rwl(self):
+        t50, slew = self.timing()["rise"]
+        return Ramp(0.0, self.vdd, t50, slew)
+
+    def falling_rwl(self):
+        t50, slew = self.timing()["fall"]
+        return Ramp(self.vdd, 0.0, t50, slew)
+
+    # -------------------------------------------------------------------------
+    # The AND-NOR output X
+    # -------------------------------------------------------------------------
+
+    def x_current(self, q0, q1, rwl0, rwl1, x):
+        f = self.fets
+        up = self.pstack([(f["g3"], q1), (f["g4"], rwl1)], [(f["g1"], q0), (f["g2"], rwl0)], x)
+        down = (self.nstack([(f["g5"], q0)], [(f["g6"], rwl0)], x)
+                + self.nstack([(f["g7"], q1)], [(f["g8"], rwl1)], x))
+        return up - down
+
+    def x_trace(self, pair, start):
+        """X of one pair whose word lines follow pair['rwl0'] and pair['rwl1']."""
+        vdd = self.vdd
+        q0, q1 = pair["q0"] * vdd, pair["q1"] * vdd
+        rwl0, rwl1 = pair["rwl0"], pair["rwl1"]
+        cap = self.tile.net(self.point, "x")
+
+        def flow(t, values):
+            return [self.x_current(q0, q1, rwl0(t), rwl1(t), values[0])]
+
+        first, last = _span([rwl0, rwl1])
+        return integrate([start], [cap], flow, first, WINDOW_NS, vdd, quiet_after=last)[0]
+
+    def rbl_current(self, pair, t, x, rbl):
+        f = self.fets
+        rwl0, rwl1 = pair["rwl0"](t), pair["rwl1"](t)
+        return (self.pfet(f["p1"], x, rbl)
+                - self.nstack([(f["n1"], rwl0)], [(f["n2"], x)], rbl)
+                - self.nstack([(f["n3"], rwl1)], [(f["n4"], x)], rbl))
+
+    # -------------------------------------------------------------------------
+    # Keeper
+    # -------------------------------------------------------------------------
+
+    def enables(self, enabled):
+        """Gate waveforms of the keeper's pfet and nfet enable devices."""
+        vdd = self.vdd
+        if enabled == "on":
+            return Level(0.0), Level(vdd)
+        if enabled == "off":
+            return Level(vdd), Level(0.0)
+        timing = self.timing()
+        any_t50, any_slew = timing["any_rise"]
+        anyb_t50, anyb_slew = timing["anyb_fall"]
+        return Ramp(0.0, vdd, any_t50, any_slew), Ramp(vdd, 0.0, anyb_t50, anyb_slew)
+
+    def keeper_current(self, rblb, rbl, pgate, ngate):
+        """Current into RBL from the keeper, whose data input is RBLb."""
+        if not self.gated:
+            return self.pfet(self.keep_p, rblb, rbl) - self.nfet(self.keep_n, rblb, rbl)
+        up = self.pstack([(self.keep_p, pgate)], [(self.keep_p, rblb)], rbl) if rbl < self.vdd else 0.0
+        down = self.nstack([(self.keep_n, ngate)], [(self.keep_n, rblb)], rbl) if rbl > 0 else 0.0
+        return up - down
+
+    # -------------------------------------------------------------------------
+    # A read
+    # -------------------------------------------------------------------------
+
+    def read(self, pairs, rbl_start, enable):
+        """RBL, RBLb and Q after the word-line edges; returns the traces."""
+        vdd = self.vdd
+        xs = [self.x_trace(pair, pair["x"] * vdd) for pair in pairs]
+        pgate, ngate = self.enables(enable)
+        caps = [self.c_rbl(), self.c_rblb()]
+
+        def flow(t, values):
+            rbl, rblb = values
+            total = sum(self.rbl_current(pair, t, x(t), rbl) for pair, x in zip(pairs, xs))
+            total += self.keeper_current(rblb, rbl, pgate(t), ngate(t))
+            return [total, self.inverter("inv1", rbl, rblb)]
+
+        edges = [wave for pair in pairs for wave in (pair["rwl0"], pair["rwl1"])] + [pgate, ngate]
+        first, last = _span(edges)
+        last = max([last] + [x.times[-1] for x in xs])
+        start = [rbl_start * vdd, (1 - rbl_start) * vdd]
+        rbl, rblb = integrate(start, caps, flow, first, WINDOW_NS, vdd, quiet_after=last)
+
+        def output(t, values):
+            return [self.inverter("inv2", rblb(t), values[0])]
+
+        q = integrate([rbl_start * vdd], [self.c_q()], output, first, WINDOW_NS, vdd,
+                      quiet_after=rblb.times[-1])[0]
+        return {"x": xs, "rbl": rbl, "rblb": rblb, "q": q}
+
+    def read_case(self, name):
+        """Pairs, start state and sense of one read case."""
+        rise, fall, low, high = self.rising_rwl(), self.falling_rwl(), Level(0.0), Level(self.vdd)
+        idle = "edge" if self.gated else "on"
+        held = "off" if self.gated else "on"
+        cases = {
+            "read1_idle": ([dict(q0=1, q1=0, x=1, rwl0=rise, rwl1=low)], 0, idle, True),
+            "read0_idle": ([dict(q0=0, q1=1, x=1, rwl0=rise, rwl1=low)], 1, idle, False),
+            "read0_after1_same": ([dict(q0=1, q1=0, x=0, rwl0=fall, rwl1=rise)], 1, held, False),
+            "read0_after1_other": ([dict(q0=1, q1=0, x=0, rwl0=fall, rwl1=low),
+                                    dict(q0=0, q1=1, x=1, rwl0=rise, rwl1=low)], 1, held, False),
+            "read1_after0_same": ([dict(q0=0, q1=1, x=1, rwl0=fall, rwl1=rise)], 0, held, True),
+            "read1_after0_other": ([dict(q0=0, q1=1, x=1, rwl0=fall, rwl1=low),
+                                    dict(q0=1, q1=0, x=1, rwl0=rise, rwl1=low)], 0, held, True),
+            "dip": ([dict(q0=1, q1=0, x=0, rwl0=fall, rwl1=low),
+                     dict(q0=1, q1=0, x=1, rwl0=rise, rwl1=low)], 1, held, True),
+        }
+        return cases[name]
+
+    def traces(self, name):
+        if name not in self._reads:
+            pairs, start, enable, _ = self.read_case(name)
+            self._reads[name] = self.read(pairs, start, enable)
+        return self._reads[name]
+
+    def read_time(self, name):
+        """Access of one case, RWL 50 % at the driver to Q 50 % (ns).
+
+        A read whose Q never crosses gives the window length, a failing figure.
+        """
+        rising = self.read_case(name)[3]
+        crossing = self.traces(name)["q"].crossing(self.vdd / 2.0, rising)
+        return WINDOW_NS if crossing is None else crossing
+
+    def dip(self):
+        """Least RBL and Q on a read of 1 right after a read of 1 from another pair (V)."""
+        traces = self.traces("dip")
+        return traces["rbl"].minimum(), traces["q"].minimum()
+
+    # -------------------------------------------------------------------------
+    # DC levels
+    # -------------------------------------------------------------------------
+
+    def trip(self, stage="inv1"):
+        """Switching point of a data-out inverter, vin = vout (V)."""
+        low, high = 0.0, self.vdd
+        for _ in range(DC_STEPS):
+            middle = (low + high) / 2.0
+            if self.inverter(stage, middle, middle) > 0:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2.0
+
+    def fight_levels(self, mismatch=False):
+        """DC RBL with the selected pair against an enabled keeper (V).
+
+        The first value is a read of 1 (p1 against the keeper's nfet), the
+        second a read of 0 (n1/n2 against the keeper's pfet). With mismatch the
+        keeper is made 3 sigma stronger and the driving device 3 sigma weaker.
+        """
+        f, vdd, point = self.fets, self.vdd, self.point
+        keeper_up, keeper_down, drive_up, drive_down = 1.0, 1.0, 1.0, 1.0
+        if mismatch:
+            keeper = self.keeper
+            keeper_down = 1 + KEEPER_SIGMAS * point.sigma_id("nfet", keeper["nfet"]["w"], keeper["nfet"]["l"])
+            keeper_up = 1 + KEEPER_SIGMAS * point.sigma_id("pfet", keeper["pfet"]["w"], keeper["pfet"]["l"])
+            p1, n1 = self.design["devices"]["p1"], self.design["devices"]["n1"]
+            drive_up = 1 - KEEPER_SIGMAS * point.sigma_id("pfet", p1["w"], p1["l"])
+            drive_down = 1 - KEEPER_SIGMAS * point.sigma_id("nfet", n1["w"], n1["l"])
+        on, off = self.enables("on")
+
+        def one(rbl):
+            return (drive_up * self.pfet(f["p1"], 0.0, rbl)
+                    + keeper_down * min(self.keeper_current(vdd, rbl, on(0), off(0)), 0.0))
+
+        def zero(rbl):
+            return (-drive_down * self.nstack([(f["n1"], vdd)], [(f["n2"], vdd)], rbl)
+                    + keeper_up * max(self.keeper_current(0.0, rbl, on(0), off(0)), 0.0))
+
+        return _root(one, 0.0, vdd), _root(zero, 0.0, vdd)
+
+    def keeper_margin(self):
+        """Worst distance past the 20 % rule of the level in a read (mV).
+
+        A gated keeper is off during every read, so its level is that of the
+        driving device alone.
+        """
+        vdd, trip = self.vdd, self.trip()
+        if self.gated:
+            one, zero = self.read_levels_without_keeper()
+        else:
+            one, zero = self.fight_levels(mismatch=True)
+        return keeper_rule(one, zero, trip, vdd)
+
+    def read_levels_without_keeper(self):
+        f, vdd = self.fets, self.vdd
+        off_p, off_n = self.enables("off")
+
+        def one(rbl):
+            return self.pfet(f["p1"], 0.0, rbl) + self.keeper_current(vdd, rbl, off_p(0), off_n(0))
+
+        def zero(rbl):
+            return (-self.nstack([(f["n1"], vdd)], [(f["n2"], vdd)], rbl)
+                    + self.keeper_current(0.0, rbl, off_p(0), off_n(0)))
+
+        return _root(one, 0.0, vdd), _root(zero, 0.0, vdd)
+
+    # -------------------------------------------------------------------------
+    # Write
+    # -------------------------------------------------------------------------
+
+    def storage_current(self, word, side, vin, vout, wwl, bit_line):
+        """Current into one storage node from its inverter and access device."""
+        names = {(0, "q"): ("pu0", "pd0", "wa0"), (0, "qb"): ("pu1", "pd1", "wa0b"),
+                 (1, "q"): ("pu2", "pd2", "wa1"), (1, "qb"): ("pu3", "pd3", "wa1b")}
+        pull_up, pull_down, access = (self.fets[name] for name in names[(word, side)])
+        inverter = self.pfet(pull_up, vin, vout) - self.nfet(pull_down, vin, vout)
+        return inverter - self.nfet(access, wwl, vout, bit_line)
+
+    def write_time(self, word=0):
+        """WWL 50 % at its driver to the flip of q and qb, writing 0 over 1 (ns)."""
+        point, vdd = self.point, self.vdd
+        driver = self.periphery["wwl_driver"]
+        load = self.c_wwl()
+        _, slew = point.cell(driver, "rise", load)
+        wire = 0.5 * self.tile.rwl_resistance() * self.design["bits"] * load * 1e-6
+        wwl = Ramp(0.0, vdd, wire, slew)
+        writer = self.periphery["write_driver"]
+        low_ohm = point.cell_resistance(writer, "low")
+        high_ohm = point.cell_resistance(writer, "high")
+        q, qb = ("q0", "qb0") if word == 0 else ("q1", "qb1")
+        caps = [self.tile.net(point, q), self.tile.net(point, qb)]
+        state = {"wbl": 0.0, "wblb": vdd}
+
+        def flow(t, values):
+            vq, vqb = values
+            gate = wwl(t)
+            into_q = self.storage_current(word, "q", vqb, vq, gate, state["wbl"])
+            into_qb = self.storage_current(word, "qb", vq, vqb, gate, state["wblb"])
+
+            # The write driver's output resistance lifts WBL by the cell current
+            access = self.fets["wa0" if word == 0 else "wa1"]
+            state["wbl"] = self.nfet(access, gate, vq, state["wbl"]) * low_ohm * 1e-6
+            access = self.fets["wa0b" if word == 0 else "wa1b"]
+            state["wblb"] = vdd - self.nfet(access, gate, state["wblb"], vqb) * high_ohm * 1e-6
+            return [into_q, into_qb]
+
+        first, _ = _span([wwl])
+        vq, vqb = integrate([vdd, 0.0], caps, flow, first, WINDOW_NS, vdd,
+                            until=lambda t, values: values[0] < values[1] - 0.2)
+        difference = Trace(vq.times, [a - b for a, b in zip(vq.values, vqb.values)])
+        crossing = difference.crossing(0.0, False)
+        return WINDOW_NS if crossing is None else crossing
+
+    def transfer(self, word, side, wwl, bit_line, vin):
+        """DC output of one storage inverter with its access device (vectorised)."""
+        names = {(0, "q"): ("pu0", "pd0", "wa0"), (0, "qb"): ("pu1", "pd1", "wa0b"),
+                 (1, "q"): ("pu2", "pd2", "wa1"), (1, "qb"): ("pu3", "pd3", "wa1b")}
+        pull_up, pull_down, access = (self.fets[name] for name in names[(word, side)])
+        vdd = self.vdd
+        vin = np.asarray(vin, float)
+        low, high = np.zeros_like(vin), np.full_like(vin, vdd)
+        for _ in range(DC_STEPS):
+            vout = (low + high) / 2.0
+            flow = (pull_up.currents(vdd - vin, vdd - vout, 0.0)
+                    - pull_down.currents(vin, vout, 0.0)
+                    - _access(access, wwl, vout, bit_line))
+            low = np.where(flow > 0, vout, low)
+            high = np.where(flow > 0, high, vout)
+        return (low + high) / 2.0
+
+    def lobes(self, word, wwl, wbl, wblb):
+        """Largest squares of the lobe holding q = 1 and of the one holding q = 0 (V)."""
+        grid = np.linspace(0.0, self.vdd, VTC_POINTS)
+        q_of_qb = self.transfer(word, "q", wwl, wbl, grid)
+        qb_of_q = self.transfer(word, "qb", wwl, wblb, grid)
+        return largest_squares(grid, q_of_qb, qb_of_q)
+
+    def hold_snm(self):
+        """Smaller lobe of both storage cells with the access devices off (V)."""
+        vdd = self.vdd
+        return min(min(self.lobes(word, 0.0, vdd, vdd)) for word in (0, 1))
+
+    def write_trip(self, word=0):
+        """Bit-line voltage at which a stored 1 flips with WWL high (V)."""
+        vdd = self.vdd
+        if self.lobes(word, vdd, 0.0, vdd)[0] > LOBE_OPEN:
+            return 0.0
+        low, high = 0.0, vdd
+        for _ in range(DC_STEPS):
+            middle = (low + high) / 2.0
+            if self.lobes(word, vdd, middle, vdd)[0] > LOBE_OPEN:
+                high = middle
+            else:
+                low = middle
+            if high - low < 1e-4:
+                break
+        return (low + high) / 2.0
+
+
+def _span(waves):
+    """Start of the first edge and end of the last among ramps and levels."""
+    ramps = [wave for wave in waves if isinstance(wave, Ramp)]
+    if not ramps:
+        return -0.1, 0.0
+    first = min(wave.begin for wave in ramps) - 0.02
+    last = max(wave.begin + wave.length for wave in ramps)
+    return first, last
+
+
+def _access(fet, wwl, node, bit_line):
+    """Current out of a storage node through its access device (vectorised)."""
+    forward = fet.currents(np.full_like(node, wwl), node, np.full_like(node, bit_line))
+    reverse = fet.currents(np.full_like(node, wwl), np.full_like(node, bit_line), node)
+    return np.where(node >= bit_line, forward, -reverse)
+
+
+def _root(function, low, high):
+    """Root of a decreasing function by bisection, bounded by count."""
+    if function(low) <= 0:
+        return low
+    if function(high) >= 0:
+        return high
+    for _ in range(DC_STEPS):
+        middle = (low + high) / 2.0
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2.0
+
+
+# =============================================================================
+# Checks of single figures
+# =============================================================================
+
+def largest_squares(grid, q_of_qb, qb_of_q):
+    """Side of the largest square in each lobe of a butterfly (V).
+
+    Curve A is q = q_of_qb(qb) and curve B is qb = qb_of_q(q), both falling.
+    Along each line q - qb = c the square between the curves has the
+    difference of their q values as its side. The first value is the lobe at
+    q high, the second the lobe at q low; a lobe that has closed gives 0.
+    """
+    grid = np.asarray(grid, float)
+    a_q = np.asarray(q_of_qb, float)
+    b_qb = np.asarray(qb_of_q, float)
+    if np.any(np.diff(a_q) > 1e-9) or np.any(np.diff(b_qb) > 1e-9):
+        raise ModelError("a transfer curve is not monotonic")
+
+    # c along curve A falls with qb and along curve B rises with q
+    c_a = a_q - grid
+    c_b = grid - b_qb
+    low = max(c_a.min(), c_b.min())
+    high = min(c_a.max(), c_b.max())
+    lines = np.linspace(low, high, 4 * len(grid))
+    q_a = np.interp(lines, c_a[::-1], a_q[::-1])
+    q_b = np.interp(lines, c_b, grid)
+    side = q_a - q_b
+    high_lobe = max(float(side.max()), 0.0)
+    low_lobe = max(float(-side.min()), 0.0)
+    return high_lobe, low_lobe
+
+
+def keeper_rule(one, zero, trip, vdd):
+    """Distance past the 20 % rule of both read levels, the worse one (mV)."""
+    return 1000.0 * min(one - (trip + KEEPER_RULE * vdd), (trip - KEEPER_RULE * vdd) - zero)
+
+
+def worst(results, figure, sense):
+    """(value, point label) of the worst result by value; sense 'max' or 'min' limit."""
+    if not results:
+        raise ModelError(f"no results for {figure}")
+    pick = max if sense == "max" else min
+    label = pick(results, key=lambda label: results[label][figure])
+    return results[label][figure], label
+
+
+# =============================================================================
+# Every figure at one point
+# =============================================================================
+
+def figures(design, cellcap, point, names=None):
+    """The predicted figures of a design at one PVT point."""
+    circuit = Circuit(design, cellcap, point)
+    wanted = names or FIGURES
+    result = {}
+    for name in wanted:
+        result[name] = FIGURES[name](circuit)
+    return result
+
+
+def _dip(circuit):
+    return circuit.dip()[0]
+
+
+FIGURES = {
+    **{f"{name}_ns": (lambda circuit, name=name: circuit.read_time(name)) for name in READS},
+    "read_access_ns":  lambda circuit: max(circuit.read_time(name) for name in READS),
+    "dip_v":           _dip,
+    "dip_margin_mv":   lambda circuit: 1000.0 * (_dip(circuit) - circuit.trip()),
+    "trip_v":          lambda circuit: circuit.trip(),
+    "fight_level1_v":  lambda circuit: circuit.fight_levels()[0],
+    "fight_level0_v":  lambda circuit: circuit.fight_levels()[1],
+    "keeper_margin_mv": lambda circuit: circuit.keeper_margin(),
+    "write_time_ns":   lambda circuit: circuit.write_time(),
+    "write_trip_mv":   lambda circuit: 1000.0 * circuit.write_trip(),
+    "hold_snm_mv":     lambda circuit: 1000.0 * circuit.hold_snm(),
+    "c_rbl_ff":        lambda circuit: circuit.c_rbl(),
+}

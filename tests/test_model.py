@@ -1,0 +1,197 @@
+# =============================================================================
+# test_model.py  sizing equations on synthetic and known cases
+# =============================================================================
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+import synthetic
+from conftest import DESIGN, REPO
+from gosport import model
+from gosport.tables import PointData
+
+CELLCAP = REPO / "designs" / "cellcap.json"
+
+
+@pytest.fixture(scope="module")
+def cellcap():
+    return json.loads(CELLCAP.read_text())
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return PointData("tt", "tt", synthetic.point())
+
+
+@pytest.fixture
+def design():
+    return json.loads(DESIGN.read_text())
+
+
+def steep(grid, trip):
+    """An inverter that switches within 2 mV of its trip point, on a 1 V supply."""
+    return np.clip((trip + 0.001 - grid) / 0.002, 0.0, 1.0)
+
+
+# =============================================================================
+# Largest square
+# =============================================================================
+
+@pytest.mark.parametrize("a, b, high, low", [(0.4, 0.5, 0.4, 0.5), (0.5, 0.4, 0.5, 0.4)])
+def test_largest_squares_of_an_unbalanced_cell(a, b, high, low):
+    grid = np.linspace(0.0, 1.0, 2001)
+    found = model.largest_squares(grid, steep(grid, a), steep(grid, b))
+    assert found == pytest.approx((high, low), abs=0.01)
+    assert min(found) == pytest.approx(min(high, low), abs=0.01)
+
+
+def test_square_side_is_not_its_diagonal():
+    grid = np.linspace(0.0, 1.0, 2001)
+    high, low = model.largest_squares(grid, steep(grid, 0.5), steep(grid, 0.5))
+    assert high == pytest.approx(0.5, abs=0.01)
+    assert low == pytest.approx(0.5, abs=0.01)
+
+
+def test_closed_lobe_gives_zero():
+    grid = np.linspace(0.0, 1.0, 2001)
+    flat = 0.2 * (1.0 - grid)
+    high, low = model.largest_squares(grid, flat, steep(grid, 0.5))
+    assert high == 0.0
+    assert low > 0.1
+
+
+def test_rising_curve_refused():
+    grid = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(model.ModelError, match="not monotonic"):
+        model.largest_squares(grid, grid, steep(grid, 0.5))
+
+
+# =============================================================================
+# Keeper rule and worst point
+# =============================================================================
+
+@pytest.mark.parametrize("one, zero, passes", [
+    (1.161, 0.2, True), (1.159, 0.2, False),
+    (1.7, 0.439, True), (1.7, 0.441, False),
+])
+def test_keeper_rule_edges(one, zero, passes):
+    # trip 0.8 V at 1.8 V: a 1 must reach 1.16 V and a 0 stay below 0.44 V
+    margin = model.keeper_rule(one, zero, 0.8, 1.8)
+    assert (margin > 0) == passes
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_worst_picks_by_value(first, second):
+    results = {"ss:1.62:-40": {"t": first}, "ss:1.62:125": {"t": second}}
+    slower = "ss:1.62:-40" if first > second else "ss:1.62:125"
+    faster = "ss:1.62:125" if slower == "ss:1.62:-40" else "ss:1.62:-40"
+    assert model.worst(results, "t", "max") == (max(first, second), slower)
+    assert model.worst(results, "t", "min") == (min(first, second), faster)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(model.ModelError):
+        model.worst({}, "t", "max")
+
+
+# =============================================================================
+# Integration and stacks against closed forms
+# =============================================================================
+
+def test_integration_of_an_rc_edge():
+    # 10 fF charged through 10 kohm from 1.8 V: 50 % at RC ln 2 = 69.3 ps
+    def flow(t, values):
+        return [(1.8 - values[0]) / 10e3 * 1e6]
+    trace = model.integrate([0.0], [10.0], flow, 0.0, 1.0, 1.8)[0]
+    assert trace.crossing(0.9, True) == pytest.approx(0.1 * math.log(2), rel=0.02)
+    assert trace.crossing(0.9, False) is None
+
+
+class SquareLaw:
+    """A long-channel device with no body effect, for the stack solver."""
+
+    def __init__(self, length):
+        self.length = length
+
+    def current(self, vg, vd, vs=0.0):
+        return synthetic.current(100.0, 1.0, self.length, vg, vd, vs, vt0=0.45) \
+            if vs == 0 else self._no_body(vg, vd, vs)
+
+    def _no_body(self, vg, vd, vs):
+        return synthetic.current(100.0, 1.0, self.length, vg - vs, vd - vs, 0.0, vt0=0.45)
+
+
+@pytest.mark.parametrize("drain", [0.3, 1.8])
+def test_stack_of_two_equals_double_length(drain):
+    single = SquareLaw(1.0)
+    stacked = model.stack([(single, 1.8)], [(single, 1.8)], drain)
+    expected = SquareLaw(2.0).current(1.8, drain)
+    assert stacked == pytest.approx(expected, rel=0.1)
+
+
+def test_stack_with_an_off_gate_carries_nothing():
+    device = SquareLaw(1.0)
+    assert model.stack([(device, 0.0)], [(device, 1.8)], 1.8) == 0.0
+    assert model.stack([(device, 1.8)], [(device, 0.05)], 1.8) == 0.0
+
+
+# =============================================================================
+# Circuit figures on synthetic devices
+# =============================================================================
+
+def static_keeper(design, nfet, pfet):
+    design["periphery"]["keeper"] = {"kind": "static", "nfet": nfet, "pfet": pfet}
+    return design
+
+
+def test_keeper_stronger_than_p1_fails(design, cellcap, typical):
+    strong = static_keeper(design, {"w": 2.0, "l": 0.15}, {"w": 2.0, "l": 0.15})
+    circuit = model.Circuit(strong, cellcap, typical)
+    one, zero = circuit.fight_levels()
+    assert one < circuit.trip()
+    assert circuit.keeper_margin() < 0
+
+
+def test_long_keeper_passes(design, cellcap, typical):
+    weak = static_keeper(design, {"w": 0.42, "l": 8.0}, {"w": 0.42, "l": 8.0})
+    assert model.Circuit(weak, cellcap, typical).keeper_margin() > 0
+
+
+def test_gated_keeper_is_off_during_reads(design, cellcap, typical):
+    strong = copy.deepcopy(design)
+    strong["periphery"]["keeper"]["nfet"] = {"w": 2.0, "l": 0.15}
+    strong["periphery"]["keeper"]["pfet"] = {"w": 2.0, "l": 0.15}
+    circuit = model.Circuit(strong, cellcap, typical)
+    assert circuit.fight_levels()[0] < circuit.trip()
+    assert circuit.keeper_margin() > 0
+
+
+def test_mismatch_allowance_lowers_the_level(design, cellcap, typical):
+    keeper = static_keeper(design, {"w": 0.42, "l": 1.0}, {"w": 0.42, "l": 1.0})
+    circuit = model.Circuit(keeper, cellcap, typical)
+    nominal, skewed = circuit.fight_levels(), circuit.fight_levels(mismatch=True)
+    assert skewed[0] < nominal[0]
+    assert skewed[1] > nominal[1]
+
+
+@pytest.mark.parametrize("weak_temp", [-40.0, 125.0])
+def test_worst_read_point_follows_the_data(design, cellcap, weak_temp):
+    results = {}
+    for temp in (-40.0, 125.0):
+        scale = 0.6 if temp == weak_temp else 1.0
+        point = PointData("ss", "ss", synthetic.point(1.62, temp, 200 * scale, 80 * scale))
+        results[point.label] = model.figures(design, cellcap, point, ["read1_idle_ns"])
+    value, label = model.worst(results, "read1_idle_ns", "max")
+    assert label == f"ss:1.62:{weak_temp:g}"
+    assert value == max(entry["read1_idle_ns"] for entry in results.values())
+
+
+def test_read_that_never_crosses_gives_the_window(design, cellcap, typical):
+    # p1 at the minimum against a static keeper four times wider cannot lift RBL
+    strong = static_keeper(design, {"w": 2.0, "l": 0.15}, {"w": 2.0, "l": 0.15})
+    circuit = model.Circuit(strong, cellcap, typical)
+    assert circuit.read_time("read1_idle") == model.WINDOW_NS
