@@ -47,6 +47,20 @@ def parser():
     command.add_argument("design", metavar="DESIGN", help="design JSON file")
     command.add_argument("-o", "--out", default="designs/cellcap.json",
                          metavar="FILE", help="output file (default: designs/cellcap.json)")
+
+    # validate
+    command = commands.add_parser(
+        "validate", help="compare the sizing equations with benches")
+    command.add_argument("--design", action="append", metavar="FILE",
+                         help="design file (default: the two validation designs)")
+    command.add_argument("--case", action="append", metavar="NAME",
+                         help="bench case (default: all)")
+    command.add_argument("-j", "--jobs", type=int, metavar="N",
+                         help="ngspice runs at once (default: from cores and memory)")
+    command.add_argument("-o", "--out", default="designs/validation.json",
+                         metavar="FILE", help="results (default: designs/validation.json)")
+    command.add_argument("--table", default="doc/sizing_validation.rst",
+                         metavar="FILE", help="table for the documentation")
     return top
 
 
@@ -85,11 +99,20 @@ def _cellcap(arguments):
     return cellcap.run(data, arguments.design, arguments.out)
 
 
+def _validate(arguments):
+    from gosport import validate
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise design.DesignError(f"jobs {arguments.jobs} is not a positive count")
+    return validate.run(arguments.design or validate.DESIGNS, arguments.case,
+                        arguments.jobs, arguments.out, arguments.table)
+
+
 COMMANDS = {
     "netlist":      _netlist,
     "layout":       _layout,
     "characterise": _characterise,
     "cellcap":      _cellcap,
+    "validate":     _validate,
 }
 
 

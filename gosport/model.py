@@ -13,6 +13,7 @@ LOAD_Q_FF      = 10.0
 WINDOW_NS      = 4.0
 DV_MAX         = 0.01
 DT_MAX_NS      = 0.01
+MIN_STEP_NS    = 1e-5
 QUIET          = 0.01
 STACK_OFF      = 0.1
 MAX_STEPS      = 40000
@@ -22,7 +23,7 @@ KEEPER_RULE    = 0.2
 KEEPER_SIGMAS  = 3.0
 RBLB_WIRE_FF   = 0.5
 VTC_POINTS     = 145
-LOBE_OPEN      = 0.001
+MONOTONIC      = 0.001
 ENABLE_WIRE    = "RWL0"
 
 READS = ("read1_idle", "read0_idle", "read0_after1_same", "read0_after1_other",
@@ -50,6 +51,11 @@ class Ramp:
         fraction = min(max(fraction, 0.0), 1.0)
         return self.start + (self.end - self.start) * fraction
 
+    def slope(self, t):
+        if self.begin <= t <= self.begin + self.length:
+            return (self.end - self.start) / self.length
+        return 0.0
+
 
 class Level:
     def __init__(self, value):
@@ -57,6 +63,9 @@ class Level:
 
     def __call__(self, t):
         return self.value
+
+    def slope(self, t):
+        return 0.0
 
 
 class Trace:
@@ -76,6 +85,13 @@ class Trace:
         v0, v1 = self.values[index], self.values[index + 1]
         return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
 
+    def slope(self, t):
+        times = self.times
+        if t <= times[0] or t >= times[-1]:
+            return 0.0
+        index = bisect.bisect_right(times, t) - 1
+        return (self.values[index + 1] - self.values[index]) / (times[index + 1] - times[index])
+
     def crossing(self, level, rising):
         """First time the trace passes level in the given sense, or None."""
         values = self.values
@@ -90,35 +106,43 @@ class Trace:
         return min(self.values)
 
 
-def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None):
+def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None, stacks=()):
     """Explicit integration of node voltages, C dV/dt = I (uA / fF = V/ns).
 
-    The step is limited so that no node moves more than DV_MAX. Past
-    quiet_after the run ends once every node has stopped moving, and a Trace
-    holds its last value after its end.
+    currents(t, values, step) gives the current into each node. The step is
+    limited so that no node moves more than DV_MAX; a step that would move one
+    further is taken again, shorter, with the stacks' inner nodes restored.
+    Past quiet_after the run ends once every node has stopped moving, and a
+    Trace holds its last value after its end.
     """
     values = list(start)
     times = [t0]
     traces = [[value] for value in values]
     t = t0
+    step = DT_MAX_NS / 10
     for _ in range(MAX_STEPS):
         if t >= t1 or (until is not None and until(t, values)):
             break
-        flows = currents(t, values)
+        step = max(min(step, t1 - t), MIN_STEP_NS)
+        for item in stacks:
+            item.mark()
+        flows = currents(t, values, step)
         rates = [flow / cap for flow, cap in zip(flows, caps)]
         fastest = max(abs(rate) for rate in rates)
+        if fastest * step > 3 * DV_MAX and step > MIN_STEP_NS:
+            for item in stacks:
+                item.restore()
+            step = DV_MAX / fastest
+            continue
         if quiet_after is not None and t > quiet_after and fastest < QUIET:
             break
-        step = min(DT_MAX_NS, t1 - t)
-        if fastest > 0:
-            step = min(step, DV_MAX / fastest)
-        step = max(step, 1e-6)
         values = [min(max(value + rate * step, -0.3), vdd + 0.3)
                   for value, rate in zip(values, rates)]
         t += step
         times.append(t)
         for trace, value in zip(traces, values):
             trace.append(value)
+        step = min(DT_MAX_NS, 2 * step, DV_MAX / fastest if fastest > 0 else DT_MAX_NS)
     else:
         raise ModelError(f"node integration did not end within {MAX_STEPS} steps")
     return [Trace(times, trace) for trace in traces]
@@ -128,31 +152,71 @@ def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None):
 # Device networks
 # =============================================================================
 
-def stack(top, bottom, drain, rail=0.0):
-    """Current of two series groups from drain to rail, in rail coordinates.
+def stack(top, bottom, drain, rail=0.0, inner=None):
+    """Current into two series groups from drain to rail, in rail coordinates.
 
-    Each group is a list of (fet, gate voltage) in parallel. The inner node
-    is solved by bisection, which is bounded by count.
+    Each group is a list of (fet, gate voltage) in parallel. Without inner the
+    inner node is solved as a DC balance; with inner = (cap fF, voltage before,
+    step ns, injected uA) its charge is kept by a backward-Euler step, with the
+    current that gate overlaps inject into it. Returns the current and the
+    inner node voltage. The bisection is bounded by count.
     """
-    if drain <= rail + 1e-9:
-        return 0.0
+    # A group whose every gate sits near the rail leaves only leakage, and a
+    # charged inner node then holds its voltage
+    off = max(gate for _, gate in top) < STACK_OFF or max(gate for _, gate in bottom) < STACK_OFF
+    if off and inner is not None:
+        return 0.0, inner[1]
 
-    # A group whose every gate sits near the rail leaves only leakage
-    if max(gate for _, gate in top) < STACK_OFF or max(gate for _, gate in bottom) < STACK_OFF:
-        return 0.0
-    low, high = rail, drain
+    if inner is None:
+        if drain <= rail + 1e-9:
+            return 0.0, rail
+        low, high = rail, drain
+        charge = 0.0
+    else:
+        cap, previous, step, injected = inner
+        low = rail
+        high = max(drain, previous, rail + 1e-6)
+        charge = cap / step
     for _ in range(STACK_STEPS):
         middle = (low + high) / 2.0
         upper = sum(fet.current(gate, drain, middle) for fet, gate in top)
         lower = sum(fet.current(gate, middle, rail) for fet, gate in bottom)
-        if upper > lower:
+        excess = upper - lower
+        if inner is not None:
+            excess += injected - charge * (middle - previous)
+        if excess > 0:
             low = middle
         else:
             high = middle
         if high - low < 1e-4:
             break
     middle = (low + high) / 2.0
-    return sum(fet.current(gate, middle, rail) for fet, gate in bottom)
+    if off:
+        return 0.0, middle
+    return sum(fet.current(gate, drain, middle) for fet, gate in top), middle
+
+
+class Stack:
+    """A series stack whose inner node holds charge between steps."""
+
+    def __init__(self, cap):
+        self.cap = cap
+        self.voltage = None
+        self.saved = None
+
+    def mark(self):
+        self.saved = self.voltage
+
+    def restore(self):
+        self.voltage = self.saved
+
+    def current(self, top, bottom, drain, step, injected=0.0):
+        if self.voltage is None or step is None:
+            value, self.voltage = stack(top, bottom, drain)
+            return value
+        inner = (self.cap, self.voltage, step, injected)
+        value, self.voltage = stack(top, bottom, drain, inner=inner)
+        return value
 
 
 class Circuit:
@@ -196,13 +260,23 @@ class Circuit:
             return fet.current(vdd - gate, vdd - drain, vdd - source)
         return -fet.current(vdd - gate, vdd - source, vdd - drain)
 
-    def nstack(self, top, bottom, drain):
-        return stack(top, bottom, drain)
+    def nstack(self, top, bottom, drain, held=None, step=None, injected=0.0):
+        if held is None:
+            return stack(top, bottom, drain)[0]
+        return held.current(top, bottom, drain, step, injected)
 
-    def pstack(self, top, bottom, drain):
+    def pstack(self, top, bottom, drain, held=None, step=None, injected=0.0):
+        """As nstack in the pfet's mirrored coordinates, where charge in lowers the node."""
         vdd = self.vdd
-        return stack([(fet, vdd - gate) for fet, gate in top],
-                     [(fet, vdd - gate) for fet, gate in bottom], vdd - drain)
+        top = [(fet, vdd - gate) for fet, gate in top]
+        bottom = [(fet, vdd - gate) for fet, gate in bottom]
+        if held is None:
+            return stack(top, bottom, vdd - drain)[0]
+        return held.current(top, bottom, vdd - drain, step, -injected)
+
+    def overlap(self, name):
+        entry = self.design["devices"][name]
+        return self.point.overlap_cap(entry["type"], entry["w"])
 
     def inverter(self, stage, vin, vout):
         nfet, pfet = self.inv[stage]
@@ -306,12 +380,26 @@ class Circuit:
     # The AND-NOR output X
     # -------------------------------------------------------------------------
 
-    def x_current(self, q0, q1, rwl0, rwl1, x):
+    def inner_cap(self, name):
+        return self.tile.net(self.point, name)
+
+    def pair_stacks(self):
+        """Inner nodes of one pair's stacks, each with its capacitance."""
+        return {name: Stack(self.inner_cap(name)) for name in ("xp", "xn0", "xn1", "rd0", "rd1")}
+
+    def x_current(self, q0, q1, rwl0, rwl1, x, held=None, step=None, slopes=(0.0, 0.0)):
+        """Current into X; slopes of the word lines inject charge through gate overlaps."""
         f = self.fets
-        up = self.pstack([(f["g3"], q1), (f["g4"], rwl1)], [(f["g1"], q0), (f["g2"], rwl0)], x)
-        down = (self.nstack([(f["g5"], q0)], [(f["g6"], rwl0)], x)
-                + self.nstack([(f["g7"], q1)], [(f["g8"], rwl1)], x))
-        return up - down
+        held = held or {}
+        slope0, slope1 = slopes
+        into_xp = self.overlap("g2") * slope0 + self.overlap("g4") * slope1
+        up = self.pstack([(f["g3"], q1), (f["g4"], rwl1)], [(f["g1"], q0), (f["g2"], rwl0)], x,
+                         held.get("xp"), step, into_xp)
+        down = (self.nstack([(f["g5"], q0)], [(f["g6"], rwl0)], x, held.get("xn0"), step,
+                            self.overlap("g6") * slope0)
+                + self.nstack([(f["g7"], q1)], [(f["g8"], rwl1)], x, held.get("xn1"), step,
+                              self.overlap("g8") * slope1))
+        return up - down + self.overlap("g4") * slope1
 
     def x_trace(self, pair, start):
         """X of one pair whose word lines follow pair['rwl0'] and pair['rwl1']."""
@@ -319,19 +407,29 @@ class Circuit:
         q0, q1 = pair["q0"] * vdd, pair["q1"] * vdd
         rwl0, rwl1 = pair["rwl0"], pair["rwl1"]
         cap = self.tile.net(self.point, "x")
+        held = pair["stacks"]
 
-        def flow(t, values):
-            return [self.x_current(q0, q1, rwl0(t), rwl1(t), values[0])]
+        def flow(t, values, step):
+            slopes = (rwl0.slope(t), rwl1.slope(t))
+            return [self.x_current(q0, q1, rwl0(t), rwl1(t), values[0], held, step, slopes)]
 
         first, last = _span([rwl0, rwl1])
-        return integrate([start], [cap], flow, first, WINDOW_NS, vdd, quiet_after=last)[0]
+        return integrate([start], [cap], flow, first, WINDOW_NS, vdd, quiet_after=last,
+                         stacks=[held[name] for name in ("xp", "xn0", "xn1")])[0]
 
-    def rbl_current(self, pair, t, x, rbl):
+    def rbl_current(self, pair, t, x, rbl, step=None, x_slope=0.0):
+        """Current into RBL from one pair, with the charge its gate overlaps inject."""
         f = self.fets
+        held = pair.get("stacks", {})
         rwl0, rwl1 = pair["rwl0"](t), pair["rwl1"](t)
-        return (self.pfet(f["p1"], x, rbl)
-                - self.nstack([(f["n1"], rwl0)], [(f["n2"], x)], rbl)
-                - self.nstack([(f["n3"], rwl1)], [(f["n4"], x)], rbl))
+        slope0, slope1 = pair["rwl0"].slope(t), pair["rwl1"].slope(t)
+        into_rd0 = self.overlap("n1") * slope0 + self.overlap("n2") * x_slope
+        into_rd1 = self.overlap("n3") * slope1 + self.overlap("n4") * x_slope
+        into_rbl = (self.overlap("n1") * slope0 + self.overlap("n3") * slope1
+                    + self.overlap("p1") * x_slope)
+        return (self.pfet(f["p1"], x, rbl) + into_rbl
+                - self.nstack([(f["n1"], rwl0)], [(f["n2"], x)], rbl, held.get("rd0"), step, into_rd0)
+                - self.nstack([(f["n3"], rwl1)], [(f["n4"], x)], rbl, held.get("rd1"), step, into_rd1))
 
     # -------------------------------------------------------------------------
     # Keeper
@@ -349,12 +447,17 @@ class Circuit:
         anyb_t50, anyb_slew = timing["anyb_fall"]
         return Ramp(0.0, vdd, any_t50, any_slew), Ramp(vdd, 0.0, anyb_t50, anyb_slew)
 
-    def keeper_current(self, rblb, rbl, pgate, ngate):
+    def keeper_stacks(self):
+        cap = self.keeper_drains()
+        return {"up": Stack(cap), "down": Stack(cap)}
+
+    def keeper_current(self, rblb, rbl, pgate, ngate, held=None, step=None):
         """Current into RBL from the keeper, whose data input is RBLb."""
         if not self.gated:
             return self.pfet(self.keep_p, rblb, rbl) - self.nfet(self.keep_n, rblb, rbl)
-        up = self.pstack([(self.keep_p, pgate)], [(self.keep_p, rblb)], rbl) if rbl < self.vdd else 0.0
-        down = self.nstack([(self.keep_n, ngate)], [(self.keep_n, rblb)], rbl) if rbl > 0 else 0.0
+        held = held or {}
+        up = self.pstack([(self.keep_p, pgate)], [(self.keep_p, rblb)], rbl, held.get("up"), step)
+        down = self.nstack([(self.keep_n, ngate)], [(self.keep_n, rblb)], rbl, held.get("down"), step)
         return up - down
 
     # -------------------------------------------------------------------------
@@ -364,23 +467,30 @@ class Circuit:
     def read(self, pairs, rbl_start, enable):
         """RBL, RBLb and Q after the word-line edges; returns the traces."""
         vdd = self.vdd
+        for pair in pairs:
+            pair["stacks"] = self.pair_stacks()
         xs = [self.x_trace(pair, pair["x"] * vdd) for pair in pairs]
         pgate, ngate = self.enables(enable)
+        keeper = self.keeper_stacks()
         caps = [self.c_rbl(), self.c_rblb()]
 
-        def flow(t, values):
+        def flow(t, values, step):
             rbl, rblb = values
-            total = sum(self.rbl_current(pair, t, x(t), rbl) for pair, x in zip(pairs, xs))
-            total += self.keeper_current(rblb, rbl, pgate(t), ngate(t))
+            total = sum(self.rbl_current(pair, t, x(t), rbl, step, x.slope(t))
+                        for pair, x in zip(pairs, xs))
+            total += self.keeper_current(rblb, rbl, pgate(t), ngate(t), keeper, step)
             return [total, self.inverter("inv1", rbl, rblb)]
 
         edges = [wave for pair in pairs for wave in (pair["rwl0"], pair["rwl1"])] + [pgate, ngate]
         first, last = _span(edges)
         last = max([last] + [x.times[-1] for x in xs])
+        held = [pair["stacks"][name] for pair in pairs for name in ("rd0", "rd1")]
+        held += list(keeper.values())
         start = [rbl_start * vdd, (1 - rbl_start) * vdd]
-        rbl, rblb = integrate(start, caps, flow, first, WINDOW_NS, vdd, quiet_after=last)
+        rbl, rblb = integrate(start, caps, flow, first, WINDOW_NS, vdd, quiet_after=last,
+                              stacks=held)
 
-        def output(t, values):
+        def output(t, values, step):
             return [self.inverter("inv2", rblb(t), values[0])]
 
         q = integrate([rbl_start * vdd], [self.c_q()], output, first, WINDOW_NS, vdd,
@@ -522,7 +632,7 @@ class Circuit:
         caps = [self.tile.net(point, q), self.tile.net(point, qb)]
         state = {"wbl": 0.0, "wblb": vdd}
 
-        def flow(t, values):
+        def flow(t, values, step):
             vq, vqb = values
             gate = wwl(t)
             into_q = self.storage_current(word, "q", vqb, vq, gate, state["wbl"])
@@ -559,12 +669,14 @@ class Circuit:
             high = np.where(flow > 0, high, vout)
         return (low + high) / 2.0
 
+    def curves(self, word, wwl, wbl, wblb):
+        grid = np.linspace(0.0, self.vdd, VTC_POINTS)
+        return (grid, self.transfer(word, "q", wwl, wbl, grid),
+                self.transfer(word, "qb", wwl, wblb, grid))
+
     def lobes(self, word, wwl, wbl, wblb):
         """Largest squares of the lobe holding q = 1 and of the one holding q = 0 (V)."""
-        grid = np.linspace(0.0, self.vdd, VTC_POINTS)
-        q_of_qb = self.transfer(word, "q", wwl, wbl, grid)
-        qb_of_q = self.transfer(word, "qb", wwl, wblb, grid)
-        return largest_squares(grid, q_of_qb, qb_of_q)
+        return largest_squares(*self.curves(word, wwl, wbl, wblb))
 
     def hold_snm(self):
         """Smaller lobe of both storage cells with the access devices off (V)."""
@@ -574,12 +686,12 @@ class Circuit:
     def write_trip(self, word=0):
         """Bit-line voltage at which a stored 1 flips with WWL high (V)."""
         vdd = self.vdd
-        if self.lobes(word, vdd, 0.0, vdd)[0] > LOBE_OPEN:
+        if holds_one(*self.curves(word, vdd, 0.0, vdd)):
             return 0.0
         low, high = 0.0, vdd
         for _ in range(DC_STEPS):
             middle = (low + high) / 2.0
-            if self.lobes(word, vdd, middle, vdd)[0] > LOBE_OPEN:
+            if holds_one(*self.curves(word, vdd, middle, vdd)):
                 high = middle
             else:
                 low = middle
@@ -624,25 +736,58 @@ def _root(function, low, high):
 # Checks of single figures
 # =============================================================================
 
+def stable_states(grid, q_of_qb, qb_of_q):
+    """The two outer crossings of a butterfly and whether each is a held state.
+
+    Curve A is q = q_of_qb(qb) and curve B is qb = qb_of_q(q), both falling.
+    The map q -> A(B(q)) rises, so its largest fixed point is the state
+    reached from q = VDD and its least the state reached from q = 0. Returns
+    ((q, qb) of the upper state, (q, qb) of the lower state); the upper one
+    holds a 1 only if its q exceeds its qb, the lower one a 0 only if not.
+    """
+    grid = np.asarray(grid, float)
+    fine = np.linspace(grid[0], grid[-1], 4 * len(grid))
+    qb = np.interp(fine, grid, qb_of_q)
+    mapped = np.interp(qb, grid, q_of_qb)
+    excess = mapped - fine
+
+    above = np.nonzero(excess >= 0)[0]
+    below = np.nonzero(excess <= 0)[0]
+    if len(above) == 0 or len(below) == 0:
+        raise ModelError("a butterfly has no crossing")
+    upper, lower = fine[above[-1]], fine[below[0]]
+    return ((upper, float(np.interp(upper, grid, qb_of_q))),
+            (lower, float(np.interp(lower, grid, qb_of_q))))
+
+
 def largest_squares(grid, q_of_qb, qb_of_q):
     """Side of the largest square in each lobe of a butterfly (V).
 
-    Curve A is q = q_of_qb(qb) and curve B is qb = qb_of_q(q), both falling.
     Along each line q - qb = c the square between the curves has the
-    difference of their q values as its side. The first value is the lobe at
-    q high, the second the lobe at q low; a lobe that has closed gives 0.
+    difference of their q values as its side. Only lines between the two
+    held states count, so the tails past them are left out. The first value
+    is the lobe at q high, the second the lobe at q low; a cell that holds
+    only one state gives 0 for both.
     """
     grid = np.asarray(grid, float)
     a_q = np.asarray(q_of_qb, float)
     b_qb = np.asarray(qb_of_q, float)
-    if np.any(np.diff(a_q) > 1e-9) or np.any(np.diff(b_qb) > 1e-9):
+    if np.any(np.diff(a_q) > MONOTONIC) or np.any(np.diff(b_qb) > MONOTONIC):
         raise ModelError("a transfer curve is not monotonic")
+
+    # Solver noise of a few microvolts is flattened out
+    a_q = np.minimum.accumulate(a_q)
+    b_qb = np.minimum.accumulate(b_qb)
+
+    (q_high, qb_high), (q_low, qb_low) = stable_states(grid, a_q, b_qb)
+    if q_high <= qb_high or q_low >= qb_low:
+        return 0.0, 0.0
 
     # c along curve A falls with qb and along curve B rises with q
     c_a = a_q - grid
     c_b = grid - b_qb
-    low = max(c_a.min(), c_b.min())
-    high = min(c_a.max(), c_b.max())
+    low = max(c_a.min(), c_b.min(), q_low - qb_low)
+    high = min(c_a.max(), c_b.max(), q_high - qb_high)
     lines = np.linspace(low, high, 4 * len(grid))
     q_a = np.interp(lines, c_a[::-1], a_q[::-1])
     q_b = np.interp(lines, c_b, grid)
@@ -650,6 +795,11 @@ def largest_squares(grid, q_of_qb, qb_of_q):
     high_lobe = max(float(side.max()), 0.0)
     low_lobe = max(float(-side.min()), 0.0)
     return high_lobe, low_lobe
+
+
+def holds_one(grid, q_of_qb, qb_of_q):
+    (q_high, qb_high), _ = stable_states(grid, q_of_qb, qb_of_q)
+    return q_high > qb_high
 
 
 def keeper_rule(one, zero, trip, vdd):

@@ -30,7 +30,7 @@ class Fet:
 
     def current(self, vg, vd, vs=0.0):
         """Scalar lookup, trilinear in (vs, vg, vd)."""
-        if vs == 0.0:
+        if vs <= 0.0:
             return self._plane(self.rows[0], vg, vd)
         index = min(max(bisect.bisect_right(self.vs, vs) - 1, 0), len(self.vs) - 2)
         low, high = self.vs[index], self.vs[index + 1]
@@ -62,6 +62,7 @@ class Fet:
         j = np.minimum(y.astype(int), last - 1)
         fx, fy = x - i, y - j
         grid = np.asarray(self.vs)
+        vs = np.maximum(vs, 0.0)
         k = np.clip(np.searchsorted(grid, vs, side="right") - 1, 0, len(grid) - 2)
         fz = (vs - grid[k]) / (grid[k + 1] - grid[k])
         result = 0.0

@@ -56,12 +56,21 @@ def test_square_side_is_not_its_diagonal():
     assert low == pytest.approx(0.5, abs=0.01)
 
 
-def test_closed_lobe_gives_zero():
+def test_cell_with_one_state_has_no_margin():
     grid = np.linspace(0.0, 1.0, 2001)
     flat = 0.2 * (1.0 - grid)
-    high, low = model.largest_squares(grid, flat, steep(grid, 0.5))
-    assert high == 0.0
-    assert low > 0.1
+    assert model.largest_squares(grid, flat, steep(grid, 0.5)) == (0.0, 0.0)
+    assert not model.holds_one(grid, flat, steep(grid, 0.5))
+    assert model.holds_one(grid, steep(grid, 0.5), steep(grid, 0.5))
+
+
+def test_tail_past_a_held_state_is_not_a_lobe():
+    # Curve A reaches only 0.9 V, so past the state at q = 0.9 the curves part again
+    grid = np.linspace(0.0, 1.0, 2001)
+    short = 0.9 * steep(grid, 0.5)
+    high, low = model.largest_squares(grid, short, steep(grid, 0.5))
+    assert high == pytest.approx(0.4, abs=0.01)
+    assert low == pytest.approx(0.5, abs=0.01)
 
 
 def test_rising_curve_refused():
@@ -104,7 +113,7 @@ def test_worst_of_nothing_fails():
 
 def test_integration_of_an_rc_edge():
     # 10 fF charged through 10 kohm from 1.8 V: 50 % at RC ln 2 = 69.3 ps
-    def flow(t, values):
+    def flow(t, values, step):
         return [(1.8 - values[0]) / 10e3 * 1e6]
     trace = model.integrate([0.0], [10.0], flow, 0.0, 1.0, 1.8)[0]
     assert trace.crossing(0.9, True) == pytest.approx(0.1 * math.log(2), rel=0.02)
@@ -128,15 +137,32 @@ class SquareLaw:
 @pytest.mark.parametrize("drain", [0.3, 1.8])
 def test_stack_of_two_equals_double_length(drain):
     single = SquareLaw(1.0)
-    stacked = model.stack([(single, 1.8)], [(single, 1.8)], drain)
+    stacked, _ = model.stack([(single, 1.8)], [(single, 1.8)], drain)
     expected = SquareLaw(2.0).current(1.8, drain)
     assert stacked == pytest.approx(expected, rel=0.1)
 
 
 def test_stack_with_an_off_gate_carries_nothing():
     device = SquareLaw(1.0)
-    assert model.stack([(device, 0.0)], [(device, 1.8)], 1.8) == 0.0
-    assert model.stack([(device, 1.8)], [(device, 0.05)], 1.8) == 0.0
+    assert model.stack([(device, 0.0)], [(device, 1.8)], 1.8)[0] == 0.0
+    assert model.stack([(device, 1.8)], [(device, 0.05)], 1.8)[0] == 0.0
+
+
+def test_charged_inner_node_delays_the_stack():
+    # An inner node held at 1 V must discharge before the drain sees the full current
+    device = SquareLaw(1.0)
+    settled, _ = model.stack([(device, 1.8)], [(device, 1.8)], 1.8)
+    charged, inner = model.stack([(device, 1.8)], [(device, 1.8)], 1.8, inner=(10.0, 1.0, 0.001, 0.0))
+    assert charged < settled
+    assert 0.9 < inner <= 1.0
+
+
+@pytest.mark.parametrize("injected", [-50.0, 50.0])
+def test_injected_charge_moves_the_inner_node_its_way(injected):
+    device = SquareLaw(1.0)
+    _, still = model.stack([(device, 1.8)], [(device, 0.6)], 1.8, inner=(1.0, 0.5, 0.001, 0.0))
+    _, moved = model.stack([(device, 1.8)], [(device, 0.6)], 1.8, inner=(1.0, 0.5, 0.001, injected))
+    assert (moved > still) == (injected > 0)
 
 
 # =============================================================================
