@@ -52,9 +52,11 @@ class Tile:
                 continue
             area = geometry["area_um2"] * width / drawn
 
-            # The extracted perimeter runs round the whole drain, both width edges included
+            # The extracted perimeter runs round the whole drain, both width edges
+            # included. The models leave the gate edge out of the sidewall and
+            # count it in the drain overlap, so it is taken off here.
             perimeter = geometry["perimeter_um"] + 2 * (width - drawn)
-            total += point.junction_cap(kind, area, perimeter)
+            total += point.junction_cap(kind, area, perimeter - width)
             total += point.overlap_cap(kind, width)
         return total
 
@@ -67,7 +69,7 @@ class Tile:
     def periphery_drain(self, point, kind, w):
         """Junction and overlap of a periphery device's drain drawn like the tile's."""
         length = self.drain_per_um()
-        return point.junction_cap(kind, length * w, 2 * (length + w)) + point.overlap_cap(kind, w)
+        return point.junction_cap(kind, length * w, 2 * length + w) + point.overlap_cap(kind, w)
 
     def rwl_resistance(self):
         return M3_SHEET_OHM * self.width_um / M3_WIDTH_UM

@@ -1,0 +1,32 @@
+{#- =============================================================================
+    parts.j2  shared lines of the characterisation decks and scripts
+    ============================================================================= -#}
+{%- macro fet(device) -%}
+{%- if device.meter %}
+{{ device.meter.name }} {{ device.meter.plus }} {{ device.meter.minus }} 0
+{%- endif %}
+{{ device.name }} {{ device.d }} {{ device.g }} {{ device.s }} {{ device.b }} sky130_fd_pr__{{ device.kind }}_01v8 w={{ device.w }} l={{ device.l }}{% for key, value in device.extra %} {{ key }}={{ value }}{% endfor %}
+{%- endmacro -%}
+
+{%- macro header(title, library, process) -%}
+* {{ title }}
+.lib {{ library }} {{ process }}
+.param supply={{ points[0].vdd }}
+
+* Newton iterations are bounded by count: operating point, DC step, time step
+.option itl1=200 itl2=100 itl4=20
+
+Vvdd vdd 0 {supply}
+{%- endmacro -%}
+
+{%- macro script_setup(circuit) -%}
+source {{ circuit }}
+set wr_singlescale
+set wr_vecnames
+{%- endmacro -%}
+
+{%- macro point_setup(point) -%}
+alterparam supply={{ point.vdd }}
+option temp={{ point.temp }}
+reset
+{%- endmacro -%}
