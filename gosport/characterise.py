@@ -689,28 +689,32 @@ def _caps(point, columns, path):
     vdd = point["vdd"]
     times = columns[SCALE]
 
+    # Full swing, and the half of the swing nearest the device's own rail
+    windows = {"": (CAP_WINDOW_NS, vdd), "_lower": (CAP_START_NS + CAP_RAMP_NS / 2, vdd / 2)}
     result = {}
     for kind in TYPES:
         sign = 1.0 if kind == "nfet" else -1.0
+        values = {}
+        for suffix, (stop, swing) in windows.items():
 
-        def farads(group, index):
-            current = columns[f"i({cap_meter(kind, group, index)})"]
-            charge = sign * integrate(times, current, 0.0, CAP_WINDOW_NS * 1e-9)
-            return charge / vdd * 1e15
+            def farads(group, index):
+                current = columns[f"i({cap_meter(kind, group, index)})"]
+                charge = sign * integrate(times, current, 0.0, stop * 1e-9)
+                return charge / swing * 1e15
 
-        gates = [farads("g", index) for index in range(len(GATE_SIZES))]
-        area, width = fit_gate(GATE_SIZES, gates)
-        overlaps = [farads("o", index) for index in range(len(OVERLAP_SIZES))]
-        overlap = (sum(cap * w for cap, (w, _) in zip(overlaps, OVERLAP_SIZES))
-                   / sum(w * w for w, _ in OVERLAP_SIZES))
-        junctions = [farads("j", index) for index in range(1 + len(JUNCTION_PERIMETER_UM))]
-        junction_area = (junctions[0] - overlaps[0]) / JUNCTION_AREA_UM2
-        first, second = JUNCTION_PERIMETER_UM
-        junction_perimeter = (junctions[2] - junctions[1]) / (second - first)
-
-        values = {"gate_area_ff_um2": area, "gate_width_ff_um": width,
-                  "overlap_ff_um": overlap, "junction_area_ff_um2": junction_area,
-                  "junction_perimeter_ff_um": junction_perimeter}
+            gates = [farads("g", index) for index in range(len(GATE_SIZES))]
+            area, width = fit_gate(GATE_SIZES, gates)
+            overlaps = [farads("o", index) for index in range(len(OVERLAP_SIZES))]
+            overlap = (sum(cap * w for cap, (w, _) in zip(overlaps, OVERLAP_SIZES))
+                       / sum(w * w for w, _ in OVERLAP_SIZES))
+            junctions = [farads("j", index) for index in range(1 + len(JUNCTION_PERIMETER_UM))]
+            junction_area = (junctions[0] - overlaps[0]) / JUNCTION_AREA_UM2
+            first, second = JUNCTION_PERIMETER_UM
+            junction_perimeter = (junctions[2] - junctions[1]) / (second - first)
+            values.update({f"gate_area_ff_um2{suffix}": area, f"gate_width_ff_um{suffix}": width,
+                           f"overlap_ff_um{suffix}": overlap,
+                           f"junction_area_ff_um2{suffix}": junction_area,
+                           f"junction_perimeter_ff_um{suffix}": junction_perimeter})
         for key, value in values.items():
             if value <= 0:
                 raise DesignError(f"{path}: {kind} {key} is {value:g}, not positive")
@@ -861,8 +865,9 @@ def _cells(point, columns, path, drive_folder):
 TOP_KEYS   = ("format", "generator", "kit", "corner", "process", "models", "points")
 POINT_KEYS = ("temp", "vdd", "v", "vs", "fets", "stacks", "caps", "mismatch",
               "vtc", "cells")
-CAP_KEYS   = ("gate_area_ff_um2", "gate_width_ff_um", "overlap_ff_um",
-              "junction_area_ff_um2", "junction_perimeter_ff_um")
+CAP_KEYS   = tuple(f"{key}{suffix}" for suffix in ("", "_lower")
+                   for key in ("gate_area_ff_um2", "gate_width_ff_um", "overlap_ff_um",
+                               "junction_area_ff_um2", "junction_perimeter_ff_um"))
 CELL_KEYS  = ("loads_ff", "input_slew_ns", "input_ff", "rise", "fall",
               "r_low_ohm", "r_high_ohm")
 

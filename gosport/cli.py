@@ -103,8 +103,8 @@ def _validate(arguments):
     from gosport import validate
     if arguments.jobs is not None and arguments.jobs < 1:
         raise design.DesignError(f"jobs {arguments.jobs} is not a positive count")
-    return validate.run(arguments.design or validate.DESIGNS, arguments.case,
-                        arguments.jobs, arguments.out, arguments.table)
+    return validate.run(arguments.design, arguments.case, arguments.jobs, arguments.out,
+                        arguments.table)
 
 
 COMMANDS = {

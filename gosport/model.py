@@ -7,7 +7,7 @@ import bisect
 import numpy as np
 
 from gosport.design import DesignError
-from gosport.parasitics import Tile
+from gosport.parasitics import Tile, half
 
 LOAD_Q_FF      = 10.0
 WINDOW_NS      = 4.0
@@ -55,6 +55,16 @@ class Ramp:
         if self.begin <= t <= self.begin + self.length:
             return (self.end - self.start) / self.length
         return 0.0
+
+
+class Split:
+    """A capacitance that differs below and above the middle of the supply."""
+
+    def __init__(self, below, above, vdd):
+        self.below, self.above, self.middle = below, above, vdd / 2.0
+
+    def __call__(self, value):
+        return self.below if value < self.middle else self.above
 
 
 class Level:
@@ -127,7 +137,8 @@ def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None, 
         for item in stacks:
             item.mark()
         flows = currents(t, values, step)
-        rates = [flow / cap for flow, cap in zip(flows, caps)]
+        rates = [flow / (cap(value) if callable(cap) else cap)
+                 for flow, cap, value in zip(flows, caps, values)]
         fastest = max(abs(rate) for rate in rates)
         if fastest * step > 3 * DV_MAX and step > MIN_STEP_NS:
             for item in stacks:
@@ -278,6 +289,10 @@ class Circuit:
         entry = self.design["devices"][name]
         return self.point.overlap_cap(entry["type"], entry["w"])
 
+    def word_coupling(self, net):
+        """Wiring capacitors between a net and the pair's two read word lines (fF)."""
+        return (self.tile.coupling(net, "RWL0"), self.tile.coupling(net, "RWL1"))
+
     def inverter(self, stage, vin, vout):
         nfet, pfet = self.inv[stage]
         return self.pfet(pfet, vin, vout) - self.nfet(nfet, vin, vout)
@@ -286,32 +301,38 @@ class Circuit:
     # Capacitances (fF)
     # -------------------------------------------------------------------------
 
-    def keeper_drains(self):
+    def keeper_drains(self, side=None):
         point, tile = self.point, self.tile
-        return (tile.periphery_drain(point, "nfet", self.keeper["nfet"]["w"])
-                + tile.periphery_drain(point, "pfet", self.keeper["pfet"]["w"]))
+        return (tile.periphery_drain(point, "nfet", self.keeper["nfet"]["w"], side)
+                + tile.periphery_drain(point, "pfet", self.keeper["pfet"]["w"], side))
 
-    def inverter_gates(self, stage):
+    def inverter_gates(self, stage, side=None):
         entry = self.periphery["dataout"][stage]
-        return sum(self.point.gate_cap(kind, entry[kind]["w"], entry[kind]["l"])
+        return sum(self.point.gate_cap(kind, entry[kind]["w"], entry[kind]["l"], half(kind, side))
                    for kind in ("nfet", "pfet"))
 
-    def inverter_drains(self, stage):
+    def inverter_drains(self, stage, side=None):
         entry = self.periphery["dataout"][stage]
-        return sum(self.tile.periphery_drain(self.point, kind, entry[kind]["w"])
+        return sum(self.tile.periphery_drain(self.point, kind, entry[kind]["w"], side)
                    for kind in ("nfet", "pfet"))
 
-    def c_rbl(self):
-        return (self.tiles * self.tile.net(self.point, "RBL") + self.keeper_drains()
-                + self.inverter_gates("inv1"))
+    def c_rbl(self, side=None):
+        return (self.tiles * self.tile.net(self.point, "RBL", side) + self.keeper_drains(side)
+                + self.inverter_gates("inv1", side))
 
-    def c_rblb(self):
-        keeper = sum(self.point.gate_cap(kind, self.keeper[kind]["w"], self.keeper[kind]["l"])
+    def c_rblb(self, side=None):
+        keeper = sum(self.point.gate_cap(kind, self.keeper[kind]["w"], self.keeper[kind]["l"],
+                                         half(kind, side))
                      for kind in ("nfet", "pfet"))
-        return self.inverter_drains("inv1") + self.inverter_gates("inv2") + keeper + RBLB_WIRE_FF
+        return (self.inverter_drains("inv1", side) + self.inverter_gates("inv2", side) + keeper
+                + RBLB_WIRE_FF)
 
-    def c_q(self):
-        return self.inverter_drains("inv2") + LOAD_Q_FF
+    def c_q(self, side=None):
+        return self.inverter_drains("inv2", side) + LOAD_Q_FF
+
+    def split(self, capacitance):
+        """A node capacitance that takes the half of the swing the node is in."""
+        return Split(capacitance("below"), capacitance("above"), self.vdd)
 
     def c_rwl(self):
         return self.design["bits"] * self.tile.net(self.point, "RWL0")
@@ -383,9 +404,41 @@ class Circuit:
     def inner_cap(self, name):
         return self.tile.net(self.point, name)
 
-    def pair_stacks(self):
+    def pair_stacks(self, pair=None):
         """Inner nodes of one pair's stacks, each with its capacitance."""
-        return {name: Stack(self.inner_cap(name)) for name in ("xp", "xn0", "xn1", "rd0", "rd1")}
+        channels = self.channels(pair) if pair else {}
+        return {name: Stack(self.inner_cap(name) + channels.get(name, 0.0))
+                for name in ("xp", "xn0", "xn1", "rd0", "rd1")}
+
+    def channels(self, pair):
+        """Channel capacitance that AND-NOR devices held on by a steady gate put on their nodes.
+
+        A device whose gate stays put while its source and drain move carries
+        its inversion charge with them, so half its gate-area capacitance is
+        added to each of its two nodes.
+        """
+        vdd = self.vdd
+        steady = {"q0": pair["q0"] * vdd, "q1": pair["q1"] * vdd}
+        for line in ("rwl0", "rwl1"):
+            if isinstance(pair[line], Level):
+                steady[line] = pair[line].value
+        devices = {"g1": ("q0", "xp", None), "g2": ("rwl0", "xp", None),
+                   "g3": ("q1", "x", "xp"), "g4": ("rwl1", "x", "xp"),
+                   "g5": ("q0", "x", "xn0"), "g6": ("rwl0", "xn0", None),
+                   "g7": ("q1", "x", "xn1"), "g8": ("rwl1", "xn1", None)}
+        added = {}
+        for name, (gate, *nodes) in devices.items():
+            if gate not in steady:
+                continue
+            entry = self.design["devices"][name]
+            on = steady[gate] > vdd / 2 if entry["type"] == "nfet" else steady[gate] < vdd / 2
+            if not on:
+                continue
+            share = 0.5 * self.point.coefficient(entry["type"], "gate_area_ff_um2") * entry["w"] * entry["l"]
+            for node in nodes:
+                if node is not None:
+                    added[node] = added.get(node, 0.0) + share
+        return added
 
     def x_current(self, q0, q1, rwl0, rwl1, x, held=None, step=None, slopes=(0.0, 0.0)):
         """Current into X; slopes of the word lines inject charge through gate overlaps."""
@@ -399,14 +452,16 @@ class Circuit:
                             self.overlap("g6") * slope0)
                 + self.nstack([(f["g7"], q1)], [(f["g8"], rwl1)], x, held.get("xn1"), step,
                               self.overlap("g8") * slope1))
-        return up - down + self.overlap("g4") * slope1
+        wire0, wire1 = self.word_coupling("x")
+        return up - down + (self.overlap("g4") + wire1) * slope1 + wire0 * slope0
 
     def x_trace(self, pair, start):
         """X of one pair whose word lines follow pair['rwl0'] and pair['rwl1']."""
         vdd = self.vdd
         q0, q1 = pair["q0"] * vdd, pair["q1"] * vdd
         rwl0, rwl1 = pair["rwl0"], pair["rwl1"]
-        cap = self.tile.net(self.point, "x")
+        channel = self.channels(pair).get("x", 0.0)
+        cap = self.split(lambda side: self.tile.net(self.point, "x", side) + channel)
         held = pair["stacks"]
 
         def flow(t, values, step):
@@ -425,7 +480,8 @@ class Circuit:
         slope0, slope1 = pair["rwl0"].slope(t), pair["rwl1"].slope(t)
         into_rd0 = self.overlap("n1") * slope0 + self.overlap("n2") * x_slope
         into_rd1 = self.overlap("n3") * slope1 + self.overlap("n4") * x_slope
-        into_rbl = (self.overlap("n1") * slope0 + self.overlap("n3") * slope1
+        wire0, wire1 = self.word_coupling("RBL")
+        into_rbl = ((self.overlap("n1") + wire0) * slope0 + (self.overlap("n3") + wire1) * slope1
                     + self.overlap("p1") * x_slope)
         return (self.pfet(f["p1"], x, rbl) + into_rbl
                 - self.nstack([(f["n1"], rwl0)], [(f["n2"], x)], rbl, held.get("rd0"), step, into_rd0)
@@ -468,11 +524,11 @@ class Circuit:
         """RBL, RBLb and Q after the word-line edges; returns the traces."""
         vdd = self.vdd
         for pair in pairs:
-            pair["stacks"] = self.pair_stacks()
+            pair["stacks"] = self.pair_stacks(pair)
         xs = [self.x_trace(pair, pair["x"] * vdd) for pair in pairs]
         pgate, ngate = self.enables(enable)
         keeper = self.keeper_stacks()
-        caps = [self.c_rbl(), self.c_rblb()]
+        caps = [self.split(self.c_rbl), self.split(self.c_rblb)]
 
         def flow(t, values, step):
             rbl, rblb = values
@@ -493,7 +549,7 @@ class Circuit:
         def output(t, values, step):
             return [self.inverter("inv2", rblb(t), values[0])]
 
-        q = integrate([rbl_start * vdd], [self.c_q()], output, first, WINDOW_NS, vdd,
+        q = integrate([rbl_start * vdd], [self.split(self.c_q)], output, first, WINDOW_NS, vdd,
                       quiet_after=rblb.times[-1])[0]
         return {"x": xs, "rbl": rbl, "rblb": rblb, "q": q}
 
@@ -629,7 +685,8 @@ class Circuit:
         low_ohm = point.cell_resistance(writer, "low")
         high_ohm = point.cell_resistance(writer, "high")
         q, qb = ("q0", "qb0") if word == 0 else ("q1", "qb1")
-        caps = [self.tile.net(point, q), self.tile.net(point, qb)]
+        caps = [self.split(lambda side: self.tile.net(point, q, side)),
+                self.split(lambda side: self.tile.net(point, qb, side))]
         state = {"wbl": 0.0, "wblb": vdd}
 
         def flow(t, values, step):

@@ -18,6 +18,14 @@ GATES = {
 }
 
 
+def half(kind, side):
+    """The half of a device's own swing that a net in one half of the supply covers."""
+    if side is None:
+        return None
+    nearer = (side == "below") == (kind == "nfet")
+    return "lower" if nearer else "upper"
+
+
 class Tile:
     """Capacitances of the pair tile's nets for the widths of one design."""
 
@@ -31,16 +39,25 @@ class Tile:
         self.width_um = cellcap["tile_um"]["width"]
         self.height_um = cellcap["tile_um"]["height"]
 
-    def net(self, point, name):
-        """Wiring, diffusion, overlap and gate capacitance of a net (fF)."""
+    def net(self, point, name, side=None):
+        """Wiring, diffusion, overlap and gate capacitance of a net (fF).
+
+        With side "below" or "above" the capacitances are those of the net
+        swinging in that half of the supply, so each device takes the half of
+        its own swing that the net covers.
+        """
         total = self.cellcap["wire_ff"].get(name, 0.0)
-        total += self.diffusion(point, name)
+        total += self.diffusion(point, name, side)
         for device in GATES.get(name, ()):
             entry = self.devices[device]
-            total += point.gate_cap(entry["type"], entry["w"], entry["l"])
+            total += point.gate_cap(entry["type"], entry["w"], entry["l"], half(entry["type"], side))
         return total
 
-    def diffusion(self, point, name):
+    def coupling(self, name, other):
+        """Extracted wiring capacitor between two nets of the tile (fF)."""
+        return self.cellcap["coupling_ff"].get(name, {}).get(other, 0.0)
+
+    def diffusion(self, point, name, side=None):
         """Junction and drain overlap capacitance on a net, scaled to the design's widths."""
         total = 0.0
         extracted = self.cellcap["diffusion"].get(name, {})
@@ -56,8 +73,8 @@ class Tile:
             # included. The models leave the gate edge out of the sidewall and
             # count it in the drain overlap, so it is taken off here.
             perimeter = geometry["perimeter_um"] + 2 * (width - drawn)
-            total += point.junction_cap(kind, area, perimeter - width)
-            total += point.overlap_cap(kind, width)
+            total += point.junction_cap(kind, area, perimeter - width, half(kind, side))
+            total += point.overlap_cap(kind, width, half(kind, side))
         return total
 
     def drain_per_um(self):
@@ -66,10 +83,11 @@ class Tile:
         area = geometry["area_um2"] / geometry["width_um"]
         return area
 
-    def periphery_drain(self, point, kind, w):
+    def periphery_drain(self, point, kind, w, side=None):
         """Junction and overlap of a periphery device's drain drawn like the tile's."""
         length = self.drain_per_um()
-        return point.junction_cap(kind, length * w, 2 * length + w) + point.overlap_cap(kind, w)
+        return (point.junction_cap(kind, length * w, 2 * length + w, half(kind, side))
+                + point.overlap_cap(kind, w, half(kind, side)))
 
     def rwl_resistance(self):
         return M3_SHEET_OHM * self.width_um / M3_WIDTH_UM

@@ -35,14 +35,18 @@ class Fet:
         index = min(max(bisect.bisect_right(self.vs, vs) - 1, 0), len(self.vs) - 2)
         low, high = self.vs[index], self.vs[index + 1]
         weight = (vs - low) / (high - low)
-        first = self._plane(self.rows[index], vg, vd)
-        second = self._plane(self.rows[index + 1], vg, vd)
+
+        # Each table is read at the same gate-source and drain-source voltage,
+        # so the blend carries only the body effect
+        first = self._plane(self.rows[index], vg - vs + low, vd - vs + low)
+        second = self._plane(self.rows[index + 1], vg - vs + high, vd - vs + high)
         return first + (second - first) * weight
 
     def _plane(self, plane, vg, vd):
+        """Bilinear in one table; past the top of the grid the last cell's slope goes on."""
         last = self.count - 1
-        x = min(max(vg / self.step, 0.0), last)
-        y = min(max(vd / self.step, 0.0), last)
+        x = max(vg / self.step, 0.0)
+        y = max(vd / self.step, 0.0)
         i = min(int(x), last - 1)
         j = min(int(y), last - 1)
         fx, fy = x - i, y - j
@@ -56,17 +60,18 @@ class Fet:
         vg, vd, vs = np.broadcast_arrays(np.asarray(vg, float), np.asarray(vd, float),
                                          np.asarray(vs, float))
         last = self.count - 1
-        x = np.clip(vg / self.step, 0.0, last)
-        y = np.clip(vd / self.step, 0.0, last)
-        i = np.minimum(x.astype(int), last - 1)
-        j = np.minimum(y.astype(int), last - 1)
-        fx, fy = x - i, y - j
         grid = np.asarray(self.vs)
         vs = np.maximum(vs, 0.0)
         k = np.clip(np.searchsorted(grid, vs, side="right") - 1, 0, len(grid) - 2)
         fz = (vs - grid[k]) / (grid[k + 1] - grid[k])
         result = 0.0
         for dz, wz in ((0, 1 - fz), (1, fz)):
+            shift = grid[k + dz] - vs
+            x = np.maximum((vg + shift) / self.step, 0.0)
+            y = np.maximum((vd + shift) / self.step, 0.0)
+            i = np.minimum(x.astype(int), last - 1)
+            j = np.minimum(y.astype(int), last - 1)
+            fx, fy = x - i, y - j
             for dx, wx in ((0, 1 - fx), (1, fx)):
                 for dy, wy in ((0, 1 - fy), (1, fy)):
                     result = result + self.array[k + dz, i + dx, j + dy] * wz * wx * wy
@@ -206,16 +211,29 @@ class PointData:
     # Capacitances (fF)
     # -------------------------------------------------------------------------
 
-    def gate_cap(self, kind, w, l):
-        caps = self.raw["caps"][kind]
-        return caps["gate_area_ff_um2"] * w * l + caps["gate_width_ff_um"] * w
+    def coefficient(self, kind, key, half=None):
+        """A capacitance coefficient over the full swing, or over one half of it.
 
-    def overlap_cap(self, kind, w):
-        return self.raw["caps"][kind]["overlap_ff_um"] * w
-
-    def junction_cap(self, kind, area, perimeter):
+        The lower half is the one nearest the device's own rail (gate or
+        drain between 0 and VDD/2 for the nfet, between VDD and VDD/2 for the
+        pfet); the upper half follows from the two.
+        """
         caps = self.raw["caps"][kind]
-        return caps["junction_area_ff_um2"] * area + caps["junction_perimeter_ff_um"] * perimeter
+        if half is None:
+            return caps[key]
+        lower = caps[f"{key}_lower"]
+        return lower if half == "lower" else 2 * caps[key] - lower
+
+    def gate_cap(self, kind, w, l, half=None):
+        return (self.coefficient(kind, "gate_area_ff_um2", half) * w * l
+                + self.coefficient(kind, "gate_width_ff_um", half) * w)
+
+    def overlap_cap(self, kind, w, half=None):
+        return self.coefficient(kind, "overlap_ff_um", half) * w
+
+    def junction_cap(self, kind, area, perimeter, half=None):
+        return (self.coefficient(kind, "junction_area_ff_um2", half) * area
+                + self.coefficient(kind, "junction_perimeter_ff_um", half) * perimeter)
 
     # -------------------------------------------------------------------------
     # Mismatch

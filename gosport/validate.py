@@ -15,6 +15,7 @@ from gosport.tables import PointData
 
 FORMAT    = 1
 DESIGNS   = ("tests/cases/design_min.json", "tests/cases/design_x2.json")
+PROBES    = (("tests/cases/design_dip3.json", ("dip",)),)
 CELLCAP   = "designs/cellcap.json"
 RESULTS   = "designs/validation.json"
 TABLE     = "doc/sizing_validation.rst"
@@ -99,19 +100,28 @@ def compare(predicted, simulated, unit):
 # Runs
 # =============================================================================
 
-def run(design_paths=DESIGNS, cases=None, jobs=None, out=RESULTS, table=TABLE, char=CHAR,
+def plan(design_paths=None, cases=None):
+    """(design, cases) pairs: every kind at each design, and the probes."""
+    every = list(dict.fromkeys(case for _, case, _, _, _ in KINDS))
+    if design_paths is None and cases is None:
+        return [(path, every) for path in DESIGNS] + [(path, list(chosen)) for path, chosen in PROBES]
+    chosen = list(cases or every)
+    for case in chosen:
+        if case not in bench.CASES:
+            raise DesignError(f"no bench case named {case}")
+    return [(path, chosen) for path in (design_paths or DESIGNS)]
+
+
+def run(design_paths=None, cases=None, jobs=None, out=RESULTS, table=TABLE, char=CHAR,
         limits_path=limits.LIMITS):
     limits_data = limits.load(limits_path)
     cellcap = _load_json(CELLCAP)
     chars = Characterisation(char)
-    cases = list(cases or dict.fromkeys(case for _, case, _, _, _ in KINDS))
-    for case in cases:
-        if case not in bench.CASES:
-            raise DesignError(f"no bench case named {case}")
+    runs = plan(design_paths, cases)
 
     # Predictions first, so a missing characterisation stops before ngspice
     jobs_list, predictions = [], {}
-    for path in design_paths:
+    for path, cases in runs:
         data = designs.load(path)
         for case in cases:
             point = chars.point(bench.CASES[case].point, limits_data)
@@ -129,7 +139,7 @@ def run(design_paths=DESIGNS, cases=None, jobs=None, out=RESULTS, table=TABLE, c
 
     rows = []
     today = datetime.date.today().isoformat()
-    for path in design_paths:
+    for path, cases in runs:
         for kind, case, figure, bench_figure, unit in KINDS:
             if case not in cases:
                 continue

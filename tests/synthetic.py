@@ -38,8 +38,9 @@ def point(vdd=1.8, temp=27.0, nfet=200.0, pfet=80.0, cell_scale=1.0):
     sizes = [(w, 0.15) for w in WIDTHS] + [(0.42, l) for l in LENGTHS]
     fets = {kind: [{"w": w, "l": l, "id_ua": table(gain, w, l, v)} for w, l in sizes]
             for kind, gain in (("nfet", nfet), ("pfet", pfet))}
-    caps = {kind: {"gate_area_ff_um2": 8.0, "gate_width_ff_um": 0.3, "overlap_ff_um": 0.3,
-                   "junction_area_ff_um2": 1.0, "junction_perimeter_ff_um": 0.2}
+    coefficients = {"gate_area_ff_um2": 8.0, "gate_width_ff_um": 0.3, "overlap_ff_um": 0.3,
+                    "junction_area_ff_um2": 1.0, "junction_perimeter_ff_um": 0.2}
+    caps = {kind: {**coefficients, **{f"{key}_lower": 0.9 * value for key, value in coefficients.items()}}
             for kind in ("nfet", "pfet")}
     mismatch = {kind: [{"w": 0.42, "l": 0.15, "samples": 64, "sigma_id_pct": 5.0,
                         "sigma_vt_mv": 20.0}] for kind in ("nfet", "pfet")}
