@@ -15,8 +15,9 @@ The findings of "Design review of the architecture" are listed below. Section
 numbers refer to "gosport-sizer architecture". A test that belongs to a part not
 built yet is listed under that part. The parts built so far are the pair tile
 schematic and layout, the 16x16 bit array, gosport layout and netlist with their
-input validation tests, and DRC, LVS and extraction of the pair tile and the
-array in CI.
+input validation tests, DRC, LVS and extraction of the pair tile and the array
+in CI, the characterisation, the per-cell capacitance and the sizing equations
+with their comparison against schematic-level benches ("Sizing equations").
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +36,12 @@ array in CI.
        by length together with p1 and n1/n2. The fight is judged as a DC level
        against the data-out trip point with a 3-sigma mismatch allowance
        (sections 1.3, 3.3).
-     - The sizer's keeper-level check at all 20 PVT points, with a unit case
-       whose keeper out-drives p1, which must fail (the sizer, not built yet).
-       The access bench starts every RBL and keeper opposite to the data read
-       (the access bench, not built yet).
+     - The keeper-level check of the equations (model.Circuit.keeper_margin),
+       with unit cases whose keeper out-drives p1 and levels just past and just
+       inside the 20 % rule (tests/test_model.py). Its DC level agrees with a
+       bench within 3 mV at two designs ("Sizing equations", section 3). The
+       access bench of sign-off starts every RBL and keeper opposite to the
+       data read (the access bench, not built yet).
    * - DR2
      - high
      - Sizing at one corner misses the skewed points. A p1 that reads a 1 at
@@ -46,9 +49,10 @@ array in CI.
      - The sizer reads corners and ranges from the limits copy and checks all
        20 PVT points. --corner only adds a point. Each row's limiting device
        and point are printed (section 3).
-     - Sizer unit tests with two points that swap severity, in both orders, and
-       a bench run at each row's limiting point (the sizer and the benches, not
-       built yet).
+     - Unit tests with two points that swap severity, in both orders
+       (tests/test_model.py). The characterisation and the equations cover all
+       20 points. The bench run at each row's limiting point waits for the
+       sizer.
    * - DR3
      - high
      - The read-access estimate assumed an ideal word line and no keeper. With
@@ -57,9 +61,11 @@ array in CI.
      - The access model includes word-line slew, the keeper fight and the gate
        load. The design file records driver strength and keeper size, and row 2
        is treated as tight (sections 1.3, 3.2).
-     - The sizer's comparison with the access bench at ss, -40 C, 1.62 V
-       reading a 1, and unit cases with the worst point at -40 C and at 125 C
-       (the sizer and the access bench, not built yet).
+     - The equations against a schematic-level read bench at ss, -40 C,
+       1.62 V reading a 1 (2.3 % and 3.4 % fast at two designs, gosport
+       validate of 2026-12-24), and unit cases with the worst point at -40 C
+       and at 125 C (tests/test_model.py). The sign-off access bench is not
+       built yet.
    * - DR4
      - high
      - Faults that repeat whole rows put the CI estimate at 82 to 93 minutes on
@@ -134,6 +140,47 @@ array in CI.
      - The closing signoff run of every issue, today DRC, LVS and extraction of
        the pair tile and the array, and the flow minutes recorded with each
        issue.
+   * - DR11
+     - high
+     - On the extracted array with every pair device at the minimum, a static
+       keeper of 0.42/1.0 um devices holds RBL at 0.40 to 0.44 V on a read of
+       1 at ss, -40 C, 1.62 V, and a 0.42/8 um keeper lets RBL rise but delays
+       Q past 3 ns through its gate load.
+     - p1, the AND-NOR devices and the keeper are sized together, with the
+       keeper's gate load in the data-out delay. The gated keeper, off while
+       any RSEL is high, is chosen by the numbers of "Keeper choice from the
+       sizing": no static keeper from 0.15 to 8 um meets both the keeper rule
+       and 1.5 ns, while the gated minimum keeper reads in 1.238 ns at its
+       worst point (sections 1.3, 3.3).
+     - tests/test_model_data.py repeats the stall of the 0.42/1.0 um keeper
+       and the read of the gated one. The read of a 1 and the keeper level are
+       compared with benches at the all-minimum design and at doubled read
+       devices ("Sizing equations", section 3).
+   * - DR16
+     - medium
+     - A read of 1 after a read of 1 from another pair dips RBL through the new
+       pair's n1/n2 stack while its X is still high. With n1 to n4 at three
+       times p1 the dip crosses the data-out trip point.
+     - The equations compute the dip and require it to stay above the first
+       data-out inverter's trip point (section 3.2).
+     - tests/test_model_data.py: n1 to n4 at 1.26 um against p1 at 0.42 um
+       with buf_1 word lines fails the check at ss, 1.62 V, 125 C, and the
+       minimum stack passes. At that design the equations give 0.778 V and the
+       bench 0.777 V ("Sizing equations", section 3). The pattern bench's
+       reads of 1 after 1 wait for the pattern bench.
+   * - gated keeper
+     - medium
+     - The gated keeper's enables come from the OR of the RSEL bits through two
+       gate levels, so they switch near the rising RWL. With buf_2 word-line
+       drivers and the minimum pair the nfet enable (nor4
+       output) crosses between 189 ps before and 69 ps after RWL, the pfet
+       enable (or4 output) 121 to 251 ps after it, so a read of 0 from idle
+       meets the keeper for part of its swing.
+     - The enable edges enter the read cases of the equations as timed edges,
+       and the keeper rule is judged with the keeper disabled during reads.
+     - The read benches of "Sizing equations", section 3, carry the or4_1,
+       or4 and nor4 enable tree, and the read of 0 from idle agrees within
+       7.2 %. The top block's DRC and LVS wait for the data-out leaf.
 
 2. Second review cases
 ======================
@@ -152,12 +199,15 @@ open stays in this table until the part that carries its rule is built.
      - run
    * - 1, a read of 0 right after a read of 1 in the same pair, with RWL0
        falling and RWL1 rising on one edge
-     - not built yet
+     - equations built, access bench not built yet
      - The access bench reads a 0 right after a read of 1 from the other word
-       of the same pair. The sizer's falling RBL term includes the rise of X.
+       of the same pair. The sizing equations time the rise of X before RBL
+       falls, in the same pair and from another pair.
      - review2_read_after_read.sp, ss, 1.62 V, run 2026-12-23. The read
        completes 3 ps later at -40 C and 26 ps later at 125 C than from idle
-       (section 3 of the study).
+       (section 3 of the study). The equations against the validation bench
+       at ss, 1.62 V, 125 C: 4.6 % and 7.5 % fast at two designs (gosport
+       validate, 2026-12-24).
    * - 2, back-to-back writes of opposite data to the two words of one pair,
        D and WSEL launched from one edge
      - still open and listed

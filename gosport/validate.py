@@ -205,7 +205,7 @@ def render_table(rows):
              "",
              ".. list-table::",
              "   :header-rows: 1",
-             "   :widths: 22 12 12 9 9 9 8 19",
+             "   :widths: 20 7 11 9 9 8 8 14 14",
              "",
              "   * - kind",
              "     - design",
@@ -214,7 +214,8 @@ def render_table(rows):
              "     - bench",
              "     - error",
              "     - within",
-             "     - deck"]
+             "     - deck",
+             "     - run"]
     for row in rows:
         unit = row["unit"]
         lines += [f"   * - {row['kind']}",
@@ -224,7 +225,8 @@ def render_table(rows):
                   f"     - {_show(row['simulated'], unit)}",
                   f"     - {row['error']}",
                   f"     - {'yes' if row['within'] else 'no, listed miss'}",
-                  f"     - {Path(row['deck']).name}"]
+                  f"     - {row['deck']}",
+                  f"     - {row['run']}"]
     return "\n".join(lines) + "\n"
 
 

@@ -9,8 +9,12 @@ The commands are run from the repository root.
 | Command      | Action                                                                                        |
 |--------------|-----------------------------------------------------------------------------------------------|
 | `make`       | installs gosport, builds the netlists and layout of rf16x16 and signs the block off           |
-| `make test`  | runs the same build, then `python3 -m pytest -q tests` and `signoff run signoff/rf16x16.toml` |
+| `make test`  | runs the same build and the characterisation, then `python3 -m pytest -q tests` and `signoff run signoff/rf16x16.toml` |
+| `make char`  | characterises the devices and kit cells at the 20 PVT points into `build/char/`               |
+| `make cellcap` | extracts the pair tile's wiring and diffusion into `designs/cellcap.json`                   |
 | `make clean` | removes `build/`                                                                              |
+
+The sizing equations are compared with schematic-level benches by `python3 -m gosport validate`, which writes `designs/validation.json` and the table of `doc/sizing.rst`.
 
 The number of parallel signoff jobs is set from the free memory, because each whole-array ngspice run holds about 2.6 GB. It can be given as `make JOBS=N`.
 
@@ -24,7 +28,7 @@ The following tools must be installed and on `PATH`.
 
 | Tool        | Use                                            |
 |-------------|------------------------------------------------|
-| Python 3.11 | gosport itself, with Jinja2 and pytest         |
+| Python 3.11 | gosport itself, with Jinja2, NumPy and pytest  |
 | Magic       | layout of the pair cell and array              |
 | Netgen      | signoff checks                                 |
 | ngspice     | signoff checks                                 |
@@ -43,4 +47,6 @@ The pair tile and the 16x16 bit array are drawn, and both are clean in DRC, matc
 | bit array, as drawn        | 95.29 um by 46.49 um (4430 um²)                 |
 | area per bit (row 1)       | 17.3 um², against a limit of 20 um²             |
 
-The drawn array is 0.125 um larger than the abutted tiles on each side, where the p-tap implant passes the edge. Every row, cell and fault not yet met or built is listed in `signoff/pending`.
+The drawn array is 0.125 um larger than the abutted tiles on each side, where the p-tap implant passes the edge.
+
+The characterisation of all 20 PVT points, the pair tile's extracted capacitances and the sizing equations are built. Every kind of predicted figure agrees with a schematic-level bench within 20 % on times and capacitance and 60 mV on voltages, at the all-minimum design and at doubled read devices (`gosport validate` of 2026-12-24, tabled in `doc/sizing.rst`). The equations chose the gated keeper, which reads the all-minimum pair in at most 1.238 ns over the 20 points (`doc/studies/keeper_choice.rst`, run of 2026-12-24). Every row, cell and fault not yet met or built is listed in `signoff/pending`.
