@@ -106,15 +106,15 @@ def test_sweep_grid_limit(tmp_path, offset, passes):
 # =============================================================================
 
 def test_clean_log():
-    characterise.check_log(CASES / "clean.log")
+    characterise.check_log(CASES / "clean_log.txt")
 
 
 @pytest.mark.parametrize("name, word", [
-    ("failed_measure.log", "failed"),
-    ("error.log",          "Error on line"),
-    ("no_vector.log",      "no such vector"),
-    ("no_convergence.log", "singular matrix"),
-    ("absent.log",         "no ngspice log"),
+    ("failed_measure_log.txt", "failed"),
+    ("error_log.txt",          "Error on line"),
+    ("no_vector_log.txt",      "no such vector"),
+    ("no_convergence_log.txt", "singular matrix"),
+    ("absent_log.txt",         "no ngspice log"),
 ])
 def test_log_refuses(name, word):
     with pytest.raises(DesignError, match=word):
