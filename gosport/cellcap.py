@@ -49,7 +49,7 @@ def run(design, design_path, out):
     if not os.path.isdir(folder):
         raise DesignError(f"output folder {os.path.dirname(out)} does not exist")
 
-    magic, magicrc = _tools()
+    magic, magicrc = layout.tools()
     schematic = read_schematic(SCHEMATIC)
     text, tile = _extract(design, design_path, magic, magicrc)
 
@@ -64,22 +64,8 @@ def run(design, design_path, out):
 
 
 # =============================================================================
-# Checks before any write
+# Schematic
 # =============================================================================
-
-def _tools():
-    magic = shutil.which("magic")
-    if magic is None:
-        raise DesignError("magic is not on PATH")
-
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DesignError("PDK_ROOT is not set")
-    magicrc = Path(root) / layout.MAGICRC
-    if not magicrc.is_file():
-        raise DesignError(f"missing {magicrc}")
-    return magic, magicrc
-
 
 def read_schematic(path):
     try:

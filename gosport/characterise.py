@@ -14,7 +14,7 @@ from pathlib import Path
 import jinja2
 
 from gosport import limits as limits_file
-from gosport.design import KIT, DesignError, atomic_write
+from gosport.design import KIT, DesignError, atomic_write, read_json
 
 PACKAGE      = Path(__file__).resolve().parent
 TEMPLATES    = PACKAGE / "templates"
@@ -874,33 +874,12 @@ CELL_KEYS  = ("loads_ff", "input_slew_ns", "input_ff", "rise", "fall",
 
 def load(path):
     path = os.fspath(path)
-    try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise DesignError(f"{path}: not UTF-8 text") from None
-    except OSError as error:
-        raise DesignError(f"{path}: {error.strerror or error}") from None
-
-    try:
-        data = json.loads(text, parse_constant=_refuse_constant)
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not valid JSON, {error.msg} at line "
-                          f"{error.lineno} column {error.colno}") from None
-    except ValueError as error:
-        raise DesignError(f"{path}: {error}") from None
-
+    data = read_json(path)
     try:
         check(data)
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
     return data
-
-
-def _refuse_constant(name):
-    raise ValueError(f"{name} is not a number")
 
 
 def check(data):

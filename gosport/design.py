@@ -55,6 +55,17 @@ class DesignError(Exception):
 
 def load(path):
     path = os.fspath(path)
+    data = read_json(path)
+    try:
+        check(data)
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
+    return data
+
+
+def read_json(path):
+    """A JSON file with no repeated key and no NaN or infinity, or a one-line reason."""
+    path = os.fspath(path)
     try:
         with open(path, encoding="utf-8") as stream:
             text = stream.read()
@@ -66,19 +77,13 @@ def load(path):
         raise DesignError(f"{path}: {error.strerror or error}") from None
 
     try:
-        data = json.loads(text, object_pairs_hook=_unique_keys,
+        return json.loads(text, object_pairs_hook=_unique_keys,
                           parse_constant=_refuse_constant)
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: not valid JSON, {error.msg} at line "
                           f"{error.lineno} column {error.colno}") from None
     except ValueError as error:
         raise DesignError(f"{path}: {error}") from None
-
-    try:
-        check(data)
-    except DesignError as error:
-        raise DesignError(f"{path}: {error}") from None
-    return data
 
 
 def _unique_keys(pairs):

@@ -23,7 +23,7 @@ def expected_cells(design):
 
 
 def run(design, design_path, build="build"):
-    magic, magicrc = _tools()
+    magic, magicrc = tools()
     cells = expected_cells(design)
 
     created = not os.path.isdir(build)
@@ -47,7 +47,7 @@ def run(design, design_path, build="build"):
 # Checks before any write
 # =============================================================================
 
-def _tools():
+def tools():
     magic = shutil.which("magic")
     if magic is None:
         raise DesignError("magic is not on PATH")

@@ -115,7 +115,7 @@ def plan(design_paths=None, cases=None):
 def run(design_paths=None, cases=None, jobs=None, out=RESULTS, table=TABLE, char=CHAR,
         limits_path=limits.LIMITS):
     limits_data = limits.load(limits_path)
-    cellcap = _load_json(CELLCAP)
+    cellcap = designs.read_json(CELLCAP)
     chars = Characterisation(char)
     runs = plan(design_paths, cases)
 
@@ -185,15 +185,6 @@ def default_jobs():
     if available is None:
         return 1
     return max(1, min(cores, available // RUN_MB))
-
-
-def _load_json(path):
-    try:
-        return json.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not valid JSON, {error.msg}") from None
 
 
 # =============================================================================

@@ -4,6 +4,8 @@
 
 import copy
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -28,3 +30,20 @@ def write_design(tmp_path, design_data):
         path.write_text(json.dumps(data, indent=2), encoding="utf-8")
         return path
     return write
+
+
+def gosport(arguments, environment=None):
+    """One run of the command line from the repository root."""
+    return subprocess.run(
+        [sys.executable, "-m", "gosport", *arguments],
+        cwd=REPO, capture_output=True, text=True, env=environment)
+
+
+def assert_refused(result, word):
+    """Exit status 2, one line on stderr naming the reason, nothing on stdout."""
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("gosport: ")
+    assert word in lines[0]
+    assert result.stdout == ""

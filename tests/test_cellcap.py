@@ -6,12 +6,11 @@ import copy
 import json
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
 
-from conftest import DESIGN, REPO
+from conftest import DESIGN, REPO, assert_refused, gosport
 from gosport import cellcap
 from gosport.design import DEVICES, DesignError
 
@@ -22,9 +21,7 @@ INTERNAL  = ["q0", "qb0", "q1", "qb1", "xp", "x", "xn0", "xn1", "rd0", "rd1"]
 
 
 def run(arguments, environment=None):
-    return subprocess.run(
-        [sys.executable, "-m", "gosport", "cellcap", *arguments],
-        cwd=REPO, capture_output=True, text=True, env=environment)
+    return gosport(["cellcap", *arguments], environment)
 
 
 def extract(design, out):
@@ -36,15 +33,6 @@ def extract(design, out):
 
 def work_folders():
     return set((REPO / "build").glob(".cellcap-*"))
-
-
-def assert_refused(result, word):
-    lines = result.stderr.splitlines()
-    assert result.returncode == 2, result.stderr
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("gosport: ")
-    assert word in lines[0]
-    assert result.stdout == ""
 
 
 def case(name):

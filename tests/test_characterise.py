@@ -7,12 +7,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, gosport
+from conftest import assert_refused as refused
 from gosport import characterise
 from gosport.design import DesignError
 
@@ -364,18 +364,11 @@ def test_load_missing(tmp_path):
 # =============================================================================
 
 def run_cli(arguments, environment=None):
-    return subprocess.run(
-        [sys.executable, "-m", "gosport", "characterise", *arguments],
-        cwd=REPO, capture_output=True, text=True, env=environment)
+    return gosport(["characterise", *arguments], environment)
 
 
 def assert_refused(result, word, out):
-    lines = result.stderr.splitlines()
-    assert result.returncode == 2, result.stderr
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("gosport: ")
-    assert word in lines[0]
-    assert result.stdout == ""
+    refused(result, word)
     assert not out.exists()
 
 

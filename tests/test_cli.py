@@ -4,31 +4,16 @@
 
 import json
 import os
-import subprocess
 import sys
 
 import pytest
 
-from conftest import DESIGN, REPO
-
-
-def run(arguments, environment=None):
-    return subprocess.run(
-        [sys.executable, "-m", "gosport", *arguments],
-        cwd=REPO, capture_output=True, text=True, env=environment)
+from conftest import DESIGN, REPO, assert_refused
+from conftest import gosport as run
 
 
 def layout_folders():
     return set((REPO / "build").glob(".layout-*"))
-
-
-def assert_refused(result, word):
-    lines = result.stderr.splitlines()
-    assert result.returncode == 2, result.stderr
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("gosport: ")
-    assert word in lines[0]
-    assert result.stdout == ""
 
 
 # =============================================================================
