@@ -873,13 +873,7 @@ CELL_KEYS  = ("loads_ff", "input_slew_ns", "input_ff", "rise", "fall",
 
 
 def load(path):
-    path = os.fspath(path)
-    data = read_json(path)
-    try:
-        check(data)
-    except DesignError as error:
-        raise DesignError(f"{path}: {error}") from None
-    return data
+    return read_json(path, check)
 
 
 def check(data):

@@ -54,17 +54,14 @@ class DesignError(Exception):
 # =============================================================================
 
 def load(path):
-    path = os.fspath(path)
-    data = read_json(path)
-    try:
-        check(data)
-    except DesignError as error:
-        raise DesignError(f"{path}: {error}") from None
-    return data
+    return read_json(path, check)
 
 
-def read_json(path):
-    """A JSON file with no repeated key and no NaN or infinity, or a one-line reason."""
+def read_json(path, rules=None):
+    """A JSON file with no repeated key and no NaN or infinity, or a one-line reason.
+
+    rules, when given, is called on the data and its reason gets the path.
+    """
     path = os.fspath(path)
     try:
         with open(path, encoding="utf-8") as stream:
@@ -77,13 +74,20 @@ def read_json(path):
         raise DesignError(f"{path}: {error.strerror or error}") from None
 
     try:
-        return json.loads(text, object_pairs_hook=_unique_keys,
+        data = json.loads(text, object_pairs_hook=_unique_keys,
                           parse_constant=_refuse_constant)
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: not valid JSON, {error.msg} at line "
                           f"{error.lineno} column {error.colno}") from None
     except ValueError as error:
         raise DesignError(f"{path}: {error}") from None
+
+    if rules is not None:
+        try:
+            rules(data)
+        except DesignError as error:
+            raise DesignError(f"{path}: {error}") from None
+    return data
 
 
 def _unique_keys(pairs):
