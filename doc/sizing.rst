@@ -114,8 +114,8 @@ section 3.
        capacitance to each of its source and drain
 
 Before the last of these the AND-NOR output X fell about 50 ps early, and the
-RBL dip of the DR16 probe was predicted 122 mV high. One design point takes
-about 1 s of processor time for every figure.
+RBL dip of the DR16 probe was predicted 122 mV high. All figures of one
+design at one point take about 1 s of processor time.
 
 2.1 Read bit line
 -----------------
