@@ -114,8 +114,9 @@ section 3.
        capacitance to each of its source and drain
 
 Before the last of these the AND-NOR output X fell about 50 ps early, and the
-RBL dip of the DR16 probe was predicted 122 mV high. All figures of one
-design at one point take about 1 s of processor time.
+RBL dip of the DR16 probe was predicted 122 mV high. All figures of the
+all-minimum design took 1.04 to 1.13 s of processor time at each of the four
+ss points (one timing run on 2026-12-24).
 
 2.1 Read bit line
 -----------------
