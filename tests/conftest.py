@@ -4,6 +4,7 @@
 
 import copy
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -47,3 +48,11 @@ def assert_refused(result, word):
     assert lines[0].startswith("gosport: ")
     assert word in lines[0]
     assert result.stdout == ""
+
+
+def python_only(tmp_path):
+    """An environment whose PATH holds python3 alone, so every other tool is missing."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "python3").symlink_to(sys.executable)
+    return dict(os.environ, PATH=str(folder))

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import DESIGN, REPO, assert_refused, gosport
+from conftest import DESIGN, REPO, assert_refused, gosport, python_only
 from gosport import cellcap
 from gosport.design import DEVICES, DesignError
 
@@ -270,10 +270,7 @@ def refused(tmp_path, environment, word):
 
 
 def test_without_magic(tmp_path):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "python3").symlink_to(sys.executable)
-    refused(tmp_path, dict(os.environ, PATH=str(folder)), "magic is not on PATH")
+    refused(tmp_path, python_only(tmp_path), "magic is not on PATH")
 
 
 def test_without_pdk_root(tmp_path):

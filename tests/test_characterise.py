@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from conftest import REPO, gosport
+from conftest import REPO, gosport, python_only
 from conftest import assert_refused as refused
 from gosport import characterise
 from gosport.design import DesignError
@@ -379,10 +379,7 @@ def test_cli_unknown_corner(tmp_path):
 
 
 def test_cli_without_ngspice(tmp_path):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "python3").symlink_to(sys.executable)
-    environment = dict(os.environ, PATH=str(folder))
+    environment = python_only(tmp_path)
     out = tmp_path / "out"
     result = run_cli(["--corner", "tt", "--out", str(out)], environment)
     assert_refused(result, "ngspice is not on PATH", out)
@@ -414,13 +411,11 @@ def test_cli_limits_of_another_kit(tmp_path):
 
 
 def fake_path(tmp_path, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "python3").symlink_to(sys.executable)
-    program = folder / "ngspice"
+    environment = python_only(tmp_path)
+    program = tmp_path / "bin" / "ngspice"
     program.write_text(f"#!{sys.executable}\n{body}")
     program.chmod(0o755)
-    return dict(os.environ, PATH=str(folder))
+    return environment
 
 
 @pytest.mark.parametrize("body, word", [

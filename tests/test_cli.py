@@ -3,12 +3,10 @@
 # =============================================================================
 
 import json
-import os
-import sys
 
 import pytest
 
-from conftest import DESIGN, REPO, assert_refused
+from conftest import DESIGN, REPO, assert_refused, python_only
 from conftest import gosport as run
 
 
@@ -99,10 +97,7 @@ def test_layout_refuses(tmp_path, case):
 # =============================================================================
 
 def test_layout_without_magic(tmp_path):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "python3").symlink_to(sys.executable)
-    environment = dict(os.environ, PATH=str(folder))
+    environment = python_only(tmp_path)
     build = tmp_path / "build"
     before = layout_folders()
 
