@@ -6,7 +6,6 @@ import copy
 import json
 import os
 import shutil
-import sys
 
 import pytest
 
