@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 DESIGN  ?= designs/rf16x16.json
+WIDE    ?= designs/rf_pair_wide.json
 SIGNOFF ?= signoff/rf16x16.toml
 STAMP   := build/.installed
 
@@ -37,11 +38,14 @@ $(STAMP): pyproject.toml
 # Build
 # =============================================================================
 
+# The reference-point tile is signed off beside the block's own
 netlist: install
 	$(PYTHON) -m gosport netlist $(DESIGN)
+	$(PYTHON) -m gosport netlist $(WIDE) --pair rf_pair_wide
 
 layout: install
 	$(PYTHON) -m gosport layout $(DESIGN)
+	$(PYTHON) -m gosport layout $(WIDE) --pair rf_pair_wide
 
 # Device and cell data of every corner, for the sizing equations
 char: install

@@ -14,7 +14,8 @@ test or run that covers it.
 The findings of "Design review of the architecture" are listed below. Section
 numbers refer to "gosport-sizer architecture". A test that belongs to a part not
 built yet is listed under that part. The parts built so far are the pair tile
-schematic and layout, the 16x16 bit array, gosport layout and netlist with their
+schematic and layout with its finger plans and area model, the 16x16 bit
+array, gosport layout and netlist with their
 input validation tests, DRC, LVS and extraction of the pair tile and the array
 in CI, the characterisation, the per-cell capacitance and the sizing equations
 with their comparison against schematic-level benches ("Sizing equations").
@@ -150,12 +151,57 @@ with their comparison against schematic-level benches ("Sizing equations").
        keeper's gate load in the data-out delay. The gated keeper, off while
        any RSEL is high, is chosen by the numbers of "Keeper choice from the
        sizing": no static keeper from 0.15 to 8 um meets both the keeper rule
-       and 1.5 ns, while the gated minimum keeper reads in 1.238 ns at its
+       and 1.5 ns, while the gated minimum keeper reads in 1.224 ns at its
        worst point (sections 1.3, 3.3).
      - tests/test_model_data.py repeats the stall of the 0.42/1.0 um keeper
        and the read of the gated one. The read of a 1 and the keeper level are
        compared with benches at the all-minimum design and at doubled read
        devices ("Sizing equations", section 3).
+   * - DR12
+     - high
+     - Width added to a read device added to the tile's height in both rows.
+       With p1 at 1.26 um and g5 to g8 and n1 to n4 at 0.84 um the first
+       tile was 24.8 um² per bit against 20.
+     - Devices are drawn as fingers in rows of fixed height, the ground rails
+       and taps are centred on the tile edges and shared, and gosport/tile.py
+       is the area model that the generator's placement comes from ("Pair tile
+       plan").
+     - tests/test_layout_geometry.py holds the area model to the drawn tile
+       and array within 0.5 % at the logic minimum, the reference point, a
+       wide-device and a long-access design, and with p1 and n1 to n4 moved
+       each way. Signoff checks DRC, LVS and extraction of rf_pair_wide, the
+       tile at the reference point, in every CI run.
+   * - DR13
+     - high
+     - A folded series stack fails LVS against a single wide stack, because
+       Netgen merges parallel devices and never series ones.
+     - The schematic template renders k separate stacks with their own inner
+       nodes from the finger plan that the layout draws.
+     - tests/test_netlist.py checks the k stacks and k inner nodes. Signoff's
+       LVS of rf_pair_wide, and LVS runs of 2026-12-24 on tiles with three
+       and four fingers in every fold group, outside CI.
+   * - DR14
+     - high
+     - A width between the row height and 0.84 um in a 0.42 um row can be
+       drawn neither as one finger nor as two.
+     - The design file carries the finger count and the row heights, and the
+       design check refuses a width that no finger plan can draw
+       ("Pair tile plan", section 2).
+     - tests/test_design.py refuses 0.6 um in a 0.42 um row at one and two
+       fingers and 0.425 um at one, and accepts 0.42 and 0.84 um.
+       tests/test_tile.py refuses p1 one finger past the largest that the
+       read stacks hold.
+   * - DR15
+     - medium
+     - Folding and shared rails alone put the reference point at 20.3 to 21.7
+       um² per bit.
+     - The storage gaps next to the bit-line and ground contacts shrink to the
+       contact rule, the write word-line via stacks move into the gate pad
+       band, the logic gates are placed at the 0.48 um pad pitch, and p1's
+       fingers sit over the read stacks' x gates and cost no width.
+     - The area model gives 19.77 um² per bit at the reference point and
+       14.48 at the logic minimum; signoff measured 14.48 on the drawn
+       minimum array (run of 2026-12-24).
    * - DR16
      - medium
      - A read of 1 after a read of 1 from another pair dips RBL through the new
@@ -168,6 +214,14 @@ with their comparison against schematic-level benches ("Sizing equations").
        minimum stack passes. At that design the equations give 0.778 V and the
        bench 0.777 V ("Sizing equations", section 3). The pattern bench's
        reads of 1 after 1 wait for the pattern bench.
+   * - DR17
+     - low
+     - Shared rails made the tile 5.47 um tall against two sc_hd rows of
+       5.44 um, so the driver column would drift off the array's rails.
+     - The tile is exactly 5.44 um tall, and the nfet and pfet rows may add
+       up to 0.875 um at most ("Pair tile plan", section 1).
+     - tests/test_tile.py refuses rows that would need a taller tile. The
+       top block's DRC and LVS wait for the top block.
    * - gated keeper
      - medium
      - The gated keeper's enables come from the OR of the RSEL bits through two

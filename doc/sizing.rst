@@ -82,7 +82,11 @@ for every net, the drain and source area, perimeter and width of the devices of
 each type on it. Magic's sky130 extraction leaves junction capacitance to the
 device models, so the equations add it from the characterised coefficients.
 For widths other than the extracted ones the area is scaled with the width,
-and the perimeter grows by twice the added width.
+and the perimeter grows by twice the added width. The committed file is
+extracted from the design of one finger a device. A folded design can't be
+extracted by ``gosport cellcap`` yet, because its parallel fingers map onto
+the schematic in more than one way, so its junctions are scaled from the
+one-finger tile.
 
 2. Equations
 ============
@@ -225,9 +229,10 @@ Both designs share designs/cellcap.json, so the scaling of the extracted
 junctions to other widths is not tested here. The RBL capacitance study
 ("gosport-sizer architecture", section 7.1) will test it against supply power.
 
-The comparisons below were made by ``gosport validate -j 7`` on 2026-12-24,
-with the characterisation of that day. Every comparison lies within its
-tolerance. The reads are predicted 0.1 to 7.5 % fast, which the sizer's 10 %
-guard band on times covers.
+The comparisons below were made by ``gosport validate -j 6`` on 2026-12-24,
+with the characterisation of that day and designs/cellcap.json of the tile in
+"Pair tile plan". Every comparison lies within its tolerance. The reads are
+predicted 0.8 to 8.7 % fast, which the sizer's 10 % guard band on times
+covers.
 
 .. include:: sizing_validation.rst

@@ -147,9 +147,13 @@ def _environment():
 
 def schematic(design):
     """Devices and ports of the pair schematic rendered for this design."""
+
+    # The estimate keeps one device of total width per schematic device,
+    # because cellcap names its diffusion by those devices.
+    devices = {name: dict(device, fingers=1) for name, device in design["devices"].items()}
     try:
         text = _environment().get_template("rf_pair.spice.j2").render(
-            source="", cell=PAIR, devices=design["devices"])
+            source="", cell=PAIR, devices=devices)
     except jinja2.TemplateError as error:
         raise DesignError(f"rf_pair.spice.j2: {error}") from None
     return parse_netlist(text, "rf_pair.spice.j2", SCHEMATIC_KEYS)

@@ -12,7 +12,7 @@ import tempfile
 from collections import namedtuple
 from pathlib import Path
 
-from gosport import layout
+from gosport import layout, netlist
 from gosport.design import DesignError, atomic_write
 from gosport.netlist import PAIR, REPO, source_name
 
@@ -50,7 +50,7 @@ def run(design, design_path, out):
         raise DesignError(f"output folder {os.path.dirname(out)} does not exist")
 
     magic, magicrc = layout.tools()
-    schematic = read_schematic(SCHEMATIC)
+    schematic = _schematic(design, design_path)
     text, tile = _extract(design, design_path, magic, magicrc)
 
     extracted = parse_netlist(text, f"extracted {PAIR}.spice", EXTRACTED_KEYS)
@@ -66,6 +66,14 @@ def run(design, design_path, out):
 # =============================================================================
 # Schematic
 # =============================================================================
+
+# Rendered from the design itself, since a folded design has more devices
+# than the committed schematic
+def _schematic(design, design_path):
+    with tempfile.TemporaryDirectory(prefix="gosport-cellcap-") as folder:
+        path = netlist.render(design, design_path, folder, PAIR)[0]
+        return read_schematic(path)
+
 
 def read_schematic(path):
     try:
@@ -380,7 +388,8 @@ class _Search:
 def check_sizes(design, devices):
     for schematic_name, device in devices.items():
         name = schematic_name[1:]
-        drawn = design["devices"][name]
+        drawn = dict(design["devices"][name.split("_")[0]])
+        drawn["w"] /= drawn.get("fingers", 1)
         for key in ("w", "l"):
             if abs(device.size[key] - drawn[key]) > SIZE_UM:
                 raise DesignError(f"device {name} is extracted with {key}="

@@ -23,6 +23,8 @@ def parser():
     command.add_argument("design", metavar="DESIGN", help="design JSON file")
     command.add_argument("--out", default="cells", metavar="DIR",
                          help="output folder (default: cells)")
+    command.add_argument("--pair", metavar="NAME",
+                         help="render only the pair tile, under this cell name")
 
     # layout
     command = commands.add_parser(
@@ -30,6 +32,8 @@ def parser():
     command.add_argument("design", metavar="DESIGN", help="design JSON file")
     command.add_argument("--build", default="build", metavar="DIR",
                          help="build folder (default: build)")
+    command.add_argument("--pair", metavar="NAME",
+                         help="draw only the pair tile, under this cell name")
 
     # characterise
     command = commands.add_parser(
@@ -80,12 +84,20 @@ def main(argv=None):
 
 def _netlist(arguments):
     data = design.load(arguments.design)
-    return netlist.render(data, arguments.design, arguments.out)
+    return netlist.render(data, arguments.design, arguments.out,
+                          _pair_name(arguments.pair))
 
 
 def _layout(arguments):
     data = design.load(arguments.design)
-    return layout.run(data, arguments.design, arguments.build)
+    return layout.run(data, arguments.design, arguments.build,
+                      _pair_name(arguments.pair))
+
+
+def _pair_name(name):
+    if name is not None and not design.BLOCK_NAME.fullmatch(name):
+        raise design.DesignError(f"pair {name!r} is not a cell name")
+    return name
 
 
 def _characterise(arguments):

@@ -9,11 +9,13 @@ import os
 import re
 import tempfile
 
-FORMAT     = 2
-KIT        = "sky130"
-MIN_WIDTH  = 0.42
-MIN_LENGTH = 0.15
-GRID_NM    = 5
+FORMAT      = 3
+KIT         = "sky130"
+MIN_WIDTH   = 0.42
+MIN_LENGTH  = 0.15
+GRID_NM     = 5
+MAX_FINGERS = 4
+MAX_ROW     = 1.0
 
 # Largest sizes the generators and the characterisation cover
 MAX_PAIR_WIDTH    = 4.0
@@ -22,8 +24,9 @@ MAX_PERIPH_WIDTH  = 8.0
 MAX_PERIPH_LENGTH = 8.0
 
 KEYS        = {"format", "kit", "block", "cell", "words", "bits", "rbl_split",
-               "vdd", "note", "devices", "periphery"}
-DEVICE_KEYS = {"type", "w", "l"}
+               "vdd", "note", "tile", "devices", "periphery"}
+DEVICE_KEYS = {"type", "w", "l", "fingers"}
+ROWS        = {"nfet": "nfet_row", "pfet": "pfet_row"}
 CELLS       = ("andnor-pair",)
 SPLITS      = (1, 2, 4)
 BUFFERS     = tuple(f"sky130_fd_sc_hd__buf_{drive}" for drive in (1, 2, 4, 8, 16))
@@ -41,6 +44,13 @@ DEVICES = {
     "g5": "nfet", "g6": "nfet", "g7": "nfet", "g8": "nfet",
     "p1": "pfet", "n1": "nfet", "n2": "nfet", "n3": "nfet", "n4": "nfet",
 }
+
+# Devices that the tile draws in one finger, and groups folded alike
+STORAGE = ("pu0", "pd0", "pu1", "pd1", "wa0", "wa0b",
+           "pu2", "pd2", "pu3", "pd3", "wa1", "wa1b")
+FOLDS   = (("g5", "g6", "g7", "g8"),
+           ("n1", "n2", "n3", "n4"),
+           ("g1", "g2", "g3", "g4"))
 
 BLOCK_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -141,6 +151,8 @@ def check(data):
     if "note" in data and not isinstance(data["note"], str):
         raise DesignError("note is not text")
 
+    rows = _check_tile(data.get("tile"))
+
     devices = data.get("devices")
     if not isinstance(devices, dict):
         raise DesignError("devices is not an object")
@@ -160,8 +172,92 @@ def check(data):
             raise DesignError(f"device {name}: type {kind} "
                               f"should be {DEVICES[name]}")
         _check_size(f"device {name}", device, MAX_PAIR_WIDTH, MAX_PAIR_LENGTH)
+        _check_fingers(name, device, rows[kind])
+    _check_folds(devices)
 
     _check_periphery(data.get("periphery"))
+
+    # the tile module needs DesignError from here, so it is imported late
+    from gosport import tile
+    tile.check(data)
+
+
+# =============================================================================
+# Finger plans
+# =============================================================================
+
+def _check_tile(tile):
+    """Diffusion row heights of the pair tile in nm, by device type."""
+    if not isinstance(tile, dict):
+        raise DesignError("tile is not an object")
+    _known_keys(tile, set(ROWS.values()), "tile")
+
+    rows = {}
+    for kind, key in ROWS.items():
+        if key not in tile:
+            raise DesignError(f"tile {key} is missing")
+        height = _nanometres(f"tile {key}", "height", tile[key])
+        if height < _nm(MIN_WIDTH):
+            raise DesignError(f"tile {key}: height {tile[key]} um is below "
+                              f"the minimum of {MIN_WIDTH} um")
+        if height > _nm(MAX_ROW):
+            raise DesignError(f"tile {key}: height {tile[key]} um is past "
+                              f"the largest of {MAX_ROW} um")
+        rows[kind] = height
+    return rows
+
+
+def _check_fingers(name, device, row):
+    where = f"device {name}"
+    if "fingers" not in device:
+        raise DesignError(f"{where}: fingers is missing")
+    count = device["fingers"]
+    if not _is_int(count) or not 1 <= count <= MAX_FINGERS:
+        raise DesignError(f"{where}: fingers {count!r} is not a whole number "
+                          f"from 1 to {MAX_FINGERS}")
+    if name in STORAGE and count != 1:
+        raise DesignError(f"{where}: fingers {count}, but storage devices "
+                          "are drawn in one finger")
+
+    width = _nm(device["w"])
+    if all(_finger_fault(width, plan, row) for plan in range(1, MAX_FINGERS + 1)):
+        raise DesignError(f"{where}: width {device['w']} um is no finger plan "
+                          f"in a {_um(row)} um row")
+
+    fault = _finger_fault(width, count, row)
+    finger = _um(width // count)
+    split = f"width {device['w']} um in {count} finger{'s' if count > 1 else ''}"
+    if fault == "grid":
+        raise DesignError(f"{where}: {split} is off the {GRID_NM / 1000} um grid")
+    if fault == "narrow":
+        raise DesignError(f"{where}: {split} makes fingers of {finger} um, "
+                          f"below the minimum of {MIN_WIDTH} um")
+    if fault == "tall":
+        raise DesignError(f"{where}: {split} makes fingers of {finger} um, "
+                          f"taller than the {_um(row)} um row")
+
+
+def _finger_fault(width, count, row):
+    """Why width in nm can't be drawn as count fingers in a row, or None."""
+    finger, rest = divmod(width, count)
+    if rest or finger % GRID_NM:
+        return "grid"
+    if finger < _nm(MIN_WIDTH):
+        return "narrow"
+    if finger > row:
+        return "tall"
+    return None
+
+
+def _check_folds(devices):
+    for group in FOLDS:
+        first = group[0]
+        for name in group[1:]:
+            if devices[name]["fingers"] != devices[first]["fingers"]:
+                raise DesignError(
+                    f"device {name}: fingers {devices[name]['fingers']} is not "
+                    f"{first}'s {devices[first]['fingers']}, and "
+                    f"{group[0]} to {group[-1]} fold together")
 
 
 def _check_periphery(periphery):
@@ -217,22 +313,36 @@ def _check_size(where, device, max_width, max_length):
     for key, label, minimum, maximum in (("w", "width", MIN_WIDTH, max_width),
                                          ("l", "length", MIN_LENGTH, max_length)):
         value = device.get(key)
-        if not _is_number(value):
-            raise DesignError(f"{where}: {label} {value!r} is not a number")
-
-        # Sizes are compared in whole nanometres to avoid float noise at
-        # the minimum, so 0.42 passes and 0.41 fails.
-        nanometres = value * 1000
-        rounded = round(nanometres)
-        if abs(nanometres - rounded) > 1e-6 or rounded % GRID_NM:
-            raise DesignError(f"{where}: {label} {value} um is off "
-                              f"the {GRID_NM / 1000} um grid")
-        if rounded < round(minimum * 1000):
+        rounded = _nanometres(where, label, value)
+        if rounded < _nm(minimum):
             raise DesignError(f"{where}: {label} {value} um is below "
                               f"the minimum of {minimum} um")
-        if rounded > round(maximum * 1000):
+        if rounded > _nm(maximum):
             raise DesignError(f"{where}: {label} {value} um is past "
                               f"the largest drawn and characterised, {maximum} um")
+
+
+def _nanometres(where, label, value):
+    """A size in um as whole nanometres on the grid."""
+    if not _is_number(value):
+        raise DesignError(f"{where}: {label} {value!r} is not a number")
+
+    # Sizes are compared in whole nanometres to avoid float noise at
+    # the minimum, so 0.42 passes and 0.41 fails.
+    nanometres = value * 1000
+    rounded = round(nanometres)
+    if abs(nanometres - rounded) > 1e-6 or rounded % GRID_NM:
+        raise DesignError(f"{where}: {label} {value} um is off "
+                          f"the {GRID_NM / 1000} um grid")
+    return rounded
+
+
+def _nm(value):
+    return round(value * 1000)
+
+
+def _um(nanometres):
+    return nanometres / 1000
 
 
 def _known_keys(entry, allowed, where):

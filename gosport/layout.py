@@ -8,6 +8,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from gosport import tile
 from gosport.design import DesignError, atomic_write
 from gosport.netlist import PAIR, array_name
 
@@ -18,19 +19,22 @@ DONE        = "gosport-layout: done"
 FOLDERS     = {"mag": ".mag", "gds": ".gds"}
 
 
-def expected_cells(design):
+def expected_cells(design, pair=None):
+    if pair is not None:
+        return [pair]
     return [PAIR, array_name(design)]
 
 
-def run(design, design_path, build="build"):
+def run(design, design_path, build="build", pair=None):
+    """Draw the pair tile and array, or with pair the tile alone under that name."""
     magic, magicrc = tools()
-    cells = expected_cells(design)
+    cells = expected_cells(design, pair)
 
     created = not os.path.isdir(build)
     os.makedirs(build, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build)).resolve()
     try:
-        _write_scripts(design, work)
+        _write_scripts(design, work, pair)
         _run_magic(magic, magicrc, work, cells)
         _collect(work, build)
     except BaseException:
@@ -68,9 +72,10 @@ def tools():
 # Scripts
 # =============================================================================
 
-def _write_scripts(design, work):
+def _write_scripts(design, work, pair=None):
     lines = [
-        f"set design(pair) {PAIR}",
+        f"set design(pair) {pair or PAIR}",
+        f"set design(tile_only) {int(pair is not None)}",
         f"set design(array) {array_name(design)}",
         f"set design(words) {design['words']}",
         f"set design(bits) {design['bits']}",
@@ -79,6 +84,8 @@ def _write_scripts(design, work):
     for name, device in design["devices"].items():
         lines.append(f"set design(w,{name}) {device['w']}")
         lines.append(f"set design(l,{name}) {device['l']}")
+        lines.append(f"set design(fingers,{name}) {device.get('fingers', 1)}")
+    lines += tile.tcl(design)
     atomic_write(work / "params.tcl", "\n".join(lines) + "\n")
 
     # Magic stays at its prompt after a script, so quit explicitly

@@ -27,7 +27,8 @@ def source_name(design_path):
         return Path(design_path).as_posix()
 
 
-def render(design, design_path, out_dir="cells"):
+def render(design, design_path, out_dir="cells", pair=None):
+    """The pair tile and array netlists, or with pair the tile alone under that name."""
     # Files keep their trailing newline and block tags stay as written, so
     # a fresh render matches the committed cells byte for byte.
     environment = jinja2.Environment(
@@ -39,13 +40,16 @@ def render(design, design_path, out_dir="cells"):
     source = source_name(design_path)
 
     # Render everything before the first write
+    cell = pair or PAIR
     jobs = [
-        ("rf_pair.spice.j2", f"{PAIR}.spice",
-         {"source": source, "cell": PAIR, "devices": design["devices"]}),
-        ("rf_array.spice.j2", f"{array_name(design)}.spice",
-         {"source": source, "cell": array_name(design), "pair": PAIR,
-          "words": design["words"], "bits": design["bits"]}),
+        ("rf_pair.spice.j2", f"{cell}.spice",
+         {"source": source, "cell": cell, "devices": design["devices"]}),
     ]
+    if pair is None:
+        jobs.append(
+            ("rf_array.spice.j2", f"{array_name(design)}.spice",
+             {"source": source, "cell": array_name(design), "pair": PAIR,
+              "words": design["words"], "bits": design["bits"]}))
     rendered = []
     for template, name, variables in jobs:
         try:

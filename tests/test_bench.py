@@ -101,17 +101,22 @@ def test_estimate_diffusion_matched_by_net(tmp_path, cellcap):
 
 def test_estimate_diffusion_scaled_to_width(tmp_path, write_design):
     def wider(data):
-        data["devices"]["p1"]["w"] = 0.84
+        for name in ("p1", "n1", "n2", "n3", "n4"):
+            data["devices"][name].update(w=0.84, fingers=2)
     path = write_design(wider)
-    terminals, _, sizes = devices(render(tmp_path, "read1_idle", path))["p1"]
+    estimate = devices(render(tmp_path, "read1_idle", path))
+    terminals, _, sizes = estimate["p1"]
 
-    # p1 drains onto RBL (0.1344 um2, 1.48 um) and sources from VPWR (0.0735 um2, 0.77 um)
+    # The estimate draws each device once at its total width, whatever its fingers
+    assert sorted(estimate) == sorted(load(path)["devices"])
+
+    # p1 drains onto RBL (0.3213 um2, 2.37 um) and sources from VPWR (0.0693 um2, 0.75 um)
     assert terminals[0] == "RBL"
     assert sizes["w"] == 0.84
-    assert sizes["ad"] == pytest.approx(2 * 0.1344)
-    assert sizes["pd"] == pytest.approx(1.48 + 0.84)
-    assert sizes["as"] == pytest.approx(2 * 0.0735)
-    assert sizes["ps"] == pytest.approx(0.77 + 0.84)
+    assert sizes["ad"] == pytest.approx(2 * 0.3213)
+    assert sizes["pd"] == pytest.approx(2.37 + 0.84)
+    assert sizes["as"] == pytest.approx(2 * 0.0693)
+    assert sizes["ps"] == pytest.approx(0.75 + 0.84)
 
 
 def test_every_coupling_capacitor_once(tmp_path, cellcap):
@@ -248,14 +253,14 @@ def test_read_array_of_two_switched_rows(tmp_path):
 def test_periphery_drains(tmp_path):
     text = render(tmp_path, "read1_idle")
 
-    # Drain length of the tile: 0.2688 um2 over 0.84 um
+    # Drain length of the tile: 0.2394 um2 over 0.84 um
     line = next(line for line in logical_lines(text) if line.startswith("Xinv2p "))
     sizes = dict(field.split("=") for field in line.split()[6:])
     assert float(sizes["w"]) == 1.68
-    assert float(sizes["ad"]) == pytest.approx(0.32 * 1.68)
-    assert float(sizes["as"]) == pytest.approx(0.32 * 1.68)
-    assert float(sizes["pd"]) == pytest.approx(2 * (0.32 + 1.68))
-    assert float(sizes["ps"]) == pytest.approx(2 * (0.32 + 1.68))
+    assert float(sizes["ad"]) == pytest.approx(0.285 * 1.68)
+    assert float(sizes["as"]) == pytest.approx(0.285 * 1.68)
+    assert float(sizes["pd"]) == pytest.approx(2 * (0.285 + 1.68))
+    assert float(sizes["ps"]) == pytest.approx(2 * (0.285 + 1.68))
 
 
 def test_gated_keeper_and_its_loads(tmp_path):
@@ -266,7 +271,7 @@ def test_gated_keeper_and_its_loads(tmp_path):
                       "Xkne": ["rbl", "anyb", "knm"], "Xkn": ["knm", "rblb", "0"]}
     assert sum(line.startswith("Xanyload") for line in lines) == 15
     assert sum(line.startswith("Xanybload") for line in lines) == 15
-    assert "Cany any 0 30.7504f" in lines
+    assert "Cany any 0 29.3232f" in lines
 
 
 def test_static_keeper_is_an_inverter(tmp_path, write_design):

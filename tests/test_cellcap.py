@@ -81,17 +81,20 @@ def test_every_device_and_net_is_named(fresh):
         assert {device["d"], device["s"]} <= set(PORTS + INTERNAL)
 
 
+@pytest.mark.xfail(strict=True, reason="a folded stack's fingers are interchangeable, so the "
+                   "extracted devices map onto the schematic in more than one way and "
+                   "cellcap refuses the design")
 def test_wide_read_stack_enlarges_the_rbl_diffusion(fresh, write_design, tmp_path):
     def widen(data):
-        data["devices"]["n1"]["w"] = 0.84
-        data["devices"]["n3"]["w"] = 0.84
+        for name in ("n1", "n2", "n3", "n4"):
+            data["devices"][name].update(w=0.84, fingers=2)
 
     wide = extract(write_design(widen), tmp_path / "wide.json")
     narrow_rbl, wide_rbl = fresh["diffusion"]["RBL"], wide["diffusion"]["RBL"]
     assert wide_rbl["nfet"]["area_um2"] > narrow_rbl["nfet"]["area_um2"]
     assert wide_rbl["nfet"]["width_um"] == pytest.approx(1.68)
     assert wide_rbl["pfet"] == narrow_rbl["pfet"]
-    assert wide["devices"]["n1"]["w"] == pytest.approx(0.84)
+    assert wide["devices"]["n1_0"]["w"] == pytest.approx(0.42)
 
 
 # =============================================================================

@@ -57,6 +57,14 @@ def width_041(data):
     data["devices"]["g2"]["w"] = 0.41
 
 
+def no_tile(data):
+    del data["tile"]
+
+
+def width_06(data):
+    data["devices"]["n2"]["w"] = 0.6
+
+
 CASES = {
     "missing":    (missing,            "no such file"),
     "unparsable": (unparsable,         "not valid JSON"),
@@ -64,6 +72,8 @@ CASES = {
     "format 1":   (changed(format_1),  "format 1"),
     "kit nokit":  (changed(kit_nokit), "kit 'nokit'"),
     "width 0.41": (changed(width_041), "device g2: width 0.41"),
+    "no tile":    (changed(no_tile),   "tile is not an object"),
+    "width 0.6":  (changed(width_06),  "device n2: width 0.6 um is no finger plan in a 0.42 um row"),
 }
 
 
@@ -90,6 +100,31 @@ def test_layout_refuses(tmp_path, case):
     assert_refused(result, word)
     assert not build.exists()
     assert layout_folders() == before
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+@pytest.mark.parametrize("name", ["1tile", "rf pair", ""])
+def test_pair_name_refused(tmp_path, command, name):
+    place = "--out" if command == "netlist" else "--build"
+    result = run([command, "designs/rf16x16.json", place, str(tmp_path / "out"),
+                  "--pair", name])
+    assert_refused(result, "is not a cell name")
+    assert not (tmp_path / "out").exists()
+
+
+def test_netlist_pair_writes_the_tile_alone(tmp_path):
+    result = run(["netlist", "designs/rf16x16.json", "--out", str(tmp_path),
+                  "--pair", "rf_pair_copy"])
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["rf_pair_copy.spice"]
+    assert ".subckt rf_pair_copy " in (tmp_path / "rf_pair_copy.spice").read_text()
+
+
+def test_layout_pair_draws_the_tile_alone(tmp_path):
+    result = run(["layout", "designs/rf16x16.json", "--build", str(tmp_path),
+                  "--pair", "rf_pair_copy"])
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["rf_pair_copy.gds"]
 
 
 # =============================================================================

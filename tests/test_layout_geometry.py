@@ -2,6 +2,7 @@
 # test_layout_geometry.py  tile and array outlines from the generator
 # =============================================================================
 
+import json
 import subprocess
 import sys
 
@@ -9,8 +10,10 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO
+from gosport import design, tile
 
 BOUNDARY = (235, 4)
+WIDE     = REPO / "designs" / "rf_pair_wide.json"
 
 
 def draw(design, build):
@@ -64,30 +67,72 @@ def test_array_is_an_exact_abutment_of_tiles(default_gds):
 
 
 # =============================================================================
-# Sizes from the design file
+# Area model against the drawn tile
 # =============================================================================
 
-# The widest nfet and the widest pfet set the row heights, in either order
-@pytest.mark.parametrize("nfets, pfets", [((0.84, 0.6), (0.5, 0.64)), ((0.6, 0.84), (0.64, 0.5))])
-def test_widest_devices_raise_the_tile(default_gds, write_design, tmp_path, nfets, pfets):
-    def widen(data):
-        data["devices"]["n2"]["w"], data["devices"]["g5"]["w"] = nfets
-        data["devices"]["p1"]["w"], data["devices"]["pu0"]["w"] = pfets
-
-    width, height = tile_size(default_gds)
-    wide_width, wide_height = tile_size(draw(write_design(widen), tmp_path / "wide"))
-    assert wide_width == pytest.approx(width, abs=1e-6)
-    assert wide_height == pytest.approx(height + 2 * (0.42 + 0.22), abs=1e-6)
+def reference(data):
+    wide = json.loads(WIDE.read_text(encoding="utf-8"))
+    data["devices"] = wide["devices"]
 
 
-# The longer device of a shared column sets its pitch, in either order
-@pytest.mark.parametrize("first, second", [(0.6, 0.35), (0.35, 0.6)])
-def test_longest_access_device_widens_the_tile(default_gds, write_design, tmp_path, first, second):
-    def lengthen(data):
-        data["devices"]["wa0"]["l"] = first
-        data["devices"]["wa1"]["l"] = second
+# Wider rows, every fold group folded, p1 in four fingers
+def wide_devices(data):
+    data["tile"] = {"nfet_row": 0.455, "pfet_row": 0.42}
+    for name in tile.ANDNOR_N + tile.READ_N:
+        data["devices"][name].update(w=0.91, fingers=2)
+    data["devices"]["pd0"]["w"] = 0.455
+    data["devices"]["p1"].update(w=1.68, fingers=4)
 
-    width, height = tile_size(default_gds)
-    long_width, long_height = tile_size(draw(write_design(lengthen), tmp_path / "long"))
-    assert long_height == pytest.approx(height, abs=1e-6)
-    assert long_width == pytest.approx(width + 0.45, abs=1e-6)
+
+def long_access(data):
+    data["devices"]["wa0"]["l"] = 0.6
+    data["devices"]["wa1"]["l"] = 0.35
+
+
+def p1_up(data):
+    reference(data)
+    data["devices"]["p1"].update(w=1.68, fingers=4)
+
+
+def p1_down(data):
+    reference(data)
+    data["devices"]["p1"].update(w=0.84, fingers=2)
+
+
+def stacks_up(data):
+    reference(data)
+    for name in tile.READ_N:
+        data["devices"][name].update(w=1.26, fingers=3)
+
+
+# one read stack a word holds two p1 fingers at most here
+def stacks_down(data):
+    reference(data)
+    for name in tile.READ_N:
+        data["devices"][name].update(w=0.42, fingers=1)
+    data["devices"]["p1"].update(w=0.84, fingers=2)
+
+
+def extent(gds, name):
+    layout = db.Layout()
+    layout.read(str(gds / f"{name}.gds"))
+    return layout.cell(name).dbbox()
+
+
+@pytest.mark.parametrize("change", [None, reference, wide_devices, long_access,
+                                    p1_up, p1_down, stacks_up, stacks_down],
+                         ids=["minimum", "reference", "wide", "long_access",
+                              "p1_up", "p1_down", "stacks_up", "stacks_down"])
+def test_area_model_matches_drawn_tile(write_design, tmp_path, change):
+    path = write_design(change)
+    model = tile.area(design.load(path))
+    gds = draw(path, tmp_path / "build")
+
+    width, height = tile_size(gds)
+    assert width == pytest.approx(model["tile_width_um"], rel=0.005)
+    assert height == pytest.approx(model["tile_height_um"], rel=0.005)
+
+    box = extent(gds, "rf16x16_array")
+    assert box.width() == pytest.approx(model["array_width_um"], rel=0.005)
+    assert box.height() == pytest.approx(model["array_height_um"], rel=0.005)
+    assert box.width() * box.height() / 256 == pytest.approx(model["per_bit_um2"], rel=0.005)

@@ -14,7 +14,8 @@ specification.
 ======
 
 ``python3 doc/studies/keeper_choice.py`` was run on 2026-12-24 with the
-characterisation of that day (build/char, all five corners). It evaluates
+characterisation of that day (build/char, all five corners) and
+designs/cellcap.json of the tile in "Pair tile plan". It evaluates
 read access, the keeper margin (distance past the 20 % rule with the 3 sigma
 allowance) and the RBL dip margin at every point and prints the worst of each
 with its point.
@@ -45,41 +46,41 @@ switches.
    * - static, 0.42/1 um
      - 4.000 ns, tt 1.62 V -40 C
      - -800 mV, sf 1.98 V -40 C
-     - 504 mV
+     - 505 mV
    * - static, 0.42/2 um
-     - 2.317 ns, sf 1.62 V -40 C
+     - 2.309 ns, sf 1.62 V -40 C
      - -446 mV, sf 1.62 V -40 C
-     - 496 mV
+     - 497 mV
    * - static, 0.42/4 um
-     - 1.774 ns, ss 1.62 V -40 C
+     - 1.761 ns, ss 1.62 V -40 C
      - 268 mV, fs 1.62 V 125 C
-     - 493 mV
+     - 494 mV
    * - static, 0.42/8 um
-     - 1.868 ns, ss 1.62 V -40 C
+     - 1.856 ns, ss 1.62 V -40 C
      - 307 mV, fs 1.62 V 125 C
-     - 490 mV
+     - 492 mV
    * - gated, 0.42/0.15 um, or4_1 and nor4_1 enables
-     - 1.238 ns, ss 1.62 V -40 C
+     - 1.224 ns, ss 1.62 V -40 C
      - 344 mV, fs 1.62 V 125 C
-     - 488 mV
+     - 489 mV
    * - gated, with or4_2 and nor4_2
-     - 1.238 ns, ss 1.62 V -40 C
+     - 1.224 ns, ss 1.62 V -40 C
      - 344 mV
-     - 488 mV
+     - 489 mV
    * - gated, with or4_4 and nor4_4
-     - 1.238 ns, ss 1.62 V -40 C
+     - 1.224 ns, ss 1.62 V -40 C
      - 344 mV
-     - 488 mV
+     - 489 mV
 
 3. Choice
 =========
 
 No static keeper meets both rules with the minimum pair. Up to 2 um of length
 it holds RBL on the wrong side of the trip point, and from 4 um it passes the
-keeper rule but its gate load puts the access at 1.77 to 1.87 ns, against the
+keeper rule but its gate load puts the access at 1.76 to 1.86 ns, against the
 1.5 ns limit. This repeats finding DR11 of "Design review of the
 architecture" in the equations. The gated keeper of minimum devices reads in
-1.238 ns at its worst point and passes the keeper rule with 344 mV, the level
+1.224 ns at its worst point and passes the keeper rule with 344 mV, the level
 of p1 or the n1/n2 stack alone against the disabled keeper.
 
 rf16x16 therefore uses the gated keeper. The enable edges are placed against

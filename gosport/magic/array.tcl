@@ -2,10 +2,11 @@
 # array.tcl  bit array of pair tiles by abutment
 # =============================================================================
 
-# Pair row r holds words 2r and 2r+1; tiles repeat without mirroring, since
-# each tile carries a ground rail at both its edges.
+# Pair row r holds words 2r and 2r+1; tiles repeat without mirroring.  The
+# ground rails and taps centred on the tile edges overlap exactly where
+# rows meet.
 proc bit_array {name pair words bits tile} {
-    global col lev
+    global col plan
     lassign $tile width height
     load $name -force
     for {set row 0} {$row < $words / 2} {incr row} {
@@ -21,7 +22,7 @@ proc bit_array {name pair words bits tile} {
     # ports: bit lines at the lower edge, word lines at the left edge
     for {set column 0} {$column < $bits} {incr column} {
         set x0 [expr {$column * $width}]
-        foreach {port key} {WBL sc0 WBLB sc4 RBL tc4} {
+        foreach {port key} {WBL sc0 WBLB sc4 RBL rbl} {
             set x [expr {$x0 + $col($key)}]
             pin "$port\[$column\]" m2 [expr {$x - 0.07}] 0.4 [expr {$x + 0.07}] 0.54
         }
@@ -30,9 +31,9 @@ proc bit_array {name pair words bits tile} {
         set y0 [expr {$row * $height}]
         set even [expr {2 * $row}]
         set odd [expr {2 * $row + 1}]
-        foreach {port y} [list "WWL\[$even\]" $lev(nc) "RWL\[$even\]" $lev(b) \
-                              "WWL\[$odd\]" [expr {$height - $lev(nc)}] \
-                              "RWL\[$odd\]" [expr {$height - $lev(b)}]] {
+        foreach {port y} [list "WWL\[$even\]" $plan(lev,nc) "RWL\[$even\]" $plan(lev,b) \
+                              "WWL\[$odd\]" [expr {$height - $plan(lev,nc)}] \
+                              "RWL\[$odd\]" [expr {$height - $plan(lev,b)}]] {
             pin $port m3 0.1 [expr {$y0 + $y - 0.1}] 0.3 [expr {$y0 + $y + 0.1}]
         }
     }

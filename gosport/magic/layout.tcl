@@ -25,6 +25,8 @@ proc write_cell {name} {
 
 set extent [pair_tile $design(pair)]
 write_cell $design(pair)
-bit_array $design(array) $design(pair) $design(words) $design(bits) $extent
-write_cell $design(array)
+if {!$design(tile_only)} {
+    bit_array $design(array) $design(pair) $design(words) $design(bits) $extent
+    write_cell $design(array)
+}
 puts "gosport-layout: done"

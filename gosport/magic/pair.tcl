@@ -3,31 +3,27 @@
 # =============================================================================
 #
 # Word 0 is drawn in the lower row, word 1 in the upper row as its mirror
-# image, so the two rows share the VPWR rail and n-well in the middle and
-# every bit-line contact of the pair lies on one vertical line.  Bit lines and
-# supply straps run on metal 2, word lines on metal 3.
+# image, so the two rows share the VPWR rail and n-well in the middle.  The
+# ground rails and substrate taps lie on the tile's lower and upper edges,
+# centred on them, so each is shared with the neighbouring tile.  Positions
+# come from gosport/tile.py as the plan array; this file paints and wires
+# them.  Bit lines and supply straps run on metal 2, word lines on metal 3.
 
 # -----------------------------------------------------------------------------
 # Rules (um)
 # -----------------------------------------------------------------------------
 
-set rule(diff_end)     0.06
-set rule(diff_space)   0.27
-set rule(endcap)       0.13
-set rule(pc_to_diff)   0.19
-set rule(pc_to_pdiff)  0.235
-set rule(pc_level)     0.45
-set rule(tap)          0.31
+set rule(tap)          0.26
+set rule(tap_inset)    0.135
 set rule(well_pdiff)   0.18
-set rule(rail_m1)      0.33
+set rule(endcap)       0.13
+set rule(rail_m1)      0.17
 set rule(step)         0.075
+set rule(diff_end)     0.145
 
-# storage contact to gate edge, and bit-line contact to gate edge
-set rule(cell_gap)     0.265
-set rule(bit_gap)      0.315
-
-# AND-NOR and read stack contact to gate edge
-set rule(logic_gap)    0.175
+# write word-line via stacks: via 1 and via 2 clear of the bit-line vias
+set rule(wwl_via1)     0.35
+set rule(wwl_via2)     0.41
 
 # -----------------------------------------------------------------------------
 # Drawing primitives
@@ -43,6 +39,9 @@ proc on_grid {value} {
 
 # Row 1 is row 0 mirrored about the middle of the tile
 proc rect {layer x1 y1 x2 y2} {
+    if {$y1 > $y2} {
+        lassign [list $y2 $y1] y1 y2
+    }
     if {$::tile(flip)} {
         set low  [expr {$::tile(height) - $y2}]
         set y2   [expr {$::tile(height) - $y1}]
@@ -63,30 +62,32 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+proc lev {name} {
+    return $::plan(lev,$name)
+}
+
 # -----------------------------------------------------------------------------
 # Contacts and via stacks
 # -----------------------------------------------------------------------------
 
-# Diffusion contact with its local-interconnect pad
-proc diff_contact {type x low high} {
+# Diffusion contact with its li pad along y (1) or, next to a gate pad at
+# the lower level, along x (2) so that the pad keeps clear of it
+proc diff_contact {type x low high along} {
     rect $type [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
-    rect li [expr {$x - 0.085}] [expr {$low - 0.085}] \
-            [expr {$x + 0.085}] [expr {$high + 0.085}]
+    if {$along == 2} {
+        rect li [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
+    } else {
+        rect li [expr {$x - 0.085}] [expr {min($low, $high) - 0.085}] \
+                [expr {$x + 0.085}] [expr {max($low, $high) + 0.085}]
+    }
 }
 
-# Poly contact with its li pad along y or x; none leaves the pad to a bar
-# drawn over the contact later
-proc poly_contact {x y {along y}} {
+proc poly_contact {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] \
               [expr {$x + 0.135}] [expr {$y + 0.165}]
     square pc $x $y 0.085
-    if {$along eq "x"} {
-        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] \
-                [expr {$x + 0.165}] [expr {$y + 0.09}]
-    } elseif {$along eq "y"} {
-        rect li [expr {$x - 0.085}] [expr {$y - 0.17}] \
-                [expr {$x + 0.085}] [expr {$y + 0.17}]
-    }
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] \
+            [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
 proc mcon {x y} {
@@ -107,339 +108,104 @@ proc via2 {x y} {
     square m3 $x $y 0.165
 }
 
+# m1 wire of 0.14 um between two points on one line
+proc wire {layer x1 y1 x2 y2 {half 0.07}} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
 # -----------------------------------------------------------------------------
 # Diffusion strips
 # -----------------------------------------------------------------------------
 
-# A strip is a list of nodes and gates from left to right: node x contacted
-# and gate x length width.  Diffusion steps lie next to the narrower gate so
-# that the wider gate keeps its full overhang.
-proc strip {type contact base nodes gates} {
+# A strip is a list of items from left to right: node x contacted, gate
+# left length width, or pass left length width for diffusion with no gate.
+# The strip grows from anchor in the direction of sign.  Diffusion steps
+# lie next to the narrower gate so that the wider gate keeps its overhang.
+proc span {anchor sign width} {
+    return [list $anchor [expr {$anchor + $sign * $width}]]
+}
+
+proc strip {type contact anchor sign items} {
     global rule
-    array set edge {}
-    set count [llength $gates]
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $gates $index] x length width
-        set left  [expr {$x - $length / 2.0}]
-        set right [expr {$x + $length / 2.0}]
-        set edge($index,left) $left
-        set edge($index,right) $right
-        set edge($index,width) $width
-        rect $type $left $base $right [expr {$base + $width}]
+    set count [llength $items]
+    for {set index 1} {$index < $count} {incr index 2} {
+        lassign [lindex $items $index] kind left length width
+        lassign [span $anchor $sign $width] y1 y2
+        rect $type $left $y1 [expr {$left + $length}] $y2
     }
 
-    for {set index 0} {$index <= $count} {incr index} {
-        lassign [lindex $nodes $index] x contacted
+    for {set index 0} {$index < $count} {incr index 2} {
+        lassign [lindex $items $index] kind x contacted
         if {$index == 0} {
-            set from [expr {$x - 0.085 - $rule(diff_end)}]
-            set to $edge(0,left)
-            set wide $edge(0,width)
-            set narrow $wide
-        } elseif {$index == $count} {
-            set from $edge([expr {$count - 1}],right)
-            set to [expr {$x + 0.085 + $rule(diff_end)}]
-            set wide $edge([expr {$count - 1}],width)
-            set narrow $wide
+            lassign [lindex $items 1] kind left length width
+            set from [expr {$x - $rule(diff_end)}]
+            set to $left
+            set narrow $width
+            set wide $width
+        } elseif {$index == $count - 1} {
+            lassign [lindex $items [expr {$index - 1}]] kind left length width
+            set from [expr {$left + $length}]
+            set to [expr {$x + $rule(diff_end)}]
+            set narrow $width
+            set wide $width
         } else {
-            set before [expr {$index - 1}]
-            set from $edge($before,right)
-            set to $edge($index,left)
-            set left_width $edge($before,width)
-            set right_width $edge($index,width)
+            lassign [lindex $items [expr {$index - 1}]] kind left length left_width
+            set from [expr {$left + $length}]
+            lassign [lindex $items [expr {$index + 1}]] kind to length right_width
             set narrow [expr {min($left_width, $right_width)}]
             set wide [expr {max($left_width, $right_width)}]
-            rect $type $from $base $to [expr {$base + $narrow}]
+            lassign [span $anchor $sign $narrow] y1 y2
+            rect $type $from $y1 $to $y2
             if {$left_width < $right_width} {
                 set from [expr {$from + $rule(step)}]
             } elseif {$right_width < $left_width} {
                 set to [expr {$to - $rule(step)}]
             }
         }
-        rect $type $from $base $to [expr {$base + $wide}]
+        lassign [span $anchor $sign $wide] y1 y2
+        rect $type $from $y1 $to $y2
         if {$contacted} {
-            set low [expr {$base + 0.125}]
-            set high [expr {$base + max($narrow - 0.125, 0.295)}]
-            diff_contact $contact $x $low $high
+            set low [expr {$anchor + $sign * 0.125}]
+            set high [expr {$anchor + $sign * max($narrow - 0.125, 0.295)}]
+            diff_contact $contact $x $low $high $contacted
         }
     }
 }
 
-# -----------------------------------------------------------------------------
-# Column positions
-# -----------------------------------------------------------------------------
-
-proc W {name} {
-    return $::design(w,$name)
-}
-
-proc L {name} {
-    return $::design(l,$name)
-}
-
-proc length_of {args} {
-    set longest 0.0
-    foreach name $args {
-        set longest [expr {max($longest, $::design(l,$name))}]
-    }
-    return $longest
-}
-
-proc widest {names} {
-    set widest 0.0
-    foreach name $names {
-        set widest [expr {max($widest, $::design(w,$name))}]
-    }
-    return $widest
-}
-
-proc columns {} {
-    global rule col
-    set cell(s1) [length_of wa0 wa1]
-    set cell(s2) [length_of pd0 pu0 pd2 pu2]
-    set cell(s3) [length_of pd1 pu1 pd3 pu3]
-    set cell(s4) [length_of wa0b wa1b]
-    set logic(t1) [length_of g5 g1 g7 g3]
-    set logic(t2) [length_of g6 g2 g8 g4]
-    set logic(t3) [length_of n2 p1 n4]
-    set logic(t4) [length_of n1 n3]
-
-    set col(sc0) 0.28
-    set col(s1)  [expr {$col(sc0) + $rule(bit_gap) + $cell(s1) / 2.0}]
-    set col(sc1) [expr {$col(s1) + $cell(s1) / 2.0 + $rule(cell_gap)}]
-    set col(s2)  [expr {$col(sc1) + $rule(cell_gap) + $cell(s2) / 2.0}]
-    set col(sc2) [expr {$col(s2) + $cell(s2) / 2.0 + $rule(cell_gap)}]
-    set col(s3)  [expr {$col(sc2) + $rule(cell_gap) + $cell(s3) / 2.0}]
-    set col(sc3) [expr {$col(s3) + $cell(s3) / 2.0 + $rule(cell_gap)}]
-    set col(s4)  [expr {$col(sc3) + $rule(cell_gap) + $cell(s4) / 2.0}]
-    set col(sc4) [expr {$col(s4) + $cell(s4) / 2.0 + $rule(bit_gap)}]
-
-    set col(tc0) [expr {$col(sc4) + 2 * (0.085 + $rule(diff_end)) + $rule(diff_space)}]
-    set previous tc0
-    foreach index {1 2 3 4} {
-        set gate t$index
-        set col($gate) [expr {$col($previous) + $rule(logic_gap) + $logic($gate) / 2.0}]
-        set col(tc$index) [expr {$col($gate) + $logic($gate) / 2.0 + $rule(logic_gap)}]
-        set previous tc$index
-    }
-
-    # Supply straps and the read word-line stack
-    set col(vgnd) $col(sc2)
-    set col(vpwr) [expr {($col(tc1) + $col(t2)) / 2.0 + 0.005}]
-    set col(rwl)  $col(t3)
-    set col(wwl_left)  [expr {$col(s1) + 0.05}]
-    set col(wwl_right) [expr {$col(s4) - 0.05}]
-    foreach name [array names col] {
-        set col($name) [on_grid $col($name)]
-    }
-    set col(width) [on_grid [expr {$col(tc4) + 0.085 + $rule(diff_end) + $rule(diff_space) / 2.0}]]
-}
-
-# -----------------------------------------------------------------------------
-# Heights
-# -----------------------------------------------------------------------------
-
-proc levels {} {
-    global rule lev
-    set nfets {wa0 pd0 pd1 wa0b wa1 pd2 pd3 wa1b g5 g6 g7 g8 n1 n2 n3 n4}
-    set pfets {pu0 pu1 pu2 pu3 g1 g2 g3 g4 p1}
-    set lev(n0)    [expr {$rule(tap) + $rule(diff_space)}]
-    set lev(n1)    [expr {$lev(n0) + [widest $nfets]}]
-    set lev(nc)    [expr {$lev(n0) + 0.21}]
-    set lev(a)     [expr {$lev(n1) + $rule(pc_to_diff) + 0.085}]
-    set lev(b)     [expr {$lev(a) + $rule(pc_level)}]
-    set lev(p0)    [expr {$lev(b) + 0.085 + $rule(pc_to_pdiff)}]
-    set lev(p1)    [expr {$lev(p0) + [widest $pfets]}]
-    set lev(pc)    [expr {$lev(p0) + 0.21}]
-    set lev(mid)   [expr {$lev(p1) + $rule(diff_space) + $rule(tap) / 2.0}]
-    foreach name [array names lev] {
-        set lev($name) [on_grid $lev($name)]
-    }
-    set lev(height) [expr {2 * $lev(mid)}]
-}
-
-# -----------------------------------------------------------------------------
-# One row: word 0 (flip 0) or word 1 (flip 1)
-# -----------------------------------------------------------------------------
-
-proc pair_row {word} {
-    global col lev rule
-    set ::tile(flip) $word
-    if {$word == 0} {
-        array set dev {wa wa0 pda pd0 pdb pd1 wab wa0b pua pu0 pub pu1
-                       gn1 g5 gn2 g6 gp1 g1 gp2 g2 nx n2 nr n1}
-    } else {
-        array set dev {wa wa1 pda pd2 pdb pd3 wab wa1b pua pu2 pub pu3
-                       gn1 g7 gn2 g8 gp1 g3 gp2 g4 nx n4 nr n3}
-    }
-    # storage, n side: WBL | wa | q | pd | GND | pd | qb | wa | WBLB
-    strip ndiff ndc $lev(n0) \
-        [list [list $col(sc0) 1] [list $col(sc1) 1] [list $col(sc2) 1] \
-              [list $col(sc3) 1] [list $col(sc4) 1]] \
-        [list [list $col(s1) [L $dev(wa)] [W $dev(wa)]] \
-              [list $col(s2) [L $dev(pda)] [W $dev(pda)]] \
-              [list $col(s3) [L $dev(pdb)] [W $dev(pdb)]] \
-              [list $col(s4) [L $dev(wab)] [W $dev(wab)]]]
-
-    # storage, p side: q | pu | VPWR | pu | qb
-    strip pdiff pdc $lev(p0) \
-        [list [list $col(sc1) 1] [list $col(sc2) 1] [list $col(sc3) 1]] \
-        [list [list $col(s2) [L $dev(pua)] [W $dev(pua)]] \
-              [list $col(s3) [L $dev(pub)] [W $dev(pub)]]]
-
-    # AND-NOR and read stack, n side: x | q | xn | RWL | GND | x | rd | RWL | RBL
-    strip ndiff ndc $lev(n0) \
-        [list [list $col(tc0) 1] [list $col(tc1) 0] [list $col(tc2) 1] \
-              [list $col(tc3) 0] [list $col(tc4) 1]] \
-        [list [list $col(t1) [L $dev(gn1)] [W $dev(gn1)]] \
-              [list $col(t2) [L $dev(gn2)] [W $dev(gn2)]] \
-              [list $col(t3) [L $dev(nx)] [W $dev(nx)]] \
-              [list $col(t4) [L $dev(nr)] [W $dev(nr)]]]
-
-    # AND-NOR, p side: word 0 VPWR | q | xp | RWL | VPWR | x | RBL, word 1 x | q | xp | RWL | x
-    if {$word == 0} {
-        strip pdiff pdc $lev(p0) \
-            [list [list $col(tc0) 1] [list $col(tc1) 1] [list $col(tc2) 1] [list $col(tc3) 1]] \
-            [list [list $col(t1) [L g1] [W g1]] [list $col(t2) [L g2] [W g2]] \
-                  [list $col(t3) [L p1] [W p1]]]
-    } else {
-        strip pdiff pdc $lev(p0) \
-            [list [list $col(tc0) 1] [list $col(tc1) 1] [list $col(tc2) 1]] \
-            [list [list $col(t1) [L g3] [W g3]] [list $col(t2) [L g4] [W g4]]]
-    }
-
-    # gate poly
-    set bottom [expr {$lev(n0) - $rule(endcap)}]
-    set top [expr {$lev(p1) + $rule(endcap)}]
-    gate $col(s1) [L $dev(wa)] $bottom $lev(a) {}
-    gate $col(s2) [L $dev(pda)] $bottom $lev(b) [list [L $dev(pua)] $top]
-    gate $col(s3) [L $dev(pdb)] $bottom $lev(a) [list [L $dev(pub)] $top]
-    gate $col(s4) [L $dev(wab)] $bottom $lev(a) {}
-    gate $col(t1) [L $dev(gn1)] $bottom $lev(b) [list [L $dev(gp1)] $top]
-    gate $col(t2) [L $dev(gn2)] $bottom $lev(b) [list [L $dev(gp2)] $top]
-    if {$word == 0} {
-        gate $col(t3) [L $dev(nx)] $bottom $lev(a) [list [L p1] $top]
-    } else {
-        gate $col(t3) [L $dev(nx)] $bottom $lev(a) {}
-    }
-    gate $col(t4) [L $dev(nr)] $bottom $lev(b) {}
-
-    # poly contacts
-    poly_contact $col(s1) $lev(a)
-    poly_contact $col(s4) $lev(a)
-    poly_contact $col(s2) $lev(b)
-    poly_contact $col(s3) $lev(a)
-    poly_contact $col(t1) $lev(b) x
-    poly_contact $col(t2) $lev(b) x
-    poly_contact $col(t3) $lev(a) none
-    poly_contact $col(t4) $lev(b) x
-
-    # storage nodes: q and qb run from n to p in li, cross-coupled at levels a and b
-    set n_low [expr {$lev(nc) - 0.17}]
-    set p_high [expr {$lev(pc) + 0.17}]
-    rect li [expr {$col(sc1) - 0.085}] $n_low [expr {$col(sc1) + 0.085}] $p_high
-    rect li [expr {$col(sc3) - 0.085}] $n_low [expr {$col(sc3) + 0.085}] $p_high
-    rect li [expr {$col(sc1) - 0.085}] [expr {$lev(a) - 0.085}] \
-            [expr {$col(s3) + 0.085}] [expr {$lev(a) + 0.085}]
-    rect li [expr {$col(s2) - 0.085}] [expr {$lev(b) - 0.085}] \
-            [expr {$col(sc3) + 0.085}] [expr {$lev(b) + 0.085}]
-
-    # supplies of the storage and the AND-NOR
-    ground $col(sc2)
-    ground $col(tc2)
-    power $col(sc2)
-    if {$word == 0} {
-        power $col(tc0)
-        power $col(tc2)
-    }
-
-    # bit lines
-    mcon $col(sc0) $lev(nc)
-    via1 $col(sc0) $lev(nc)
-    mcon $col(sc4) $lev(nc)
-    via1 $col(sc4) $lev(nc)
-    mcon $col(tc4) $lev(nc)
-    via1 $col(tc4) $lev(nc)
-    if {$word == 0} {
-        mcon $col(tc3) $lev(pc)
-        rect m1 [expr {$col(tc3) - 0.13}] [expr {$lev(pc) - 0.13}] \
-                [expr {$col(tc4) + 0.13}] [expr {$lev(pc) + 0.13}]
-        via1 $col(tc4) $lev(pc)
-    }
-
-    # write word line: both access gates to metal 3 at the n contact row
-    foreach gate {s1 s4} stack {wwl_left wwl_right} {
-        mcon $col($gate) $lev(a)
-        set x1 [expr {min($col($gate) - 0.115, $col($stack) - 0.13)}]
-        set x2 [expr {max($col($gate) + 0.115, $col($stack) + 0.13)}]
-        rect m1 $x1 [expr {$lev(nc) - 0.16}] $x2 [expr {$lev(a) + 0.145}]
-        via1 $col($stack) $lev(nc)
-        via2 $col($stack) $lev(nc)
-    }
-    rect m3 0 [expr {$lev(nc) - 0.15}] $col(width) [expr {$lev(nc) + 0.15}]
-
-    # read word line: both read gates to metal 3 at level b
-    mcon $col(t2) $lev(b)
-    mcon $col(t4) $lev(b)
-    rect m1 [expr {$col(t2) - 0.115}] [expr {$lev(b) - 0.115}] \
-            [expr {$col(t4) + 0.115}] [expr {$lev(b) + 0.115}]
-    via1 $col(rwl) $lev(b)
-    via2 $col(rwl) $lev(b)
-    rect m3 0 [expr {$lev(b) - 0.15}] $col(width) [expr {$lev(b) + 0.15}]
-
-    # stored bit to the AND-NOR input along metal 1 at level b
-    mcon $col(sc1) $lev(b)
-    mcon $col(t1) $lev(b)
-    rect m1 [expr {$col(sc1) - 0.115}] [expr {$lev(b) - 0.115}] \
-            [expr {$col(t1) + 0.115}] [expr {$lev(b) + 0.115}]
-
-    # AND-NOR output: n contact and read-stack gate joined in li at level a
-    rect li [expr {$col(tc0) - 0.085}] $n_low [expr {$col(tc0) + 0.085}] [expr {$lev(a) + 0.085}]
-    rect li [expr {$col(tc0) - 0.085}] [expr {$lev(a) - 0.085}] \
-            [expr {$col(t3) + 0.165}] [expr {$lev(a) + 0.085}]
-    mcon $col(tc0) $lev(a)
-    via1 $col(tc0) $lev(a)
-    if {$word == 1} {
-        mcon $col(tc0) $lev(pc)
-        mcon $col(tc2) $lev(pc)
-        rect m1 [expr {$col(tc0) - 0.13}] [expr {$lev(pc) - 0.13}] \
-                [expr {$col(tc2) + 0.13}] [expr {$lev(pc) + 0.13}]
-        via1 $col(tc0) $lev(pc)
-    }
-
-    # ground rail with its substrate taps
-    rail psd psc 0.0 $rule(tap) 0.18 0.0 {}
-    rect m1 0 0 $col(width) $rule(rail_m1)
-    # the strap's pad reaches the tile edge so that abutted pads merge
-    square v1 $col(vgnd) 0.165 0.13
-    rect m2 [expr {$col(vgnd) - 0.13}] 0 [expr {$col(vgnd) + 0.13}] $rule(rail_m1)
-}
-
-# Gate poly from the n row up to its contact level, and on through the p row
-# when the column has a pfet
-proc gate {x length bottom level upper} {
-    set half [expr {$length / 2.0}]
-    rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $level
+# Gate poly from below the n row to the pad level, and on through the p
+# row when the column has a pfet
+proc gate {left length level upper} {
+    global rule
+    set bottom [expr {[lev n0] - $rule(endcap)}]
+    rect poly $left $bottom [expr {$left + $length}] $level
     if {[llength $upper] == 0} {
         return
     }
-    lassign $upper upper_length top
-    set half [expr {$upper_length / 2.0}]
-    rect poly [expr {$x - $half}] $level [expr {$x + $half}] $top
+    lassign $upper upper_left upper_length
+    rect poly $upper_left $level [expr {$upper_left + $upper_length}] \
+        [expr {[lev ptop] + $rule(endcap)}]
 }
 
+# -----------------------------------------------------------------------------
+# Supplies
+# -----------------------------------------------------------------------------
+
 proc ground {x} {
-    rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$::lev(nc) + 0.17}]
+    rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [lev nc]
 }
 
 proc power {x} {
-    rect li [expr {$x - 0.085}] [expr {$::lev(pc) - 0.17}] [expr {$x + 0.085}] $::lev(mid)
+    rect li [expr {$x - 0.085}] [expr {[lev pc] - 0.17}] [expr {$x + 0.085}] [lev mid]
 }
 
-# Tap strip under a rail: diffusion, contacts every pitch, li over it, and
+# Tap strip centred on y: diffusion, contacts every pitch, li over it, and
 # mcons to the metal-1 rail; skip holds x ranges kept free of li
-proc rail {tap contact low high centre inset skip} {
-    set width $::col(width)
-    rect $tap $inset $low [expr {$width - $inset}] $high
+proc tap_strip {tap contact y inset skip} {
+    global rule
+    set width $::plan(width)
+    set half [expr {$rule(tap) / 2.0}]
+    rect $tap $inset [expr {$y - $half}] [expr {$width - $inset}] [expr {$y + $half}]
     set pieces {}
     set start 0.0
     foreach range $skip {
@@ -450,13 +216,261 @@ proc rail {tap contact low high centre inset skip} {
     lappend pieces [list $start $width]
     foreach piece $pieces {
         lassign $piece from to
-        rect li $from $low $to $high
+        rect li $from [expr {$y - $half}] $to [expr {$y + $half}]
+
         # each tap contact is followed by an mcon, which must stay on this li piece
-        for {set x [expr {$from + $inset + 0.3}]} {$x + 0.34 <= $to - $inset} {set x [expr {$x + 0.51}]} {
-            square $contact $x $centre 0.085
-            square mcon [expr {$x + 0.255}] $centre 0.085
+        set first [expr {max($from, $inset) + 0.3}]
+        set last [expr {min($to, $width - $inset)}]
+        set placed 0
+        for {set x $first} {$x + 0.34 <= $last} {set x [expr {$x + 0.51}]} {
+            square $contact $x $y 0.085
+            square mcon [expr {$x + 0.255}] $y 0.085
+            incr placed
+        }
+
+        # a piece too short for a tap contact still joins the rail
+        if {!$placed} {
+            square mcon [on_grid [expr {($from + $to) / 2.0}]] $y 0.085
         }
     }
+    rect m1 0 [expr {$y - $rule(rail_m1)}] $width [expr {$y + $rule(rail_m1)}]
+}
+
+# -----------------------------------------------------------------------------
+# Plan access
+# -----------------------------------------------------------------------------
+
+proc W {name} {
+    return $::design(w,$name)
+}
+
+proc L {name} {
+    return $::design(l,$name)
+}
+
+proc F {name} {
+    return [expr {$::design(w,$name) / $::design(fingers,$name)}]
+}
+
+# Left edge of a gate part of length inside a column of length column
+proc part {left column length} {
+    set offset [expr {floor(($column - $length) / 2.0 / 0.005 + 1e-6) * 0.005}]
+    return [expr {$left + $offset}]
+}
+
+proc centre {left length} {
+    return [expr {$left + $length / 2.0}]
+}
+
+proc gate_fields {gate row} {
+    set base [expr {3 + 6 * $row}]
+    return [lrange $gate $base [expr {$base + 5}]]
+}
+
+# -----------------------------------------------------------------------------
+# Storage of one word
+# -----------------------------------------------------------------------------
+
+proc storage_row {word} {
+    global plan rule
+    if {$word == 0} {
+        array set dev {wa wa0 pda pd0 pdb pd1 wab wa0b pua pu0 pub pu1}
+    } else {
+        array set dev {wa wa1 pda pd2 pdb pd3 wab wa1b pua pu2 pub pu3}
+    }
+    foreach name {sc0 sc1 sc2 sc3 sc4 s1 s2 s3 s4} {
+        set $name $plan(col,$name)
+    }
+    foreach {column nfet pfet} [list s1 $dev(wa) {} s2 $dev(pda) $dev(pua) \
+                                    s3 $dev(pdb) $dev(pub) s4 $dev(wab) {}] {
+        set length $plan(length,$column)
+        set left $plan(col,$column)
+        set c($column) [centre $left $length]
+        set n($column) [list gate [part $left $length [L $nfet]] [L $nfet] [F $nfet]]
+        if {$pfet ne ""} {
+            set p($column) [list gate [part $left $length [L $pfet]] [L $pfet] [F $pfet]]
+        }
+    }
+
+    # storage, n side: WBL | wa | q | pd | GND | pd | qb | wa | WBLB
+    strip ndiff ndc [lev n0] 1 [list [list node $sc0 2] $n(s1) [list node $sc1 1] $n(s2) \
+        [list node $sc2 2] $n(s3) [list node $sc3 1] $n(s4) [list node $sc4 2]]
+
+    # storage, p side: q | pu | VPWR | pu | qb
+    strip pdiff pdc [lev ptop] -1 [list [list node $sc1 1] $p(s2) [list node $sc2 1] \
+        $p(s3) [list node $sc3 1]]
+
+    # gate poly and contacts
+    gate [lindex $n(s1) 1] [L $dev(wa)] [lev a] {}
+    gate [lindex $n(s2) 1] [L $dev(pda)] [lev b] [lrange $p(s2) 1 2]
+    gate [lindex $n(s3) 1] [L $dev(pdb)] [lev a] [lrange $p(s3) 1 2]
+    gate [lindex $n(s4) 1] [L $dev(wab)] [lev a] {}
+    poly_contact $c(s1)  [lev a]
+    poly_contact $c(s2) [lev b]
+    poly_contact $c(s3)  [lev a]
+    poly_contact $c(s4)  [lev a]
+
+    # q and qb from n to p in li, cross-coupled at levels a and b
+    set n_low [expr {[lev n0] + 0.04}]
+    set p_high [expr {[lev ptop] - 0.04}]
+    rect li [expr {$sc1 - 0.085}] $n_low [expr {$sc1 + 0.085}] $p_high
+    rect li [expr {$sc3 - 0.085}] $n_low [expr {$sc3 + 0.085}] $p_high
+    rect li [expr {$sc1 - 0.085}] [expr {[lev a] - 0.085}] \
+            [expr {$c(s3) + 0.085}] [expr {[lev a] + 0.085}]
+    rect li [expr {$c(s2) - 0.085}] [expr {[lev b] - 0.085}] \
+            [expr {$sc3 + 0.085}] [expr {[lev b] + 0.085}]
+
+    # supplies and bit lines
+    ground $sc2
+    power $sc2
+    foreach x [list $sc0 $sc4] {
+        mcon $x [lev nc]
+        via1 $x [lev nc]
+    }
+
+    # write word line: each access gate up to metal 3, clear of the bit-line vias
+    foreach gate {s1 s4} sign {1 -1} bit [list $sc0 $sc4] {
+        set x1 [expr {$bit + $sign * $rule(wwl_via1)}]
+        set x2 [expr {$bit + $sign * $rule(wwl_via2)}]
+        mcon $c($gate) [lev a]
+        rect m1 [expr {min($c($gate) - 0.115, $x1 - 0.13)}] [expr {[lev a] - 0.145}] \
+                [expr {max($c($gate) + 0.115, $x1 + 0.13)}] [expr {[lev a] + 0.145}]
+        via1 $x1 [lev a]
+        via2 $x2 [lev nc]
+        rect m2 [expr {max($x1 - 0.13, $x2 - 0.14)}] [lev nc] \
+                [expr {min($x1 + 0.13, $x2 + 0.14)}] [lev a]
+    }
+    rect m3 0 [expr {[lev nc] - 0.15}] $plan(width) [expr {[lev nc] + 0.15}]
+
+    # stored bit towards the AND-NOR, on metal 1 at level b
+    mcon $sc1 [lev b]
+    set ::tile(jog) [expr {($sc4 + [lindex $plan(nodes) 0 0]) / 2.0}]
+    wire m1 $sc1 [lev b] $::tile(jog) [lev b]
+}
+
+# -----------------------------------------------------------------------------
+# AND-NOR and read stacks of one word
+# -----------------------------------------------------------------------------
+
+proc logic_row {word} {
+    global plan rule
+    strip ndiff ndc [lev n0] 1 $plan(nstrip,$word)
+    foreach run $plan(pstrips,$word) {
+        strip pdiff pdc [lev ptop] -1 $run
+    }
+
+    # gate poly and pads
+    set q_gates {}
+    set x_gates {}
+    set groups {}
+    set group {}
+    foreach gate $plan(gates) {
+        lassign $gate left length kind
+        lassign [gate_fields $gate $word] nfet n_left n_length pfet p_left p_length
+        set x [centre $left $length]
+        set level [expr {$kind eq "x" ? [lev a] : [lev b]}]
+        set upper [expr {$pfet eq "-" ? {} : [list $p_left $p_length]}]
+        gate $n_left $n_length $level $upper
+        poly_contact $x $level
+        switch $kind {
+            q {
+                lappend q_gates $x
+                if {[llength $group]} {
+                    lappend groups $group
+                    set group {}
+                }
+            }
+            x {
+                lappend x_gates $x
+            }
+            default {
+                lappend group $x
+            }
+        }
+    }
+    if {[llength $group]} {
+        lappend groups $group
+    }
+
+    # nodes
+    set x_contacts {}
+    set rbl {}
+    set x_tops {}
+    foreach node $plan(nodes) {
+        lassign $node x name p0 p1
+        set pnet [expr {$word == 0 ? $p0 : $p1}]
+        switch $name {
+            x {
+                lappend x_contacts $x
+            }
+            GND {
+                ground $x
+            }
+            RBL {
+                lappend rbl $x
+                mcon $x [lev nc]
+                via1 $x [lev nc]
+            }
+        }
+        switch $pnet {
+            VPWR {
+                power $x
+            }
+            x {
+                mcon $x [lev pc]
+                lappend x_tops $x
+            }
+            RBL {
+                if {$name eq "RBL"} {
+                    mcon $x [lev pc]
+                    via1 $x [lev pc]
+                }
+            }
+        }
+    }
+
+    # x: contacts up to level a, along li to every read-stack gate
+    foreach x $x_contacts {
+        rect li [expr {$x - 0.085}] [lev nc] [expr {$x + 0.085}] [expr {[lev a] + 0.085}]
+    }
+    set all [concat $x_contacts $x_gates]
+    rect li [expr {[tcl::mathfunc::min {*}$all] - 0.085}] [expr {[lev a] - 0.085}] \
+            [expr {[tcl::mathfunc::max {*}$all] + 0.085}] [expr {[lev a] + 0.085}]
+    set ::tile(xline) [lindex $x_gates 0]
+    mcon $::tile(xline) [lev a]
+    via1 $::tile(xline) [lev a]
+    if {[llength $x_tops]} {
+        set all [concat $x_tops [list $::tile(xline)]]
+        wire m1 [tcl::mathfunc::min {*}$all] [lev pc] [tcl::mathfunc::max {*}$all] [lev pc]
+        via1 $::tile(xline) [lev pc]
+    }
+
+    # stored bit: down to level a past the word-line gates, up at each q gate
+    set last [tcl::mathfunc::max {*}$q_gates]
+    wire m1 $::tile(jog) [lev b] $::tile(jog) [lev a]
+    wire m1 $::tile(jog) [lev a] $last [lev a]
+    foreach x $q_gates {
+        wire m1 $x [lev a] $x [lev b]
+        mcon $x [lev b]
+    }
+    set ::tile(vpwr) [lindex $q_gates 0]
+
+    # read word line: each run of word-line gates to one via stack
+    foreach group $groups {
+        foreach x $group {
+            mcon $x [lev b]
+        }
+        wire m1 [lindex $group 0] [lev b] [lindex $group end] [lev b]
+        via1 [lindex $group 0] [lev b]
+        via2 [lindex $group 0] [lev b]
+    }
+    rect m3 0 [expr {[lev b] - 0.15}] $plan(width) [expr {[lev b] + 0.15}]
+
+    # read bit line contacts joined on metal 1
+    if {[llength $rbl] > 1} {
+        wire m1 [lindex $rbl 0] [lev nc] [lindex $rbl end] [lev nc]
+    }
+    set ::tile(rbl) $rbl
 }
 
 # -----------------------------------------------------------------------------
@@ -464,50 +478,70 @@ proc rail {tap contact low high centre inset skip} {
 # -----------------------------------------------------------------------------
 
 proc pair_tile {name} {
-    global col lev rule
-    columns
-    levels
-    set ::tile(height) $lev(height)
+    global plan rule col
+    set ::tile(height) $plan(height)
+    set width $plan(width)
+    set height $plan(height)
     load $name -force
     box 0 0 0 0
 
-    pair_row 0
-    pair_row 1
+    foreach word {0 1} {
+        set ::tile(flip) $word
+        storage_row $word
+        logic_row $word
+    }
+    set ::tile(flip) 0
 
     # middle: n-well, VPWR taps and rail; xp crosses from row to row in li
-    set ::tile(flip) 0
-    set well_low [expr {$lev(p0) - $rule(well_pdiff)}]
-    rect nwell 0 $well_low $col(width) [expr {$lev(height) - $well_low}]
-    set gap_low [expr {$col(tc1) - 0.255}]
-    set gap_high [expr {$col(tc1) + 0.255}]
-    set half [expr {$rule(tap) / 2.0}]
-    rail nsd nsc [expr {$lev(mid) - $half}] [expr {$lev(mid) + $half}] $lev(mid) $rule(well_pdiff) \
-        [list [list $gap_low $gap_high]]
-    rect m1 0 [expr {$lev(mid) - $rule(rail_m1)}] $col(width) [expr {$lev(mid) + $rule(rail_m1)}]
-    rect li [expr {$col(tc1) - 0.085}] [expr {$lev(pc) - 0.17}] \
-            [expr {$col(tc1) + 0.085}] [expr {$lev(height) - $lev(pc) + 0.17}]
-    via1 $col(vpwr) $lev(mid)
+    set well_low [expr {[lev p0] - $rule(well_pdiff)}]
+    rect nwell 0 $well_low $plan(well_right) [expr {$height - $well_low}]
+    set skip {}
+    set crossings {}
+    foreach node $plan(nodes) {
+        lassign $node x name p0 p1
+        if {$p0 eq "xp"} {
+            lappend skip [list [expr {$x - 0.255}] [expr {$x + 0.255}]]
+            lappend crossings $x
+        }
+    }
+    tap_strip nsd nsc [lev mid] $rule(well_pdiff) $skip
+    foreach x $crossings {
+        rect li [expr {$x - 0.085}] [expr {[lev pc] - 0.17}] \
+                [expr {$x + 0.085}] [expr {$height - [lev pc] + 0.17}]
+    }
+    via1 $::tile(vpwr) [lev mid]
+
+    # edges: ground rails and substrate taps centred on the tile boundary
+    tap_strip psd psc 0 $rule(tap_inset) {}
+    tap_strip psd psc $height $rule(tap_inset) {}
+    via1 $plan(col,sc2) 0
+    via1 $plan(col,sc2) $height
 
     # metal-2 lines along the column
-    set height $lev(height)
-    foreach name {sc0 sc4 tc4 vgnd vpwr} {
-        rect m2 [expr {$col($name) - 0.07}] 0 [expr {$col($name) + 0.07}] $height
+    set col(sc0) $plan(col,sc0)
+    set col(sc4) $plan(col,sc4)
+    set col(vgnd) $plan(col,sc2)
+    set col(vpwr) $::tile(vpwr)
+    set col(rbl) [lindex $::tile(rbl) 0]
+    foreach x [concat [list $col(sc0) $col(sc4) $col(vgnd) $col(vpwr)] $::tile(rbl)] {
+        rect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $height
     }
-    rect m2 [expr {$col(tc0) - 0.07}] $lev(a) [expr {$col(tc0) + 0.07}] [expr {$height - $lev(a)}]
+    set x $::tile(xline)
+    rect m2 [expr {$x - 0.07}] [lev a] [expr {$x + 0.07}] [expr {$height - [lev a]}]
 
     # ports
-    set middle [expr {$height / 2.0}]
-    foreach {port x} [list WBL $col(sc0) WBLB $col(sc4) RBL $col(tc4) \
+    set middle [lev mid]
+    foreach {port x} [list WBL $col(sc0) WBLB $col(sc4) RBL $col(rbl) \
                           VGND $col(vgnd) VPWR $col(vpwr)] {
         pin $port m2 [expr {$x - 0.07}] [expr {$middle - 0.07}] [expr {$x + 0.07}] [expr {$middle + 0.07}]
     }
-    foreach {port y} [list WWL0 $lev(nc) RWL0 $lev(b) \
-                          WWL1 [expr {$height - $lev(nc)}] RWL1 [expr {$height - $lev(b)}]] {
+    foreach {port y} [list WWL0 [lev nc] RWL0 [lev b] \
+                          WWL1 [expr {$height - [lev nc]}] RWL1 [expr {$height - [lev b]}]] {
         pin $port m3 0.1 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}]
     }
 
     # abutment box
-    property FIXED_BBOX "0 0 [expr {round($col(width) * 200)}] [expr {round($height * 200)}]"
+    property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
     select top cell
-    return [list $col(width) $height]
+    return [list $width $height]
 }

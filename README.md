@@ -39,14 +39,15 @@ The SKY130 PDK must be installed under `$PDK_ROOT` (as `$PDK_ROOT/sky130A`).
 
 ## 4. Status
 
-The pair tile and the 16x16 bit array are drawn, and both are clean in DRC, matched in LVS and extracted by signoff. The figures below are from `signoff run signoff/rf16x16.toml -j 4` of 2026-12-23 on this build.
+The pair tile, the 16x16 bit array and the pair tile at the reference point of the area model (`rf_pair_wide`, from `designs/rf_pair_wide.json`) are drawn, and all three are clean in DRC, matched in LVS and extracted by signoff. The tile is two sc_hd rows tall and draws every device as fingers, as described in `doc/tile.rst`. The figures below are from `signoff run signoff/rf16x16.toml --only drc,lvs,pex -j 4` of 2026-12-24 on this build.
 
-| Figure                     | Value                                           |
-|----------------------------|-------------------------------------------------|
-| pair tile abutment box     | 5.94 um by 5.78 um (34.3 um²)                   |
-| bit array, as drawn        | 95.29 um by 46.49 um (4430 um²)                 |
-| area per bit (row 1)       | 17.3 um², against a limit of 20 um²             |
+| Figure                        | Value                                        |
+|-------------------------------|----------------------------------------------|
+| pair tile abutment box        | 5.26 um by 5.44 um (28.6 um²)                |
+| bit array, as drawn           | 84.205 um by 44.03 um (3707.5 um²)           |
+| area per bit (row 1)          | 14.48 um², against a limit of 20 um²         |
+| reference-point tile          | 7.18 um by 5.44 um, 19.77 um² per bit in a 16x16 array (area model) |
 
-The drawn array is 0.125 um larger than the abutted tiles on each side, where the p-tap implant passes the edge.
+The drawn array is larger than the abutted tiles by 0.255 um above and below, where the substrate taps centred on the outer edges and their implant stick out, and by 0.045 um at the right, where the n-well encloses the last p diffusion.
 
-The characterisation of all 20 PVT points, the pair tile's extracted capacitances and the sizing equations are built. Every kind of predicted figure agrees with a schematic-level bench within 20 % on times and capacitance and 60 mV on voltages, at the all-minimum design and at doubled read devices (`gosport validate` of 2026-12-24, tabled in `doc/sizing.rst`). The equations chose the gated keeper, which reads the all-minimum pair in at most 1.238 ns over the 20 points (`doc/studies/keeper_choice.rst`, run of 2026-12-24). Every row, cell and fault not yet met or built is listed in `signoff/pending`.
+The characterisation of all 20 PVT points, the pair tile's extracted capacitances and the sizing equations are built. Every kind of predicted figure agrees with a schematic-level bench within 20 % on times and capacitance and 60 mV on voltages, at the all-minimum design and at doubled read devices (`gosport validate` of 2026-12-24, tabled in `doc/sizing.rst`). The equations chose the gated keeper, which reads the all-minimum pair in at most 1.224 ns over the 20 points (`doc/studies/keeper_choice.rst`, run of 2026-12-24). Every row, cell and fault not yet met or built is listed in `signoff/pending`.
