@@ -26,7 +26,6 @@ POLY_SPACE    = 210
 PAD           = 270       # poly pad across the gate
 DIFF_END      = 145       # contact centre to diffusion end
 WELL_PDIFF    = 180
-MIN_FINGER    = 420
 
 MAX_FINGERS   = 4
 WORDS         = 16
@@ -130,10 +129,6 @@ class Tile:
         self.width = 0
         self.height = HEIGHT
 
-    @property
-    def area_um2(self):
-        return um(self.width) * um(self.height)
-
 
 def _length(design, *names):
     return max(nm(design["devices"][name]["l"]) for name in names)
@@ -200,27 +195,24 @@ def _sequence(plan):
     node and the run ends on GND, where the read stacks start.  An even
     count therefore starts on GND.
     """
-    nodes, gates = [], []
     count = plan["andnor_n"]
     forward = count % 2 == 1
-    nodes.append("x" if forward else "GND")
-    for stack in range(count):
-        names = ["xn", "GND" if forward else "x"]
-        kinds = ["q", "rwl_a"] if forward else ["rwl_a", "q"]
-        for kind, node in zip(kinds, names):
-            gates.append((kind, "a", stack))
-            nodes.append(node)
-        forward = not forward
-
-    forward = True
-    for stack in range(plan["read_n"]):
-        names = ["rd", "RBL" if forward else "GND"]
-        kinds = ["x", "rwl_r"] if forward else ["rwl_r", "x"]
-        for kind, node in zip(kinds, names):
-            gates.append((kind, "r", stack))
-            nodes.append(node)
-        forward = not forward
+    nodes, gates = ["x" if forward else "GND"], []
+    _stacks(nodes, gates, "a", count, forward, ("q", "xn", "rwl_a"), ("GND", "x"))
+    _stacks(nodes, gates, "r", plan["read_n"], True, ("x", "rd", "rwl_r"), ("RBL", "GND"))
     return nodes, gates
+
+
+def _stacks(nodes, gates, part, count, forward, stack, ends):
+    """Append count two-gate stacks that turn round at every shared end."""
+    first, inner, second = stack
+    for index in range(count):
+        kinds = (first, second) if forward else (second, first)
+        far = ends[0] if forward else ends[1]
+        for kind, node in zip(kinds, (inner, far)):
+            gates.append((kind, part, index))
+            nodes.append(node)
+        forward = not forward
 
 
 def _p_cover(plan, nodes, gates, row):

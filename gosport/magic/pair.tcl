@@ -240,10 +240,6 @@ proc tap_strip {tap contact y inset skip} {
 # Plan access
 # -----------------------------------------------------------------------------
 
-proc W {name} {
-    return $::design(w,$name)
-}
-
 proc L {name} {
     return $::design(l,$name)
 }
