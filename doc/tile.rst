@@ -116,7 +116,9 @@ any of the four diffusion rows at that column.
    * - contact centre to contact centre across a diffusion break
      - 0.56
 
-Every logic gate has its own poly contact. x gates are contacted at the lower
+A column's length is its longest gate rounded up to 10 nm, so that the
+column's centre and its poly pad lie on the 5 nm grid. Every logic gate has
+its own poly contact. x gates are contacted at the lower
 pad level and fed by li from the x contacts. q and RWL gates are contacted at
 the upper level; q runs on metal 1 from the storage node, below the word-line
 pads and up at each q gate, and each run of RWL gates is joined on metal 1 to

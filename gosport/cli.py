@@ -35,6 +35,11 @@ def parser():
     command.add_argument("--pair", metavar="NAME",
                          help="draw only the pair tile, under this cell name")
 
+    # area
+    command = commands.add_parser(
+        "area", help="tile and array area from the area model")
+    command.add_argument("design", metavar="DESIGN", help="design JSON file")
+
     # characterise
     command = commands.add_parser(
         "characterise", help="device and driver data at every PVT point")
@@ -100,6 +105,23 @@ def _pair_name(name):
     return name
 
 
+def _area(arguments):
+    from gosport import tile
+    data = design.load(arguments.design)
+    sizes = tile.area(data, data["words"], data["bits"])
+    costs = tile.finger_costs(data, data["words"], data["bits"])
+    print(f"tile     {sizes['tile_width_um']:.3f} x {sizes['tile_height_um']:.3f} um")
+    print(f"array    {sizes['array_width_um']:.3f} x {sizes['array_height_um']:.3f} um, "
+          f"{sizes['array_um2']:.1f} um2")
+    print(f"per bit  {sizes['per_bit_um2']:.3f} um2")
+    for group, cost in costs.items():
+        names = tile.GROUPS[group]
+        label = names[0] if len(names) == 1 else f"{names[0]} to {names[-1]}"
+        added = "no plan can draw it" if cost is None else f"{cost:+.3f} um2 per bit"
+        print(f"one more finger of {label:9s} {added}")
+    return []
+
+
 def _characterise(arguments):
     from gosport import characterise
     return characterise.run(arguments.limits, arguments.corner, arguments.out)
@@ -122,6 +144,7 @@ def _validate(arguments):
 COMMANDS = {
     "netlist":      _netlist,
     "layout":       _layout,
+    "area":         _area,
     "characterise": _characterise,
     "cellcap":      _cellcap,
     "validate":     _validate,

@@ -131,7 +131,9 @@ class Tile:
 
 
 def _length(design, *names):
-    return max(nm(design["devices"][name]["l"]) for name in names)
+    """Column length: the longest gate, rounded up so that its centre is on grid."""
+    longest = max(nm(design["devices"][name]["l"]) for name in names)
+    return -(-longest // (2 * GRID)) * 2 * GRID
 
 
 def _finger(design, name):
@@ -272,8 +274,8 @@ def place(design):
             p_name = covers[row][1][index]
             entry[row] = {"n": n_name, "p": p_name}
         parts.append(entry)
-    lengths = [max(nm(design["devices"][name]["l"])
-                   for row in (0, 1) for name in parts[index][row].values() if name)
+    lengths = [_length(design, *(name for row in (0, 1)
+                                 for name in parts[index][row].values() if name))
                for index in range(len(gates))]
 
     # Contacted nodes: any n or p contact at the column

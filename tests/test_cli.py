@@ -170,3 +170,26 @@ def test_layout_refuses_huge_width_before_magic(tmp_path):
     result = run(["layout", str(design), "--build", str(build)])
     assert_refused(result, "past the largest")
     assert not build.exists()
+
+
+# =============================================================================
+# Area
+# =============================================================================
+
+def test_area_of_the_committed_design():
+    result = run(["area", "designs/rf16x16.json"])
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "tile     5.260 x 5.440 um"
+    assert lines[2] == "per bit  14.483 um2"
+    assert "one more finger of n1 to n4  +2.634 um2 per bit" in lines
+    assert "one more finger of p1        no plan can draw it" in lines
+
+
+def test_area_refuses_a_plan_the_tile_cannot_draw(tmp_path):
+    design = tmp_path / "design.json"
+    data = json.loads((REPO / "designs" / "rf16x16.json").read_text())
+    data["devices"]["p1"].update(w=0.84, fingers=2)
+    design.write_text(json.dumps(data))
+    assert_refused(run(["area", str(design)]), "p1 in 2 fingers")
+    assert_refused(run(["area", str(tmp_path / "none.json")]), "no such file")

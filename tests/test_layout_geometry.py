@@ -89,6 +89,14 @@ def long_access(data):
     data["devices"]["wa1"]["l"] = 0.35
 
 
+# Lengths of an odd number of grid steps centre on the grid all the same
+def odd_lengths(data):
+    reference(data)
+    data["devices"]["n2"]["l"] = 0.155
+    data["devices"]["g6"]["l"] = 0.165
+    data["devices"]["pu0"]["l"] = 0.175
+
+
 def p1_up(data):
     reference(data)
     data["devices"]["p1"].update(w=1.68, fingers=4)
@@ -120,8 +128,8 @@ def extent(gds, name):
 
 
 @pytest.mark.parametrize("change", [None, reference, wide_devices, long_access,
-                                    p1_up, p1_down, stacks_up, stacks_down],
-                         ids=["minimum", "reference", "wide", "long_access",
+                                    odd_lengths, p1_up, p1_down, stacks_up, stacks_down],
+                         ids=["minimum", "reference", "wide", "long_access", "odd_lengths",
                               "p1_up", "p1_down", "stacks_up", "stacks_down"])
 def test_area_model_matches_drawn_tile(write_design, tmp_path, change):
     path = write_design(change)

@@ -80,6 +80,17 @@ def test_longer_access_gate_widens_tile_by_its_length():
         assert grown == pytest.approx(0.45)
 
 
+def test_odd_lengths_keep_gate_centres_on_grid():
+    data = load(REFERENCE)
+    for name, length in (("n2", 0.155), ("g6", 0.165), ("pu0", 0.175)):
+        data["devices"][name]["l"] = length
+    placed = tile.place(data)
+    for gate in placed.gates:
+        assert gate["length"] % 10 == 0
+        assert (gate["left"] + gate["length"] // 2) % tile.GRID == 0
+    assert placed.storage_lengths["s2"] == 180
+
+
 def test_finger_costs():
     base = load(MINIMUM)
     costs = tile.finger_costs(base)

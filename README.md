@@ -14,6 +14,8 @@ The commands are run from the repository root.
 | `make cellcap` | extracts the pair tile's wiring and diffusion into `designs/cellcap.json`                   |
 | `make clean` | removes `build/`                                                                              |
 
+`python3 -m gosport area DESIGN` prints the pair tile's size, the array's area per bit and the area that one more finger of each folded group adds, from the area model of `doc/tile.rst`, without drawing anything.
+
 The sizing equations are compared with schematic-level benches by `python3 -m gosport validate`, which writes `designs/validation.json` and the table of `doc/sizing.rst`.
 
 The number of parallel signoff jobs is set from the free memory, because each whole-array ngspice run holds about 2.6 GB. It can be given as `make JOBS=N`.
