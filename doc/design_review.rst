@@ -178,8 +178,9 @@ with their comparison against schematic-level benches ("Sizing equations").
      - The schematic template renders k separate stacks with their own inner
        nodes from the finger plan that the layout draws.
      - tests/test_netlist.py checks the k stacks and k inner nodes. Signoff's
-       LVS of rf_pair_wide, and LVS runs of 2026-12-24 on tiles with three
-       and four fingers in every fold group, outside CI.
+       LVS of rf_pair_wide, and LVS runs of 2026-12-24 outside CI on a tile
+       with three fingers in g5 to g8 and n1 to n4 and on one with four
+       fingers in every fold group.
    * - DR14
      - high
      - A width between the row height and 0.84 um in a 0.42 um row can be

@@ -133,9 +133,10 @@ gosport/tile.py gives the tile's width and height and the array's extent as
 the drawn array measures it. That extent holds the tap strips and their
 implant, 0.255 um past the outer rows above and below, and 0.045 um of n-well
 past the right column when a p diffusion ends there. The figures below are
-from the area model. tests/test_layout_geometry.py draws both designs and six
-variants and holds the model to the drawn tile and array within 0.5 %; in the
-drawings of 2026-12-24 they agreed exactly. Signoff measured the minimum array
+from the area model. tests/test_layout_geometry.py draws both designs and
+seven variants and holds the model to the drawn tile and array within 0.5 %.
+In a drawing of all nine on 2026-12-24 the tile width and the array's extent
+agreed with the model exactly. Signoff measured the minimum array
 at 3707.5 um² in its run of 2026-12-24.
 
 .. list-table::

@@ -196,14 +196,8 @@ def _check_tile(tile):
     for kind, key in ROWS.items():
         if key not in tile:
             raise DesignError(f"tile {key} is missing")
-        height = _nanometres(f"tile {key}", "height", tile[key])
-        if height < _nm(MIN_WIDTH):
-            raise DesignError(f"tile {key}: height {tile[key]} um is below "
-                              f"the minimum of {MIN_WIDTH} um")
-        if height > _nm(MAX_ROW):
-            raise DesignError(f"tile {key}: height {tile[key]} um is past "
-                              f"the largest of {MAX_ROW} um")
-        rows[kind] = height
+        rows[kind] = _bounded(f"tile {key}", "height", tile[key], MIN_WIDTH,
+                              MAX_ROW, "the largest of")
     return rows
 
 
@@ -312,14 +306,20 @@ def _check_pair_of_fets(where, entry):
 def _check_size(where, device, max_width, max_length):
     for key, label, minimum, maximum in (("w", "width", MIN_WIDTH, max_width),
                                          ("l", "length", MIN_LENGTH, max_length)):
-        value = device.get(key)
-        rounded = _nanometres(where, label, value)
-        if rounded < _nm(minimum):
-            raise DesignError(f"{where}: {label} {value} um is below "
-                              f"the minimum of {minimum} um")
-        if rounded > _nm(maximum):
-            raise DesignError(f"{where}: {label} {value} um is past "
-                              f"the largest drawn and characterised, {maximum} um")
+        _bounded(where, label, device.get(key), minimum, maximum,
+                 "the largest drawn and characterised,")
+
+
+def _bounded(where, label, value, minimum, maximum, largest):
+    """A size in whole nanometres between its minimum and its largest."""
+    rounded = _nanometres(where, label, value)
+    if rounded < _nm(minimum):
+        raise DesignError(f"{where}: {label} {value} um is below "
+                          f"the minimum of {minimum} um")
+    if rounded > _nm(maximum):
+        raise DesignError(f"{where}: {label} {value} um is past "
+                          f"{largest} {maximum} um")
+    return rounded
 
 
 def _nanometres(where, label, value):

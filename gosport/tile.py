@@ -40,6 +40,10 @@ STORAGE  = ("pu0", "pd0", "pu1", "pd1", "wa0", "wa0b",
 GROUPS   = {"andnor_n": ANDNOR_N, "andnor_p": ANDNOR_P, "read_n": READ_N,
             "p1": ("p1",)}
 
+# Logic n nodes with a contact, and its li pad: 1 along y, 2 along x to keep
+# clear of a gate pad at the lower level
+N_CONTACTS = {"x": 1, "GND": 2, "RBL": 2}
+
 # Devices of each logic gate kind, by row, n then p
 LOGIC = {
     ("q", 0): ("g5", "g1"), ("rwl_a", 0): ("g6", "g2"),
@@ -90,7 +94,10 @@ def _p1_rows(plan):
 
 def check(design):
     """Refuse a design whose finger plan the tile can't draw."""
-    plan = fingers(design)
+    place(design)
+
+
+def _check_plan(plan):
     if plan["andnor_p"] > plan["andnor_n"]:
         raise DesignError(f"g1 to g4 in {_count(plan['andnor_p'], 'finger')} need as "
                           f"many AND-NOR n stacks, but g5 to g8 have {plan['andnor_n']}")
@@ -99,7 +106,6 @@ def check(design):
         raise DesignError(f"p1 in {plan['p1']} fingers does not fit over "
                           f"{_count(plan['read_n'], 'read stack')} a word, "
                           f"which hold {_count(largest, 'finger')} at most")
-    place(design)
 
 
 def _count(number, noun):
@@ -122,12 +128,13 @@ class Tile:
 
     def __init__(self):
         self.levels = {}
-        self.storage = {}
-        self.nodes = []       # logic nodes: [x, name, contacted by strip]
-        self.gates = []       # logic gates: [x, kind, stack, parts]
-        self.strips = {}      # (row, side) -> list of strips
+        self.storage = {}           # contact centres and gate left edges
+        self.storage_lengths = {}
+        self.nodes = []             # logic nodes, left to right
+        self.gates = []             # logic gates between them
         self.width = 0
         self.height = HEIGHT
+        self.well_overhang = 0
 
 
 def _length(design, *names):
@@ -247,6 +254,11 @@ def _p_cover(plan, nodes, gates, row):
     return node_net, gate_dev, covered
 
 
+def _p_contacted(name, net):
+    """p1's drain runs on from its read stack's inner node to the RBL contact."""
+    return net is not None and (net != "RBL" or name == "RBL")
+
+
 def _set_net(node_net, index, net):
     if node_net[index] not in (None, net):
         raise DesignError(f"p diffusion would join {node_net[index]} and {net}")
@@ -256,8 +268,7 @@ def _set_net(node_net, index, net):
 def place(design):
     """The tile's placement, or a DesignError when no plan can be drawn."""
     plan = fingers(design)
-    if _p1_rows(plan) is None:
-        raise DesignError(f"p1 in {plan['p1']} fingers does not fit the read stacks")
+    _check_plan(plan)
     tile = Tile()
     tile.levels = levels(design)
     tile.storage, tile.storage_lengths = _storage(design)
@@ -279,12 +290,9 @@ def place(design):
                for index in range(len(gates))]
 
     # Contacted nodes: any n or p contact at the column
-    contacted = []
-    for index, name in enumerate(names):
-        n_contact = name in ("x", "GND", "RBL")
-        p_contact = any(covers[row][0][index] is not None and
-                        not (names[index] == "rd") for row in (0, 1))
-        contacted.append(n_contact or p_contact)
+    contacted = [name in N_CONTACTS or
+                 any(_p_contacted(name, covers[row][0][index]) for row in (0, 1))
+                 for index, name in enumerate(names)]
 
     # Positions: gate left edges and node centres
     node_x = [tile.storage["sc4"] + BREAK]
@@ -302,7 +310,6 @@ def place(design):
     tile.well_overhang = max(0, node_x[-1] + DIFF_END + WELL_PDIFF - tile.width) if ends_in_p else 0
 
     tile.nodes = [{"x": node_x[index], "name": names[index],
-                   "contacted": contacted[index],
                    "p": [covers[0][0][index], covers[1][0][index]]}
                   for index in range(len(names))]
     tile.gates = [{"left": edges[index], "kind": gates[index][0],
@@ -310,7 +317,6 @@ def place(design):
                    "length": lengths[index], "rows": parts[index],
                    "covered": [covers[0][2][index], covers[1][2][index]]}
                   for index in range(len(gates))]
-    tile.fingers = plan
     return tile
 
 
@@ -378,12 +384,12 @@ def _strips(design, tile, row):
     n_items = []
     for index, gate in enumerate(gates):
         node = nodes[index]
-        n_items.append(("node", node["x"], _n_contact(node["name"])))
+        n_items.append(("node", node["x"], N_CONTACTS.get(node["name"], 0)))
         name = gate["rows"][row]["n"]
         length = nm(devices[name]["l"])
         n_items.append(("gate", _part(gate["left"], gate["length"], length),
                         length, _finger(design, name)))
-    n_items.append(("node", nodes[-1]["x"], _n_contact(nodes[-1]["name"])))
+    n_items.append(("node", nodes[-1]["x"], N_CONTACTS.get(nodes[-1]["name"], 0)))
 
     p_runs, run = [], []
     p1_width = _finger(design, "p1")
@@ -391,12 +397,11 @@ def _strips(design, tile, row):
         node = nodes[index]
         if not gate["covered"][row]:
             if run:
-                run.append(("node", node["x"], True))
+                run.append(("node", node["x"], _p_contacted(node["name"], node["p"][row])))
                 p_runs.append(run)
                 run = []
             continue
-        net = node["p"][row]
-        run.append(("node", node["x"], net != "RBL" or node["name"] == "RBL"))
+        run.append(("node", node["x"], _p_contacted(node["name"], node["p"][row])))
         name = gate["rows"][row]["p"]
         if name is None:
             run.append(("pass", gate["left"], gate["length"], p1_width))
@@ -405,14 +410,10 @@ def _strips(design, tile, row):
             run.append(("gate", _part(gate["left"], gate["length"], length),
                         length, _finger(design, name)))
     if run:
-        run.append(("node", nodes[-1]["x"], True))
+        last = nodes[-1]
+        run.append(("node", last["x"], _p_contacted(last["name"], last["p"][row])))
         p_runs.append(run)
     return n_items, p_runs
-
-
-def _n_contact(name):
-    """0 for none, 1 for a pad along y, 2 along x clear of a lower gate pad."""
-    return {"x": 1, "GND": 2, "RBL": 2}.get(name, 0)
 
 
 def _tcl_items(items):
