@@ -18,10 +18,10 @@ JOBS ?= $(shell awk -v cpus="$$(nproc)" \
 	       if (jobs < 1) jobs = 1; \
 	       print jobs }' /proc/meminfo)
 
-.PHONY: all install netlist layout char cellcap signoff test clean
+.PHONY: all install size netlist layout char cellcap signoff test clean
 .NOTPARALLEL:
 
-all: install netlist layout signoff
+all: install size netlist layout signoff
 
 # =============================================================================
 # Install
@@ -37,6 +37,12 @@ $(STAMP): pyproject.toml
 # =============================================================================
 # Build
 # =============================================================================
+
+# The block's design file is the sizer's output, from the limits copy, the
+# characterisation and the committed pair tile extraction
+size: install char
+	$(PYTHON) -m gosport size --cell andnor-pair --words 16 --bits 16 --rbl-split 1 \
+		--corner ss:1.62:125 -o $(DESIGN)
 
 # The reference-point tile is signed off beside the block's own
 netlist: install

@@ -15,8 +15,7 @@ The findings of "Design review of the architecture" are listed below. Section
 numbers refer to "gosport-sizer architecture". A test that belongs to a part not
 built yet is listed under that part. The parts built so far are the pair tile
 schematic and layout with its finger plans and area model, the 16x16 bit
-array, gosport layout and netlist with their
-input validation tests, DRC, LVS and extraction of the pair tile and the array
+array, gosport size, layout and netlist with their input validation tests, DRC, LVS and extraction of the pair tile and the array
 in CI, the characterisation, the per-cell capacitance and the sizing equations
 with their comparison against schematic-level benches ("Sizing equations").
 
@@ -51,9 +50,12 @@ with their comparison against schematic-level benches ("Sizing equations").
        20 PVT points. --corner only adds a point. Each row's limiting device
        and point are printed (section 3).
      - Unit tests with two points that swap severity, in both orders
-       (tests/test_model.py). The characterisation and the equations cover all
-       20 points. The bench run at each row's limiting point waits for the
-       sizer.
+       (tests/test_model.py), and a candidate that misses one of two points
+       just past the guard band, in both orders (tests/test_sizer.py).
+       ``gosport size`` judges all 20 points and prints each row's limiting
+       device and point ("Sizing equations", section 4). The read at its
+       limiting point agrees with its deck within 2.7 % (gosport validate of
+       2026-12-24). The sign-off benches of the other rows are not built yet.
    * - DR3
      - high
      - The read-access estimate assumed an ideal word line and no keeper. With
@@ -63,7 +65,7 @@ with their comparison against schematic-level benches ("Sizing equations").
        load. The design file records driver strength and keeper size, and row 2
        is treated as tight (sections 1.3, 3.2).
      - The equations against a schematic-level read bench at ss, -40 C,
-       1.62 V reading a 1 (2.3 % and 3.4 % fast at two designs, gosport
+       1.62 V reading a 1 (3.2 % and 3.9 % fast at two designs, gosport
        validate of 2026-12-24), and unit cases with the worst point at -40 C
        and at 125 C (tests/test_model.py). The sign-off access bench is not
        built yet.
@@ -202,7 +204,9 @@ with their comparison against schematic-level benches ("Sizing equations").
        fingers sit over the read stacks' x gates and cost no width.
      - The area model gives 19.77 um² per bit at the reference point and
        14.48 at the logic minimum; signoff measured 14.48 on the drawn
-       minimum array (run of 2026-12-24).
+       minimum array (run of 2026-12-24). ``gosport size`` meets every row
+       with every pair device at the minimum and buys speed in the word-line
+       drivers and the data-out stage ("Sizing equations", section 4).
    * - DR16
      - medium
      - A read of 1 after a read of 1 from another pair dips RBL through the new
@@ -261,7 +265,7 @@ open stays in this table until the part that carries its rule is built.
      - review2_read_after_read.sp, ss, 1.62 V, run 2026-12-23. The read
        completes 3 ps later at -40 C and 26 ps later at 125 C than from idle
        (section 3 of the study). The equations against the validation bench
-       at ss, 1.62 V, 125 C: 4.6 % and 7.5 % fast at two designs (gosport
+       at ss, 1.62 V, 125 C: 5.1 % and 7.8 % fast at two designs (gosport
        validate, 2026-12-24).
    * - 2, back-to-back writes of opposite data to the two words of one pair,
        D and WSEL launched from one edge

@@ -4,9 +4,9 @@ Sizing equations
 
 The sizer predicts every figure of rf16x16 from device data and the extracted
 pair tile, so that a design point can be judged without a transistor-level run
-of the array. This document gives the data, the equations and their
-comparison with schematic-level benches at two designs. Section numbers refer
-to "gosport-sizer architecture".
+of the array. This document gives the data, the equations, their
+comparison with schematic-level benches and the search that sizes the block.
+Section numbers refer to "gosport-sizer architecture".
 
 1. Data
 =======
@@ -119,8 +119,8 @@ section 3.
 
 Before the last of these the AND-NOR output X fell about 50 ps early, and the
 RBL dip of the DR16 probe was predicted 122 mV high. All figures of the
-all-minimum design took 1.04 to 1.13 s of processor time at each of the four
-ss points (one timing run on 2026-12-24).
+all-minimum design took 0.75 to 1.18 s of processor time at each of the four
+ss points (one timing run on 2026-12-24, with other runs on the machine).
 
 2.1 Read bit line
 -----------------
@@ -191,7 +191,10 @@ edges.
 
 The write trip is found from the butterfly of the storage cell with WWL at
 VDD, WBLB at VDD and WBL swept. The trip is the bit-line voltage at which the
-lobe holding q = 1 closes, found by bisection. The write time runs from WWL at
+lobe holding q = 1 closes. The qb curve does not depend on WBL, so it is built
+once, and the q curve is solved for 65 bit-line levels at a time. A second row
+of 65 levels spans the step in which the lobe closed, which puts the trip
+within 0.2 mV. The write time runs from WWL at
 50 % at its driver's output to the crossing of q and qb while a 0 is written
 over a 1. The write driver's output resistance lifts WBL by the cell's current.
 
@@ -223,7 +226,9 @@ curves.
 A third design, the DR16 probe (tests/cases/design_dip3.json, n1 to n4 at
 1.26 um against p1 at 0.42 um with buf_1 word-line drivers), is compared for
 the RBL dip alone. It is the case in which the dip crosses the data-out trip
-point.
+point. The sized design of section 4 (designs/rf16x16.json) is compared for
+its limiting read, the read of 1 after a read of 0 from another pair at ss,
+-40 C, 1.62 V.
 
 Both designs share designs/cellcap.json, so the scaling of the extracted
 junctions to other widths is not tested here. The RBL capacitance study
@@ -236,3 +241,232 @@ predicted 0.8 to 8.7 % fast, which the sizer's 10 % guard band on times
 covers.
 
 .. include:: sizing_validation.rst
+
+
+4. Sizer
+========
+
+``gosport size`` keeps the design of least array area per bit, and among
+those the design of least block area, whose predicted figures meet every
+binding row at each of the 20 PVT points of the limits copy, and at any point
+added with ``--corner``. The limits are read from the limits copy, and each is
+narrowed by a guard band of 10 % of the limit on times and 50 mV on margins.
+The bounds are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 34
+
+   * - row
+     - figure
+     - limit
+     - bound applied
+   * - read access (row 2)
+     - slowest of the six reads
+     - at most 1.5 ns
+     - 1.35 ns
+   * - write time (row 3)
+     - write of 0 over 1
+     - at most 1.0 ns
+     - 0.9 ns
+   * - hold SNM (row 4)
+     - smaller lobe of both cells
+     - at least 250 mV
+     - 300 mV
+   * - write margin (row 5)
+     - write trip
+     - at least 300 mV
+     - 350 mV
+   * - keeper level
+     - section 2.4
+     - 20 % of VDD past the trip point after 3 sigma
+     - 0 mV past the rule
+   * - RBL dip
+     - section 2.3
+     - above the trip point
+     - 50 mV above it
+
+The mismatch rows of hold SNM and write margin are not predicted. Until the
+margins bench measures them, only the 50 mV guard band stands for them.
+
+4.1 Grid
+--------
+
+Pair devices are searched as finger plans, and devices that must match move
+as one: the four pull-ups, the four pull-downs, the four write access devices,
+g1 to g4, g5 to g8 and n1 to n4. Every finger is either 0.42 um wide or as
+wide as its row. The grid is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - knob
+     - values
+   * - row heights (nfet, pfet)
+     - 0.42 and 0.42, 0.455 and 0.42, 0.42 and 0.455 um
+   * - pu0 to pu3
+     - one finger, 0.15 or 0.25 um long
+   * - pd0 to pd3
+     - one finger, 0.15 um long
+   * - wa0, wa0b, wa1, wa1b
+     - one finger, 0.15 or 0.25 um long
+   * - g5 to g8, n1 to n4, p1
+     - 1 to 4 fingers, 0.15 um long
+   * - g1 to g4
+     - 1 finger up to the count of g5 to g8
+   * - read and write word-line drivers, write drivers
+     - sky130_fd_sc_hd buf_1, buf_2, buf_4, buf_8 and buf_16
+   * - keeper enables
+     - or4 and nor4 of drive 1, 2 or 4, alike
+   * - gated keeper
+     - 0.42 um wide, 0.15, 0.25, 0.5 or 1.0 um long
+   * - first data-out inverter
+     - nfet 0.42, 0.64 or 0.84 um, pfet 0.42, 0.84 or 1.26 um
+   * - second data-out inverter (nfet, pfet)
+     - 0.42 and 0.84, 0.84 and 1.68, 1.26 and 2.52 um
+
+The grid holds 16,000 pairs. Of these, 1,100 can be drawn by the tile within
+the limit of 20 um² per bit, and they are judged with 1,620 read and 25 write
+peripheries. The array area comes from the area model of "Pair tile plan".
+The block area adds the kit cells' areas from the kit's LEF (16 read and 16
+write word-line drivers, 32 write drivers, four first-level or4_1 and the two
+enable cells) and 16 data-out leaves. The leaf is not drawn yet, so its area
+is estimated as one sc_hd row (2.72 um) by 0.46 um for its end and 0.46 um for
+each gate column, where a column holds an nfet finger of up to 0.65 um and a
+pfet finger of up to 1.0 um, and the keeper takes two columns at its length.
+
+4.2 Search
+----------
+
+The figures fall into three parts, each of which depends on its own devices
+only. The storage part (hold SNM, write trip) depends on the three storage
+sizes, the write part (write time) on the pair and the write drivers, and the
+read part (keeper level, the six reads and the dip) on the read devices and
+the read periphery. Results are kept by the part's devices, so a part is
+judged once for every candidate that shares them.
+
+Pairs are taken in order of array area and peripheries in order of their own
+area. The first pair that passes with some periphery has therefore the least
+array area, and it keeps the least periphery that passes with it. The other
+pairs of the same array area are judged only against peripheries that would
+give a smaller block. Every candidate that would have a smaller array area,
+or the same array area and a smaller block, is judged and refused, so the
+search is exhaustive over its grid. tests/test_sizer.py checks it against a
+brute-force search on 40 made-up grids.
+
+A candidate is judged at the points in an order that puts the last failing
+point first, and the reads in an order that puts the last failing read first.
+The order changes the time of a check and never its result.
+
+When no pair has passed after 24 refused checks, a screen is run once. Every
+storage sizing of the grid is judged, so the screen is exact for the storage
+rows. The write and read parts are judged at the pair of the widest devices
+with the strongest periphery of the grid, which assumes that the largest
+devices are the fastest. A part that fails the screen ends the run with exit
+status 1, and no design file is written. The report names each row missed,
+with its worst figure and point for the nearest candidate.
+
+For each row the report names the limiting device, which is the knob whose
+next step most improves the row's figure at its worst point. A step is one
+more finger of a fold group or of a storage device, the next drive of a kit
+cell, or a data-out inverter at twice its width.
+
+4.3 Sized design
+----------------
+
+designs/rf16x16.json is written by ``make size``, which runs ``gosport size
+--cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125``.
+It holds the characterisation digests and the designs/cellcap.json that were
+used, and a test fails when a fresh run differs from it. A second extraction
+of the sized tile gave a designs/cellcap.json identical to the one the sizer
+read, so the two passes of size, layout and extraction settle at the first.
+
+Every row is met with every pair device at the logic minimum, in rows of
+0.42 um. Speed is bought in the periphery alone. The sized devices are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - devices
+     - size
+   * - pu0 to pu3, pd0 to pd3, wa0, wa0b, wa1, wa1b
+     - 0.42/0.15 um, one finger
+   * - g1 to g8, p1, n1 to n4
+     - 0.42/0.15 um, one finger
+   * - row heights
+     - 0.42 um (nfet), 0.42 um (pfet)
+   * - read word-line driver
+     - sky130_fd_sc_hd__buf_2
+   * - write word-line driver, write driver
+     - sky130_fd_sc_hd__buf_1
+   * - gated keeper
+     - 0.42/0.15 um, enables or4_1 and nor4_1
+   * - first data-out inverter
+     - nfet 0.42/0.15 um, pfet 0.42/0.15 um
+   * - second data-out inverter
+     - nfet 0.42/0.15 um, pfet 0.84/0.15 um
+
+The predicted worst figure of each row over the 20 points follows. The margin
+is measured to the limit, not to the bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - row
+     - worst
+     - margin
+     - point
+     - limiting device
+     - bound met
+   * - read access
+     - 1.221 ns
+     - 0.279 ns
+     - ss:1.62:-40
+     - g5 to g8
+     - yes
+   * - write time
+     - 0.639 ns
+     - 0.361 ns
+     - ss:1.62:-40
+     - write word-line driver
+     - yes
+   * - hold SNM
+     - 580.7 mV
+     - 330.7 mV
+     - sf:1.62:-40
+     - pu
+     - yes
+   * - write margin
+     - 435.7 mV
+     - 135.7 mV
+     - fs:1.62:125
+     - wa
+     - yes
+   * - keeper level
+     - 290.3 mV
+     - 290.3 mV
+     - sf:1.62:-40
+     - p1
+     - yes
+   * - RBL dip
+     - 529.3 mV
+     - 529.3 mV
+     - fs:1.62:125
+     - p1
+     - yes
+
+The array takes 14.483 um² per bit by the area model, and the block about
+16.06 um² per bit with the estimated periphery. One run of ``make size`` took
+43.6 s (45.2 s of processor time on one core) on 2026-12-24. The search
+judged 25 pairs of the least array area, with one storage, 26 write and 151
+read checks.
+
+The limiting read was compared with its schematic-level deck by ``gosport
+validate`` on 2026-12-24. The equations predict 1.221 ns and the deck gives
+1.254 ns, 2.7 % slower, so the read also meets the bound of 1.35 ns on the
+bench.
+

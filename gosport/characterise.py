@@ -93,13 +93,16 @@ PROBLEM = re.compile(
 PHASES = ("tran", "dc", "mismatch")
 
 
-def run(limits_path, corners=None, out_dir="build/char"):
+def run(limits_path, corners=None, out_dir="build/char", points=None):
+    """Characterise corners at the rows' points, or at the given points of one corner."""
     limits = limits_file.load(limits_path)
     names = list(dict.fromkeys(corners or limits.names))
     chosen = [limits.corner(name) for name in names]
+    if points is not None and len(chosen) != 1:
+        raise DesignError("points can be given for one corner only")
     ngspice, library, cell_library = _tools()
 
-    plans = {corner.name: _plan(corner, limits.points([corner.name]))
+    plans = {corner.name: _plan(corner, points or limits.points([corner.name]))
              for corner in chosen}
     decks = {corner.name: _render(plans[corner.name], library, cell_library)
              for corner in chosen}

@@ -8,14 +8,44 @@ import sys
 from gosport import __version__, design, layout, netlist
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage errors in one line on stderr, with exit status 2."""
+
+    def error(self, message):
+        self.exit(2, f"gosport: {message}\n")
+
+
 def parser():
-    top = argparse.ArgumentParser(
+    top = Parser(
         prog="gosport",
         description="Size, draw and sign off two-port register files.")
     top.add_argument("--version", action="version",
                      version=f"gosport {__version__}")
     commands = top.add_subparsers(dest="command", metavar="COMMAND",
-                                  required=True)
+                                  required=True, parser_class=Parser)
+
+    # size
+    command = commands.add_parser(
+        "size", help="size a block for the least area at every PVT point")
+    command.add_argument("--cell", default="andnor-pair", metavar="CELL",
+                         help="pair cell: andnor-pair (default) or nand")
+    command.add_argument("--words", type=int, default=16, metavar="N",
+                         help="words (default: 16)")
+    command.add_argument("--bits", type=int, default=16, metavar="N",
+                         help="bits a word (default: 16)")
+    command.add_argument("--rbl-split", type=int, default=1, metavar="N",
+                         help="read bit lines a column: 1, 2 or 4 (default: 1)")
+    command.add_argument("--corner", action="append", default=[], metavar="C:VDD:TEMP",
+                         help="a point to add and report first, e.g. ss:1.62:125")
+    command.add_argument("--kit", default="sky130", help="process kit (default: sky130)")
+    command.add_argument("-o", "--out", metavar="FILE",
+                         help="design file (default: rfWORDSxBITS.json)")
+    command.add_argument("--limits", default="signoff/rf16x16.limits.toml",
+                         metavar="FILE", help="limits copy")
+    command.add_argument("--char", default="build/char", metavar="DIR",
+                         help="characterisation folder (default: build/char)")
+    command.add_argument("--cellcap", default="designs/cellcap.json", metavar="FILE",
+                         help="pair tile extraction (default: designs/cellcap.json)")
 
     # netlist
     command = commands.add_parser(
@@ -75,8 +105,13 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    from gosport.sizer import Unmet, render_unmet
     try:
         written = COMMANDS[arguments.command](arguments)
+    except Unmet as error:
+        print(render_unmet(error.report))
+        print(f"gosport: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
     except (design.DesignError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"gosport: {message}", file=sys.stderr)
@@ -85,6 +120,26 @@ def main(argv=None):
     for path in written:
         print(path)
     return 0
+
+
+def _size(arguments):
+    import os
+    import time
+    from gosport import sizer
+    out = arguments.out or f"rf{arguments.words}x{arguments.bits}.json"
+    folder = os.path.dirname(os.path.abspath(out))
+    if not os.path.isdir(folder):
+        raise design.DesignError(f"-o {out}: no folder {folder}")
+    start = time.process_time()
+    data = sizer.size(words=arguments.words, bits=arguments.bits,
+                      rbl_split=arguments.rbl_split, cell=arguments.cell,
+                      corners=arguments.corner, kit=arguments.kit,
+                      limits_path=arguments.limits, char=arguments.char,
+                      cellcap_path=arguments.cellcap)
+    design.atomic_write(out, sizer.dump(data))
+    print(sizer.render_table(data))
+    print(f"search took {time.process_time() - start:.1f} s of CPU")
+    return [out]
 
 
 def _netlist(arguments):
@@ -142,6 +197,7 @@ def _validate(arguments):
 
 
 COMMANDS = {
+    "size":         _size,
     "netlist":      _netlist,
     "layout":       _layout,
     "area":         _area,

@@ -23,8 +23,8 @@ MAX_PAIR_LENGTH   = 2.0
 MAX_PERIPH_WIDTH  = 8.0
 MAX_PERIPH_LENGTH = 8.0
 
-KEYS        = {"format", "kit", "block", "cell", "words", "bits", "rbl_split",
-               "vdd", "note", "tile", "devices", "periphery"}
+KEYS        = {"format", "generator", "kit", "block", "cell", "words", "bits",
+               "rbl_split", "vdd", "note", "tile", "devices", "periphery", "sizing"}
 DEVICE_KEYS = {"type", "w", "l", "fingers"}
 ROWS        = {"nfet": "nfet_row", "pfet": "pfet_row"}
 CELLS       = ("andnor-pair",)
@@ -148,8 +148,11 @@ def check(data):
                           f"{split} read bit lines of whole pairs")
     if not _is_number(data.get("vdd")) or not 1.0 <= data["vdd"] <= 2.0:
         raise DesignError(f"vdd {data.get('vdd')!r} is not a 1.8 V class supply")
-    if "note" in data and not isinstance(data["note"], str):
-        raise DesignError("note is not text")
+    for key in ("note", "generator"):
+        if key in data and not isinstance(data[key], str):
+            raise DesignError(f"{key} is not text")
+    if "sizing" in data and not isinstance(data["sizing"], dict):
+        raise DesignError("sizing is not an object")
 
     rows = _check_tile(data.get("tile"))
 

@@ -43,6 +43,8 @@ class Limits:
     corners: tuple
     temps: tuple
     vdds: tuple
+    specs: tuple = ()
+    goals: tuple = ()
 
     def corner(self, name):
         for corner in self.corners:
@@ -78,6 +80,26 @@ class Limits:
             raise DesignError(f"corner {text!r}: temperature {temp:g} C is outside "
                               f"{min(self.temps):g} to {max(self.temps):g} C")
         return Point(corner.name, corner.process, vdd, temp)
+
+    def row(self, name, sense):
+        """The limit of a specification row by its name and sense (max or min)."""
+        for entry in self.specs:
+            if entry.get("name") == name:
+                value = entry.get(sense)
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise DesignError(f"{self.path}: row {name} has no {sense} limit")
+                return float(value)
+        raise DesignError(f"{self.path}: no row named {name}")
+
+    def goal(self, figure):
+        """The max of a goal by its figure."""
+        for entry in self.goals:
+            if entry.get("figure") == figure:
+                value = entry.get("max")
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise DesignError(f"{self.path}: goal {figure} has no max")
+                return float(value)
+        raise DesignError(f"{self.path}: no goal {figure}")
 
     @property
     def names(self):
@@ -126,7 +148,9 @@ def load(path=LIMITS):
         vdds.update(_numbers(path, row, ranges.get("vdd", [])))
     if not temps or not vdds:
         raise DesignError(f"{path}: no row gives temperature and supply ranges")
-    return Limits(path, tuple(corners), tuple(sorted(temps)), tuple(sorted(vdds)))
+    specs = tuple(row for row in data.get("spec", []) if isinstance(row, dict))
+    goals = tuple(row for row in data.get("goal", []) if isinstance(row, dict))
+    return Limits(path, tuple(corners), tuple(sorted(temps)), tuple(sorted(vdds)), specs, goals)
 
 
 def _numbers(path, row, value):

@@ -24,6 +24,9 @@ KEEPER_SIGMAS  = 3.0
 RBLB_WIRE_FF   = 0.5
 VTC_POINTS     = 145
 MONOTONIC      = 0.001
+TRIP_LEVELS    = 65
+TRIP_PASSES    = 2
+VTC_STEPS      = 24
 ENABLE_WIRE    = "RWL0"
 
 READS = ("read1_idle", "read0_idle", "read0_after1_same", "read0_after1_other",
@@ -716,8 +719,11 @@ class Circuit:
         pull_up, pull_down, access = (self.fets[name] for name in names[(word, side)])
         vdd = self.vdd
         vin = np.asarray(vin, float)
-        low, high = np.zeros_like(vin), np.full_like(vin, vdd)
-        for _ in range(DC_STEPS):
+        bit_line = np.asarray(bit_line, float)
+        shape = np.broadcast_shapes(vin.shape, bit_line.shape)
+        vin, bit_line = np.broadcast_to(vin, shape), np.broadcast_to(bit_line, shape)
+        low, high = np.zeros(shape), np.full(shape, vdd)
+        for _ in range(VTC_STEPS):
             vout = (low + high) / 2.0
             flow = (pull_up.currents(vdd - vin, vdd - vout, 0.0)
                     - pull_down.currents(vin, vout, 0.0)
@@ -741,20 +747,31 @@ class Circuit:
         return min(min(self.lobes(word, 0.0, vdd, vdd)) for word in (0, 1))
 
     def write_trip(self, word=0):
-        """Bit-line voltage at which a stored 1 flips with WWL high (V)."""
+        """Bit-line voltage at which a stored 1 flips with WWL high (V).
+
+        The qb side does not see WBL, so its curve is taken once, and the q
+        side is solved for a row of bit-line levels at a time, each pass
+        narrowing the bracket of the flip to one step of the row before.
+        """
         vdd = self.vdd
-        if holds_one(*self.curves(word, vdd, 0.0, vdd)):
+        grid = np.linspace(0.0, vdd, VTC_POINTS)
+        qb_curve = self.transfer(word, "qb", vdd, vdd, grid)
+
+        def holds(levels):
+            q_curves = self.transfer(word, "q", vdd, np.asarray(levels)[:, None], grid)
+            return [holds_one(grid, curve, qb_curve) for curve in q_curves]
+
+        if holds([0.0])[0]:
             return 0.0
         low, high = 0.0, vdd
-        for _ in range(DC_STEPS):
-            middle = (low + high) / 2.0
-            if holds_one(*self.curves(word, vdd, middle, vdd)):
-                high = middle
-            else:
-                low = middle
-            if high - low < 1e-4:
-                break
-        return (low + high) / 2.0
+        for _ in range(TRIP_PASSES):
+            levels = np.linspace(low, high, TRIP_LEVELS)
+            held = holds(levels)
+            if not any(held):
+                return high
+            first = held.index(True)
+            low, high = levels[max(first - 1, 0)], levels[first]
+        return float(low + high) / 2.0
 
 
 def _span(waves):
@@ -769,8 +786,10 @@ def _span(waves):
 
 def _access(fet, wwl, node, bit_line):
     """Current out of a storage node through its access device (vectorised)."""
-    forward = fet.currents(np.full_like(node, wwl), node, np.full_like(node, bit_line))
-    reverse = fet.currents(np.full_like(node, wwl), np.full_like(node, bit_line), node)
+    gate = np.full_like(node, wwl)
+    bit_line = np.broadcast_to(bit_line, node.shape)
+    forward = fet.currents(gate, node, bit_line)
+    reverse = fet.currents(gate, bit_line, node)
     return np.where(node >= bit_line, forward, -reverse)
 
 

@@ -15,7 +15,8 @@ from gosport.tables import PointData
 
 FORMAT    = 1
 DESIGNS   = ("tests/cases/design_min.json", "tests/cases/design_x2.json")
-PROBES    = (("tests/cases/design_dip3.json", ("dip",)),)
+PROBES    = (("tests/cases/design_dip3.json", ("dip",)),
+             ("designs/rf16x16.json", ("read1_after0_other",)))
 CELLCAP   = "designs/cellcap.json"
 RESULTS   = "designs/validation.json"
 TABLE     = "doc/sizing_validation.rst"

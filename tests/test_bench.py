@@ -251,7 +251,7 @@ def test_read_array_of_two_switched_rows(tmp_path):
 
 
 def test_periphery_drains(tmp_path):
-    text = render(tmp_path, "read1_idle")
+    text = render(tmp_path, "read1_idle", REPO / "tests" / "cases" / "design_min.json")
 
     # Drain length of the tile: 0.2394 um2 over 0.84 um
     line = next(line for line in logical_lines(text) if line.startswith("Xinv2p "))

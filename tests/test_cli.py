@@ -193,3 +193,55 @@ def test_area_refuses_a_plan_the_tile_cannot_draw(tmp_path):
     design.write_text(json.dumps(data))
     assert_refused(run(["area", str(design)]), "p1 in 2 fingers")
     assert_refused(run(["area", str(tmp_path / "none.json")]), "no such file")
+
+
+# =============================================================================
+# gosport size: bad input ends before any work
+# =============================================================================
+
+SIZE_CASES = {
+    "unknown cell":     (["--cell", "nor-pair"],                 "cell 'nor-pair'"),
+    "nand":             (["--cell", "nand"],                     "not drawn yet"),
+    "split 3":          (["--rbl-split", "3", "--words", "16"],  "rbl-split 3"),
+    "words 0":          (["--words", "0"],                       "words 0"),
+    "words negative":   (["--words", "-16"],                     "words -16"),
+    "words not a count": (["--words", "many"],                   "invalid int value"),
+    "corner short":     (["--corner", "ss:1.62"],                "not written as corner:vdd:temp"),
+    "corner unknown":   (["--corner", "xx:1.8:27"],              "xx is not a corner"),
+    "corner hot":       (["--corner", "ss:1.62:hot"],            "must be numbers"),
+    "supply outside":   (["--corner", "ss:2.5:27"],              "outside"),
+    "temp outside":     (["--corner", "ss:1.8:150"],             "outside"),
+    "kit nokit":        (["--kit", "nokit"],                     "kit 'nokit'"),
+}
+
+
+@pytest.mark.parametrize("case", list(SIZE_CASES))
+def test_size_refuses(tmp_path, case):
+    arguments, word = SIZE_CASES[case]
+    out = tmp_path / "rf16x16.json"
+    result = run(["size", *arguments, "-o", str(out)])
+    assert_refused(result, word)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_size_refuses_a_missing_folder(tmp_path):
+    out = tmp_path / "absent" / "rf16x16.json"
+    assert_refused(run(["size", "-o", str(out)]), "no folder")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_size_without_ngspice(tmp_path):
+    out = tmp_path / "rf16x16.json"
+    result = run(["size", "-o", str(out)], python_only(tmp_path))
+    assert_refused(result, "ngspice")
+    assert not out.exists()
+
+
+def test_size_unreachable_row_exits_1(tmp_path):
+    out = tmp_path / "rf16x16.json"
+    result = run(["size", "--limits", "tests/cases/limits_snm_900.toml", "-o", str(out)])
+    assert result.returncode == 1, result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and "hold_snm at" in lines[0]
+    assert "hold_snm" in result.stdout
+    assert not out.exists()

@@ -64,6 +64,20 @@ def test_committed_prediction_is_current(row, characterisation):
         assert abs(predicted - row["predicted"]) * scale < 2.0
 
 
+def test_sized_design_is_compared_at_its_limiting_read():
+    sized = json.loads((REPO / "designs" / "rf16x16.json").read_text(encoding="utf-8"))
+    row = next(row for row in sized["sizing"]["rows"] if row["row"] == "read_access")
+    figures = sized["sizing"]["points"][row["point"]]
+    case = max(model.READS, key=lambda name: figures[f"{name}_ns"])
+    assert ("designs/rf16x16.json", (case,)) in validate.PROBES
+    assert bench.CASES[case].point == row["point"]
+
+    committed = [entry for entry in ROWS if entry["design"] == "designs/rf16x16.json"]
+    assert [entry["case"] for entry in committed] == [case]
+    assert committed[0]["predicted"] == pytest.approx(figures[f"{case}_ns"], abs=1e-4)
+    assert committed[0]["within"]
+
+
 def test_bench_still_gives_the_committed_read(tmp_path):
     row = next(row for row in ROWS
                if row["figure"] == "read1_idle_ns" and row["design"].endswith("design_min.json"))

@@ -1,0 +1,932 @@
+# =============================================================================
+# sizer.py  least-area sizing of the pair cell and its periphery
+# =============================================================================
+
+import copy
+import hashlib
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gosport import design as designs
+from gosport import limits as limits_file
+from gosport import model, tile
+from gosport.design import DesignError, MIN_LENGTH, MIN_WIDTH
+
+CHAR      = "build/char"
+CELLCAP   = "designs/cellcap.json"
+GENERATOR = "gosport size"
+CELLS     = ("andnor-pair", "nand")
+LEF       = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+
+# Guard band on every predicted figure
+GUARD_TIME = 0.10          # of the limit
+GUARD_MV   = 50.0
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+
+# Diffusion heights (nfet row, pfet row); the two-row tile takes at most 0.875 um
+PAIR_ROWS      = ((0.42, 0.42), (0.455, 0.42), (0.42, 0.455))
+PU_LENGTHS     = (0.15, 0.25)
+WA_LENGTHS     = (0.15, 0.25)
+FINGER_COUNTS  = (1, 2, 3, 4)
+DRIVERS        = designs.BUFFERS
+ENABLES        = tuple(zip(designs.ENABLE_OR, designs.ENABLE_NOR))
+KEEPER_WIDTH   = 0.42
+KEEPER_LENGTHS = (0.15, 0.25, 0.5, 1.0)
+INV1           = tuple((n, p) for n in (0.42, 0.64, 0.84) for p in (0.42, 0.84, 1.26))
+INV2           = ((0.42, 0.84), (0.84, 1.68), (1.26, 2.52))
+ENABLE_FIRST   = "sky130_fd_sc_hd__or4_1"
+
+# Data-out leaf estimate: one sc_hd row, a gate column a finger
+LEAF_HEIGHT     = 2.72
+LEAF_PITCH      = 0.46     # contacted gate pitch at 0.15 um
+LEAF_END        = 0.46
+LEAF_MAX_FINGER = {"nfet": 0.65, "pfet": 1.0}
+
+# Devices moved as one
+PULL_UPS   = ("pu0", "pu1", "pu2", "pu3")
+PULL_DOWNS = ("pd0", "pd1", "pd2", "pd3")
+ACCESS     = ("wa0", "wa0b", "wa1", "wa1b")
+GROUP_DEVICES = {"andnor_n": tile.ANDNOR_N, "andnor_p": tile.ANDNOR_P,
+                 "read_n": tile.READ_N, "p1": ("p1",)}
+GROUP_ROW = {"andnor_n": "nfet", "andnor_p": "pfet", "read_n": "nfet", "p1": "pfet"}
+READ_DEVICES = tile.ANDNOR_N + tile.ANDNOR_P + tile.READ_N + ("p1",)
+
+EPSILON      = 1e-9
+SCREEN_AFTER = 24
+
+
+class Unmet(DesignError):
+    """No size of the grid meets every row; report holds the rows' best figures."""
+
+    def __init__(self, message, report):
+        super().__init__(message)
+        self.report = report
+
+
+# =============================================================================
+# Rows
+# =============================================================================
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    figure: str
+    sense: str          # "max" or "min"
+    limit: float
+    bound: float        # the limit less the guard band
+    unit: str
+    part: str           # "storage", "write" or "read"
+    source: str
+
+    def passes(self, value):
+        if self.sense == "max":
+            return value <= self.bound + EPSILON
+        return value >= self.bound - EPSILON
+
+    def margin(self, value):
+        """Distance inside the limit, in the row's unit."""
+        return self.limit - value if self.sense == "max" else value - self.limit
+
+    def closeness(self, value):
+        """Larger is nearer to passing."""
+        return -value if self.sense == "max" else value
+
+
+def rules(limits_data):
+    """The binding rows with their guard bands, and the project's read rules."""
+    read = limits_data.row("read_access", "max")
+    write = limits_data.row("write_time", "max")
+    snm = limits_data.row("hold_snm", "min")
+    trip = limits_data.row("write_margin", "min")
+    return (
+        Rule("hold_snm", "hold_snm_mv", "min", snm, snm + GUARD_MV, "mV", "storage",
+             "row 4"),
+        Rule("write_margin", "write_trip_mv", "min", trip, trip + GUARD_MV, "mV", "storage",
+             "row 5"),
+        Rule("write_time", "write_time_ns", "max", write, write * (1 - GUARD_TIME), "ns",
+             "write", "row 3"),
+        Rule("keeper_level", "keeper_margin_mv", "min", 0.0, 0.0, "mV", "read",
+             "keeper-level rule"),
+        Rule("read_access", "read_access_ns", "max", read, read * (1 - GUARD_TIME), "ns",
+             "read", "row 2"),
+        Rule("read_dip", "dip_margin_mv", "min", 0.0, GUARD_MV, "mV", "read",
+             "read-after-read dip"),
+    )
+
+
+# =============================================================================
+# Candidates
+# =============================================================================
+
+@dataclass(frozen=True)
+class Pair:
+    """One pair cell of the grid: rows, storage sizes and finger plans."""
+    rows: tuple                     # (nfet row, pfet row)
+    pull_up: tuple                  # (w, l)
+    pull_down: tuple
+    access: tuple
+    plans: tuple                    # ((group, fingers, finger width), ...)
+
+    def devices(self):
+        devices = {}
+        for names, (w, l) in ((PULL_UPS, self.pull_up), (PULL_DOWNS, self.pull_down),
+                              (ACCESS, self.access)):
+            for name in names:
+                devices[name] = {"type": designs.DEVICES[name], "w": w, "l": l, "fingers": 1}
+        for group, count, width in self.plans:
+            for name in GROUP_DEVICES[group]:
+                devices[name] = {"type": designs.DEVICES[name], "w": _grid(count * width),
+                                 "l": MIN_LENGTH, "fingers": count}
+        return {name: devices[name] for name in designs.DEVICES}
+
+    def storage_key(self):
+        return (self.pull_up, self.pull_down, self.access)
+
+    def read_key(self):
+        return self.plans
+
+    def width(self):
+        return sum(count * width for _, count, width in self.plans)
+
+
+@dataclass(frozen=True)
+class ReadPeriphery:
+    rwl_driver: str
+    enable: tuple
+    keeper_length: float
+    inv1: tuple                     # (nfet w, pfet w)
+    inv2: tuple
+
+
+@dataclass(frozen=True)
+class WritePeriphery:
+    wwl_driver: str
+    write_driver: str
+
+
+def _grid(value):
+    return round(round(value * 1000) / 1000, 3)
+
+
+def _widths(row):
+    return tuple(sorted({MIN_WIDTH, row}))
+
+
+def pairs(grid_rows=PAIR_ROWS):
+    """Every pair of the grid, each drawn once."""
+    seen = set()
+    for nrow, prow in grid_rows:
+        n_widths, p_widths = _widths(nrow), _widths(prow)
+        storage = itertools.product(
+            itertools.product(p_widths, PU_LENGTHS), n_widths,
+            itertools.product(n_widths, WA_LENGTHS))
+        storage = list(storage)
+        groups = []
+        for andnor_n in FINGER_COUNTS:
+            for andnor_p in FINGER_COUNTS:
+                if andnor_p > andnor_n:
+                    continue
+                for read_n in FINGER_COUNTS:
+                    for p1 in FINGER_COUNTS:
+                        groups.append({"andnor_n": andnor_n, "andnor_p": andnor_p,
+                                       "read_n": read_n, "p1": p1})
+        for counts in groups:
+            width_choices = [[(group, counts[group], width)
+                              for width in (n_widths if GROUP_ROW[group] == "nfet" else p_widths)]
+                             for group in ("andnor_n", "andnor_p", "read_n", "p1")]
+            for plans in itertools.product(*width_choices):
+                for pull_up, pd_width, access in storage:
+                    pair = Pair((nrow, prow), pull_up, (pd_width, MIN_LENGTH), access,
+                                tuple(plans))
+                    key = (pair.rows,) + pair.storage_key() + pair.plans
+                    if key in seen:
+                        continue
+                    seen.add(key)
+                    yield pair
+
+
+def read_peripheries():
+    for rwl, enable, length, inv1, inv2 in itertools.product(
+            DRIVERS, ENABLES, KEEPER_LENGTHS, INV1, INV2):
+        yield ReadPeriphery(rwl, enable, length, inv1, inv2)
+
+
+def write_peripheries():
+    for wwl, write in itertools.product(DRIVERS, DRIVERS):
+        yield WritePeriphery(wwl, write)
+
+
+def compose(words, bits, rbl_split, pair, read, write):
+    """A design file's data from a pair and its periphery."""
+    fet = lambda w, l: {"w": w, "l": l}
+    nrow, prow = pair.rows
+    return {
+        "format":    designs.FORMAT,
+        "kit":       designs.KIT,
+        "block":     f"rf{words}x{bits}",
+        "cell":      "andnor-pair",
+        "words":     words,
+        "bits":      bits,
+        "rbl_split": rbl_split,
+        "vdd":       1.8,
+        "tile":      {"nfet_row": nrow, "pfet_row": prow},
+        "devices":   pair.devices(),
+        "periphery": {
+            "rwl_driver":   read.rwl_driver,
+            "wwl_driver":   write.wwl_driver,
+            "write_driver": write.write_driver,
+            "keeper": {
+                "kind":       "gated",
+                "enable_or":  read.enable[0],
+                "enable_nor": read.enable[1],
+                "nfet":       fet(KEEPER_WIDTH, read.keeper_length),
+                "pfet":       fet(KEEPER_WIDTH, read.keeper_length),
+            },
+            "dataout": {
+                "inv1": {"nfet": fet(read.inv1[0], MIN_LENGTH), "pfet": fet(read.inv1[1], MIN_LENGTH)},
+                "inv2": {"nfet": fet(read.inv2[0], MIN_LENGTH), "pfet": fet(read.inv2[1], MIN_LENGTH)},
+            },
+        },
+    }
+
+
+# A periphery that any pair can take while its own part is judged
+PLACEHOLDER_READ  = ReadPeriphery(DRIVERS[0], ENABLES[0], MIN_LENGTH, INV1[0], INV2[0])
+PLACEHOLDER_WRITE = WritePeriphery(DRIVERS[0], DRIVERS[0])
+
+
+# =============================================================================
+# Areas
+# =============================================================================
+
+class Areas:
+    """Array area from the tile's area model, periphery from kit cell sizes."""
+
+    def __init__(self, words, bits, cells):
+        self.words, self.bits = words, bits
+        self.cells = cells
+        self.cache = {}
+
+    def array(self, pair):
+        """Area per bit of the array, or None when the tile can't draw the plan."""
+        devices = pair.devices()
+        data = {"tile": {"nfet_row": pair.rows[0], "pfet_row": pair.rows[1]}, "devices": devices}
+        key = pair
+        if key not in self.cache:
+            try:
+                self.cache[key] = tile.area(data, self.words, self.bits)
+            except DesignError:
+                self.cache[key] = None
+        return self.cache[key]
+
+    def cell(self, name):
+        try:
+            return self.cells[name]
+        except KeyError:
+            raise DesignError(f"{name} is not in the kit's LEF") from None
+
+    def read(self, read):
+        enable_first = math.ceil(self.words / 4)
+        return (self.words * self.cell(read.rwl_driver)
+                + enable_first * self.cell(ENABLE_FIRST)
+                + self.cell(read.enable[0]) + self.cell(read.enable[1])
+                + self.bits * leaf_area(read))
+
+    def write(self, write):
+        return (self.words * self.cell(write.wwl_driver)
+                + 2 * self.bits * self.cell(write.write_driver))
+
+
+def leaf_area(read):
+    """Estimated area of one data-out leaf with its gated keeper (um2)."""
+    columns = 0.0
+    for nfet, pfet in (read.inv1, read.inv2):
+        fingers = max(math.ceil(nfet / LEAF_MAX_FINGER["nfet"] - EPSILON),
+                      math.ceil(pfet / LEAF_MAX_FINGER["pfet"] - EPSILON))
+        columns += fingers * LEAF_PITCH
+
+    # Enable and data devices of the keeper in series, one column each
+    columns += 2 * (LEAF_PITCH + read.keeper_length - MIN_LENGTH)
+    return (LEAF_END + columns) * LEAF_HEIGHT
+
+
+def kit_lef():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set")
+    return Path(root) / LEF
+
+
+def kit_cells(path):
+    """Areas of the kit's standard cells by name (um2), from its LEF."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DesignError(f"missing {path}") from None
+    cells = {}
+    for match in re.finditer(r"MACRO (\S+)(.*?)END \1", text, re.S):
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(2))
+        if size:
+            cells[match.group(1)] = float(size.group(1)) * float(size.group(2))
+    if not cells:
+        raise DesignError(f"{path}: no cell sizes")
+    return cells
+
+
+# =============================================================================
+# Checks of one part at every point
+# =============================================================================
+
+@dataclass
+class Result:
+    ok: bool
+    failure: tuple = None           # (rule, point label, value)
+    figures: dict = field(default_factory=dict)
+
+
+class Evaluator:
+    """Each part of a design judged at the points, failing points first.
+
+    A part's figures depend on that part's devices only, so results are kept
+    by the part's key and shared between candidates. Points are taken in an
+    order that puts the last failing point first; the order changes the time
+    of a check, never its result.
+    """
+
+    def __init__(self, cellcap, points, rule_set, words, bits, rbl_split):
+        self.cellcap = cellcap
+        self.points = points
+        self.rules = {part: [rule for rule in rule_set if rule.part == part]
+                      for part in ("storage", "write", "read")}
+        self.order = {part: list(range(len(points))) for part in self.rules}
+        self.cases = list(model.READS)
+        self.words, self.bits, self.rbl_split = words, bits, rbl_split
+        self.cache = {}
+        self.counts = {part: 0 for part in self.rules}
+        self.closest = {}
+
+    def design(self, pair, read=PLACEHOLDER_READ, write=PLACEHOLDER_WRITE):
+        return compose(self.words, self.bits, self.rbl_split, pair, read, write)
+
+    def storage(self, pair):
+        return self._check("storage", pair.storage_key(), self.design(pair))
+
+    def write(self, pair, write):
+        return self._check("write", (pair, write), self.design(pair, write=write))
+
+    def read(self, pair, read):
+        return self._check("read", (pair.read_key(), read), self.design(pair, read))
+
+    def known(self, part, key):
+        return self.cache.get((part, key))
+
+    def _check(self, part, key, data):
+        if (part, key) in self.cache:
+            return self.cache[(part, key)]
+        self.counts[part] += 1
+        order = self.order[part]
+        result = Result(True)
+        for index in list(order):
+            point = self.points[index]
+            figures, failure = self._at(part, data, point)
+            result.figures[point.label] = figures
+            if failure is not None:
+                rule, value = failure
+                result = Result(False, (rule, point.label, value), result.figures)
+                self._note(rule, point.label, value)
+                order.remove(index)
+                order.insert(0, index)
+                break
+        self.cache[(part, key)] = result
+        return result
+
+    def _note(self, rule, label, value):
+        best = self.closest.get(rule.name)
+        if best is None or rule.closeness(value) > rule.closeness(best[0]):
+            self.closest[rule.name] = (value, label)
+
+    def _at(self, part, data, point):
+        circuit = model.Circuit(data, self.cellcap, point)
+        figures = {}
+        rules = {rule.figure: rule for rule in self.rules[part]}
+
+        def judge(figure, value):
+            figures[figure] = value
+            rule = rules.get(figure)
+            if rule is not None and not rule.passes(value):
+                return rule, value
+            return None
+
+        if part == "storage":
+            for figure in ("hold_snm_mv", "write_trip_mv"):
+                failure = judge(figure, model.FIGURES[figure](circuit))
+                if failure:
+                    return figures, failure
+            return figures, None
+
+        if part == "write":
+            return figures, judge("write_time_ns", circuit.write_time())
+
+        failure = judge("keeper_margin_mv", circuit.keeper_margin())
+        if failure:
+            return figures, failure
+        slowest = 0.0
+        for case in list(self.cases):
+            value = circuit.read_time(case)
+            figures[f"{case}_ns"] = value
+            slowest = max(slowest, value)
+            if not rules["read_access_ns"].passes(value):
+                self.cases.remove(case)
+                self.cases.insert(0, case)
+                figures["read_access_ns"] = value
+                return figures, (rules["read_access_ns"], value)
+        failure = judge("read_access_ns", slowest)
+        if failure:
+            return figures, failure
+        figures["dip_v"] = circuit.dip()[0]
+        return figures, judge("dip_margin_mv", 1000.0 * (figures["dip_v"] - circuit.trip()))
+
+
+# =============================================================================
+# Search
+# =============================================================================
+
+@dataclass
+class Choice:
+    pair: Pair
+    read: ReadPeriphery
+    write: WritePeriphery
+    array: dict
+    block_um2: float
+
+
+def search(pair_list, reads, writes, areas, evaluator, screen=None):
+    """Least array area, then least block area, over the whole grid.
+
+    Pairs are taken in order of array area and peripheries in order of their
+    own area, so the first pair that passes with some periphery has the least
+    array area. Pairs of the same array area are tried on, each against only
+    the peripheries that would make the block smaller than the best so far,
+    which is the whole pruning. screen, when given, is called once, when a
+    pair fails before any has passed. Returns the Choice, or None, and the
+    count of pairs taken.
+    """
+    ranked = []
+    for pair in pair_list:
+        array = areas.array(pair)
+        if array is None:
+            continue
+        ranked.append((array["per_bit_um2"], pair.width(), _order(pair), pair, array))
+    ranked.sort(key=lambda item: item[:3])
+    reads = sorted(reads, key=lambda read: (areas.read(read), _order(read)))
+    writes = sorted(writes, key=lambda write: (areas.write(write), _order(write)))
+    read_floor = areas.read(reads[0]) if reads else 0.0
+
+    best = None
+    taken = 0
+    misses = [0]
+
+    def passes(check):
+        # Before any design has passed, the screen runs once after a count of
+        # misses, so that an unreachable row ends the run early
+        ok = check()
+        if not ok and best is None and screen is not None:
+            misses[0] += 1
+            if misses[0] == SCREEN_AFTER:
+                screen()
+        return ok
+
+    for per_bit, _, _, pair, array in ranked:
+        if best is not None and per_bit > best.array["per_bit_um2"] + EPSILON:
+            break
+        taken += 1
+        choice = _periphery(pair, array, best, reads, writes, read_floor, areas, evaluator,
+                            passes)
+        if choice is not None:
+            best = choice
+    return best, taken
+
+
+def _periphery(pair, array, best, reads, writes, read_floor, areas, evaluator,
+               passes=lambda check: check()):
+    """The pair with its least periphery, if that beats the best so far."""
+    known = evaluator.known("storage", pair.storage_key())
+    if known is not None and not known.ok:
+        return None
+    ceiling = math.inf if best is None else best.block_um2 - array["array_um2"]
+
+    # The storage check is the slowest, so it comes last
+    write = _first(writes, areas.write, ceiling - read_floor,
+                   lambda item: passes(lambda: evaluator.write(pair, item).ok))
+    if write is None:
+        return None
+    read = _first(reads, areas.read, ceiling - areas.write(write),
+                  lambda item: passes(lambda: evaluator.read(pair, item).ok))
+    if read is None or not passes(lambda: evaluator.storage(pair).ok):
+        return None
+    block = array["array_um2"] + areas.write(write) + areas.read(read)
+    if best is not None and block >= best.block_um2 - EPSILON:
+        return None
+    return Choice(pair, read, write, array, block)
+
+
+def screen(pair_list, reads, writes, evaluator):
+    """Refuse a grid whose strongest sizes for some part miss a row.
+
+    Storage figures depend on the three storage sizes alone, so every
+    storage sizing of the grid is tried and the screen is exact there. The
+    write and read parts are tried once, at the pair with the widest devices
+    and the strongest periphery of the grid, which assumes that the largest
+    devices are the fastest. The search makes no such assumption.
+    """
+    storage = {}
+    for pair in pair_list:
+        storage.setdefault(pair.storage_key(), pair)
+    results = []
+    for pair in storage.values():
+        result = evaluator.storage(pair)
+        if result.ok:
+            break
+        results.append((result, pair, PLACEHOLDER_WRITE, PLACEHOLDER_READ))
+    else:
+        _refuse(evaluator, results)
+
+    widest = max(pair_list, key=lambda pair: (pair.width(), pair.access, _order(pair)))
+    strongest_write = max(writes, key=lambda item: (DRIVERS.index(item.wwl_driver),
+                                                    DRIVERS.index(item.write_driver)))
+    strongest_read = max(reads, key=_strength)
+    for result in (evaluator.write(widest, strongest_write), evaluator.read(widest, strongest_read)):
+        if not result.ok:
+            _refuse(evaluator, [(result, widest, strongest_write, strongest_read)])
+
+
+def _strength(read):
+    return (DRIVERS.index(read.rwl_driver), ENABLES.index(read.enable), -read.keeper_length,
+            sum(read.inv2), sum(read.inv1), _order(read))
+
+
+def _refuse(evaluator, results):
+    """Unmet, naming each missed row at its worst point for the nearest candidate."""
+    nearest = {}
+    for result, pair, write, read in results:
+        rule, _, value = result.failure
+        if rule.name not in nearest or rule.closeness(value) > rule.closeness(nearest[rule.name][0]):
+            nearest[rule.name] = (value, rule, pair, write, read)
+    report = []
+    for value, rule, pair, write, read in nearest.values():
+        data = evaluator.design(pair, read, write)
+        figures = {point.label: {rule.figure: _figure(evaluator, data, rule, point)}
+                   for point in evaluator.points}
+        worst, label = model.worst(figures, rule.figure, rule.sense)
+        report.append({"row": rule.name, "source": rule.source, "figure": rule.figure,
+                       "unit": rule.unit, "bound": round(rule.bound, 4),
+                       "closest": _round(rule.figure, worst), "point": label})
+    names = ", ".join(f"{row['row']} at {row['point']}" for row in report)
+    raise Unmet(f"no size within the tile's largest devices meets {names}", report)
+
+
+def _first(items, area, ceiling, passes):
+    """The first item below the area ceiling that passes, in the given order."""
+    for item in items:
+        if area(item) >= ceiling - EPSILON:
+            return None
+        if passes(item):
+            return item
+    return None
+
+
+def _order(item):
+    return repr(item)
+
+
+# =============================================================================
+# Entry
+# =============================================================================
+
+def size(words=16, bits=16, rbl_split=1, cell="andnor-pair", corners=(), kit=designs.KIT,
+         limits_path=limits_file.LIMITS, char=CHAR, cellcap_path=CELLCAP):
+    """Size a block; returns the design data with its sizing report.
+
+    Raises DesignError for bad input and Unmet when no size meets every row.
+    """
+    check_request(cell, words, bits, rbl_split, kit)
+    limits_data = limits_file.load(limits_path)
+    extra = [limits_data.point(text) for text in corners]
+    _tools()
+    cellcap = designs.read_json(cellcap_path)
+    cells = kit_cells(kit_lef())
+    points, sources = load_points(limits_data, extra, char, limits_path)
+    rule_set = rules(limits_data)
+    area_limit = limits_data.goal("area_per_bit_um2")
+
+    areas = Areas(words, bits, cells)
+    evaluator = Evaluator(cellcap, points, rule_set, words, bits, rbl_split)
+    pair_list = [pair for pair in pairs()
+                 if (areas.array(pair) or {}).get("per_bit_um2", math.inf) <= area_limit + EPSILON]
+    if not pair_list:
+        raise Unmet(f"no pair of the grid is within {area_limit:g} um2 a bit", [])
+    reads, writes = list(read_peripheries()), list(write_peripheries())
+    best, taken = search(pair_list, reads, writes, areas, evaluator,
+                         lambda: screen(pair_list, reads, writes, evaluator))
+    if best is None:
+        report = unmet_report(rule_set, evaluator.closest)
+        names = ", ".join(f"{row['row']} at {row['point']}" for row in report)
+        raise Unmet(f"no size within the tile's largest devices meets {names or 'every row'}",
+                    report)
+
+    data = compose(words, bits, rbl_split, best.pair, best.read, best.write)
+    full = final_figures(evaluator, best)
+    table = rows_table(rule_set, full, evaluator, best, points)
+    first = extra[0].label if extra else None
+    labels = [point.label for point in points]
+    if first:
+        labels.remove(first)
+        labels.insert(0, first)
+
+    data["generator"] = generator_line(cell, words, bits, rbl_split, corners)
+    data["note"] = ("Made by gosport size (make size) from the limits copy, the characterisation "
+                    "and the pair tile's extraction named under sizing. Edit the inputs, "
+                    "never this file.")
+    data["sizing"] = {
+        "limits":           os.fspath(limits_path),
+        "characterisation": sources,
+        "cellcap":          {"path": os.fspath(cellcap_path), "sha256": digest(cellcap_path)},
+        "guard":            {"time_fraction": GUARD_TIME, "margin_mv": GUARD_MV},
+        "first_point":      labels[0],
+        "area": {
+            "tile_um":           [best.array["tile_width_um"], best.array["tile_height_um"]],
+            "array_um2":         round(best.array["array_um2"], 3),
+            "per_bit_um2":       round(best.array["per_bit_um2"], 4),
+            "block_um2":         round(best.block_um2, 1),
+            "block_per_bit_um2": round(best.block_um2 / (words * bits), 3),
+        },
+        "search": {
+            "pairs":       len(pair_list),
+            "pairs_taken": taken,
+            "checks":      dict(evaluator.counts),
+        },
+        "rows":   table,
+        "points": {label: _rounded(full[label]) for label in labels},
+    }
+    designs.check(data)
+    return data
+
+
+def check_request(cell, words, bits, rbl_split, kit):
+    if kit != designs.KIT:
+        raise DesignError(f"kit {kit!r} is not {designs.KIT}")
+    if cell == "nand":
+        raise DesignError("the nand cell is not drawn yet, so it can't be sized")
+    if cell not in CELLS:
+        raise DesignError(f"cell {cell!r} is not one of {', '.join(CELLS)}")
+    for name, value in (("words", words), ("bits", bits)):
+        if not designs._is_int(value) or value < 1:
+            raise DesignError(f"{name} {value!r} is not a positive count")
+    if rbl_split not in designs.SPLITS:
+        raise DesignError(f"rbl-split {rbl_split!r} is not one of "
+                          f"{', '.join(str(split) for split in designs.SPLITS)}")
+    if words % rbl_split:
+        raise DesignError(f"rbl-split {rbl_split} does not divide {words} words")
+    if (words // rbl_split) % 2:
+        raise DesignError(f"{words // rbl_split} words a read bit line is odd, "
+                          "but pair tiles hold two words each")
+
+
+def _tools():
+    if shutil.which("ngspice") is None:
+        raise DesignError("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise DesignError("PDK_ROOT is not set")
+
+
+def load_points(limits_data, extra, char, limits_path):
+    """PointData of the 20 points and of any added point, with the files read."""
+    from gosport import characterise
+
+    wanted = limits_data.points()
+    labels = {point.label for point in wanted}
+    for point in extra:
+        if point.label not in labels:
+            wanted.append(point)
+            labels.add(point.label)
+
+    found, sources = {}, {}
+    for corner in limits_data.names:
+        path = Path(char) / f"{corner}.json"
+        if not path.is_file():
+            raise DesignError(f"missing {path}; run gosport characterise (make char)")
+        _read_points(characterise.load(path), found)
+        sources[corner] = digest(path)
+
+    for point in wanted:
+        if point.label in found:
+            continue
+        folder = Path(char) / "extra" / point.label.replace(":", "_")
+        written = characterise.run(limits_path, [point.corner], folder, points=[point])
+        _read_points(characterise.load(written[0]), found)
+        sources[point.label] = digest(written[0])
+    return [found[point.label] for point in wanted], sources
+
+
+def _read_points(data, found):
+    from gosport.tables import PointData
+    for entry in data["points"]:
+        point = PointData(data["corner"], data["process"], entry)
+        found[point.label] = point
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def generator_line(cell, words, bits, rbl_split, corners):
+    words_part = f"--cell {cell} --words {words} --bits {bits} --rbl-split {rbl_split}"
+    corner_part = "".join(f" --corner {corner}" for corner in corners)
+    return f"{GENERATOR} {words_part}{corner_part}"
+
+
+# =============================================================================
+# Report
+# =============================================================================
+
+def final_figures(evaluator, best):
+    """Every figure of the chosen design at every point, from the passing checks."""
+    parts = (evaluator.storage(best.pair), evaluator.write(best.pair, best.write),
+             evaluator.read(best.pair, best.read))
+    full = {}
+    for point in evaluator.points:
+        merged = {}
+        for result in parts:
+            if not result.ok or point.label not in result.figures:
+                raise DesignError(f"the chosen design has no figures at {point.label}")
+            merged.update(result.figures[point.label])
+        full[point.label] = merged
+    return full
+
+
+def rows_table(rule_set, full, evaluator, best, points):
+    by_label = {point.label: point for point in points}
+    table = []
+    for rule in rule_set:
+        results = {label: figures for label, figures in full.items()}
+        value, label = model.worst(results, rule.figure, "max" if rule.sense == "max" else "min")
+        table.append({
+            "row":     rule.name,
+            "source":  rule.source,
+            "figure":  rule.figure,
+            "unit":    rule.unit,
+            "sense":   rule.sense,
+            "limit":   rule.limit,
+            "bound":   round(rule.bound, 4),
+            "worst":   _round(rule.figure, value),
+            "margin":  _round(rule.figure, rule.margin(value)),
+            "point":   label,
+            "device":  limiting_device(evaluator, best, rule, by_label[label]),
+        })
+    return table
+
+
+def unmet_report(rule_set, closest):
+    report = []
+    for rule in rule_set:
+        if rule.name in closest:
+            value, label = closest[rule.name]
+            report.append({"row": rule.name, "source": rule.source, "figure": rule.figure,
+                           "unit": rule.unit, "bound": round(rule.bound, 4),
+                           "closest": _round(rule.figure, value), "point": label})
+    return report
+
+
+# Knobs that the limiting device is picked from, by row
+KNOBS = {
+    "hold_snm":     ("pd", "pu", "wa"),
+    "write_margin": ("wa", "pu", "pd"),
+    "write_time":   ("wa", "wwl_driver", "write_driver"),
+    "keeper_level": ("p1", "n1-n4"),
+    "read_access":  ("p1", "n1-n4", "g5-g8", "g1-g4", "rwl_driver", "inv1", "inv2"),
+    "read_dip":     ("p1", "n1-n4"),
+}
+
+
+def limiting_device(evaluator, best, rule, point):
+    """The knob whose next step up most improves the row's figure at its worst point."""
+    data = compose(evaluator.words, evaluator.bits, evaluator.rbl_split,
+                   best.pair, best.read, best.write)
+    base = _figure(evaluator, data, rule, point)
+    gains = []
+    for knob in KNOBS[rule.name]:
+        stepped = step_up(data, knob)
+        if stepped is None:
+            continue
+        value = _figure(evaluator, stepped, rule, point)
+        gains.append((rule.closeness(value) - rule.closeness(base), knob))
+    if not gains:
+        return None
+    return max(gains)[1]
+
+
+def _figure(evaluator, data, rule, point):
+    circuit = model.Circuit(data, evaluator.cellcap, point)
+    return model.FIGURES[rule.figure](circuit)
+
+
+KNOB_DEVICES = {"pd": PULL_DOWNS, "pu": PULL_UPS, "wa": ACCESS, "p1": ("p1",),
+                "n1-n4": tile.READ_N, "g5-g8": tile.ANDNOR_N, "g1-g4": tile.ANDNOR_P}
+
+
+def step_up(data, knob):
+    """The design with one knob a step stronger: a finger more, or the next drive."""
+    stepped = copy.deepcopy(data)
+    periphery = stepped["periphery"]
+    if knob in ("rwl_driver", "wwl_driver", "write_driver"):
+        index = DRIVERS.index(periphery[knob])
+        if index + 1 == len(DRIVERS):
+            return None
+        periphery[knob] = DRIVERS[index + 1]
+        return stepped
+    if knob in ("inv1", "inv2"):
+        for kind in ("nfet", "pfet"):
+            periphery["dataout"][knob][kind]["w"] = _grid(2 * periphery["dataout"][knob][kind]["w"])
+        return stepped
+    for name in KNOB_DEVICES[knob]:
+        device = stepped["devices"][name]
+        finger = device["w"] / device["fingers"]
+        device["fingers"] += 1
+        device["w"] = _grid(device["w"] + finger)
+    return stepped
+
+
+def _round(figure, value):
+    if figure.endswith("_ns"):
+        return round(float(value), 4)
+    if figure.endswith("_v"):
+        return round(float(value), 4)
+    return round(float(value), 1)
+
+
+def _rounded(figures):
+    return {name: _round(name, value) for name, value in sorted(figures.items())}
+
+
+ORDER = ("generator", "format", "kit", "block", "cell", "words", "bits", "rbl_split", "vdd",
+         "note", "tile", "devices", "periphery", "sizing")
+
+
+def dump(data):
+    """Design file text, its generator on the first line and a device a line."""
+    lines = []
+    keys = [key for key in ORDER if key in data]
+    for index, key in enumerate(keys):
+        tail = "," if index + 1 < len(keys) else ""
+        lead = "{" if index == 0 else " "
+        value = data[key]
+        if key == "devices":
+            width = max(len(name) for name in value)
+            entries = [f'    {json.dumps(name) + ":":{width + 3}s} {json.dumps(entry)}'
+                       for name, entry in value.items()]
+            text = "{\n" + ",\n".join(entries) + "\n  }"
+        elif isinstance(value, dict) and key != "tile":
+            text = json.dumps(value, indent=2).replace("\n", "\n  ")
+        else:
+            text = json.dumps(value)
+        lines.append(f"{lead} {json.dumps(key)}: {text}{tail}")
+    return "\n".join(lines) + "\n}\n"
+
+
+def render_table(data):
+    """The rows table of a sized design, as printed."""
+    lines = [f"{'row':13s} {'limit':>9s} {'bound':>9s} {'worst':>9s} {'margin':>9s}  "
+             f"{'device':10s} point"]
+    for row in data["sizing"]["rows"]:
+        sign = "<=" if row["sense"] == "max" else ">="
+        unit = row["unit"]
+        lines.append(f"{row['row']:13s} {sign}{row['limit']:>5g} {unit:2s} {row['bound']:>6g} {unit:2s} "
+                     f"{row['worst']:>6g} {unit:2s} {row['margin']:>6g} {unit:2s}  "
+                     f"{row['device'] or '-':10s} {row['point']}")
+    first = data["sizing"]["first_point"]
+    figures = data["sizing"]["points"][first]
+    lines.append(f"at {first}: read {figures['read_access_ns']:g} ns, "
+                 f"write {figures['write_time_ns']:g} ns, "
+                 f"hold SNM {figures['hold_snm_mv']:g} mV, "
+                 f"write trip {figures['write_trip_mv']:g} mV")
+    area = data["sizing"]["area"]
+    lines.append(f"area per bit {area['per_bit_um2']:.3f} um2 (array), "
+                 f"{area['block_per_bit_um2']:.3f} um2 (block estimate)")
+    return "\n".join(lines)
+
+
+def render_unmet(report):
+    lines = [f"{'row':13s} {'bound':>9s} {'closest':>9s}  point"]
+    for row in report:
+        lines.append(f"{row['row']:13s} {row['bound']:>6g} {row['unit']:2s} "
+                     f"{row['closest']:>6g} {row['unit']:2s}  {row['point']}")
+    return "\n".join(lines)

@@ -1,0 +1,356 @@
+# =============================================================================
+# test_sizer.py  search, guard band, areas and the sized design file
+# =============================================================================
+
+import itertools
+import json
+import random
+from dataclasses import dataclass
+
+import pytest
+
+from conftest import DESIGN, REPO
+from gosport import limits, sizer
+from gosport.design import DesignError
+
+LIMITS = REPO / "signoff" / "rf16x16.limits.toml"
+CASES  = REPO / "tests" / "cases"
+
+
+def rule(name):
+    return next(item for item in sizer.rules(limits.load(LIMITS)) if item.name == name)
+
+
+# =============================================================================
+# Rows and guard band
+# =============================================================================
+
+def test_bounds_follow_the_limits_copy():
+    bounds = {item.name: item.bound for item in sizer.rules(limits.load(LIMITS))}
+    assert bounds["read_access"] == pytest.approx(1.35)
+    assert bounds["write_time"] == pytest.approx(0.9)
+    assert bounds["hold_snm"] == pytest.approx(300.0)
+    assert bounds["write_margin"] == pytest.approx(350.0)
+    assert bounds["keeper_level"] == 0.0
+    assert bounds["read_dip"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("read_access", 1.3499, 1.3501),
+    ("write_time", 0.8999, 0.9001),
+    ("hold_snm", 300.01, 299.99),
+    ("write_margin", 350.01, 349.99),
+    ("keeper_level", 0.01, -0.01),
+    ("read_dip", 50.01, 49.99),
+])
+def test_guard_band_edges(name, inside, past):
+    assert rule(name).passes(inside)
+    assert not rule(name).passes(past)
+
+
+def test_limits_copy_without_a_row_fails(tmp_path):
+    text = LIMITS.read_text().replace('name   = "write_time"', 'name   = "write_slow"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match="no row named write_time"):
+        sizer.rules(limits.load(path))
+
+
+# =============================================================================
+# Search on a made-up grid
+# =============================================================================
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    array: float = 0.0
+    size: float = 0.0
+
+    def width(self):
+        return self.size
+
+    def storage_key(self):
+        return self.name
+
+    def read_key(self):
+        return self.name
+
+
+class Areas:
+    def __init__(self, reads, writes):
+        self.reads, self.writes = reads, writes
+
+    def array(self, pair):
+        return {"per_bit_um2": pair.array, "array_um2": 256 * pair.array}
+
+    def read(self, item):
+        return self.reads[item]
+
+    def write(self, item):
+        return self.writes[item]
+
+
+class Result:
+    def __init__(self, ok):
+        self.ok = ok
+
+
+class Judge:
+    """Pass or fail by table, counting the checks."""
+
+    def __init__(self, storage, write, read):
+        self.tables = {"storage": storage, "write": write, "read": read}
+        self.asked = 0
+
+    def known(self, part, key):
+        return None
+
+    def storage(self, pair):
+        self.asked += 1
+        return Result(self.tables["storage"](pair))
+
+    def write(self, pair, item):
+        self.asked += 1
+        return Result(self.tables["write"](pair, item))
+
+    def read(self, pair, item):
+        self.asked += 1
+        return Result(self.tables["read"](pair, item))
+
+
+def brute_force(pairs, reads, writes, areas, judge):
+    best = None
+    for pair, read, write in itertools.product(pairs, reads, writes):
+        if not (judge.tables["storage"](pair) and judge.tables["write"](pair, write)
+                and judge.tables["read"](pair, read)):
+            continue
+        key = (pair.array, 256 * pair.array + areas.write(write) + areas.read(read))
+        if best is None or key < best:
+            best = key
+    return best
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_search_finds_the_known_optimum(seed):
+    draw = random.Random(seed)
+    pairs = [Part(f"p{index}", draw.choice((10.0, 11.0, 12.0, 13.0)), draw.random())
+             for index in range(8)]
+    reads = {f"r{index}": draw.choice((1.0, 2.0, 3.0, 5.0)) for index in range(6)}
+    writes = {f"w{index}": draw.choice((1.0, 2.0, 4.0)) for index in range(4)}
+    passes = {key: draw.random() < 0.5 for key in
+              [(p.name,) for p in pairs]
+              + [(p.name, r) for p in pairs for r in reads]
+              + [(p.name, w) for p in pairs for w in writes]}
+    judge = Judge(lambda pair: passes[(pair.name,)],
+                  lambda pair, item: passes[(pair.name, item)],
+                  lambda pair, item: passes[(pair.name, item)])
+    areas = Areas(reads, writes)
+
+    best, _ = sizer.search(pairs, list(reads), list(writes), areas, judge)
+    expected = brute_force(pairs, reads, writes, areas, judge)
+    if expected is None:
+        assert best is None
+    else:
+        assert (best.pair.array, best.block_um2) == pytest.approx(expected)
+        assert judge.tables["storage"](best.pair)
+        assert judge.tables["read"](best.pair, best.read)
+        assert judge.tables["write"](best.pair, best.write)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_smaller_of_two_passing_pairs_is_kept(order):
+    small, large = Part("small", 10.0), Part("large", 12.0)
+    pairs = [small, large] if order == 0 else [large, small]
+    judge = Judge(lambda pair: True, lambda pair, item: True, lambda pair, item: True)
+    best, _ = sizer.search(pairs, ["r"], ["w"], Areas({"r": 1.0}, {"w": 1.0}), judge)
+    assert best.pair == small
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_smaller_periphery_of_two_is_kept(order):
+    reads = {"cheap": 1.0, "dear": 3.0}
+    names = list(reads) if order == 0 else list(reversed(reads))
+    judge = Judge(lambda pair: True, lambda pair, item: True, lambda pair, item: True)
+    best, _ = sizer.search([Part("p", 10.0)], names, ["w"], Areas(reads, {"w": 1.0}), judge)
+    assert best.read == "cheap"
+
+
+def test_periphery_bought_before_a_larger_pair():
+    small, large = Part("small", 10.0), Part("large", 12.0)
+    reads = {"cheap": 1.0, "dear": 50.0}
+    judge = Judge(lambda pair: True, lambda pair, item: True,
+                  lambda pair, item: pair == large or item == "dear")
+    best, _ = sizer.search([large, small], list(reads), ["w"], Areas(reads, {"w": 1.0}), judge)
+    assert (best.pair, best.read) == (small, "dear")
+
+
+def test_pairs_past_the_least_area_are_not_judged():
+    pairs = [Part("a", 10.0), Part("b", 11.0), Part("c", 12.0)]
+    judge = Judge(lambda pair: True, lambda pair, item: True, lambda pair, item: True)
+    best, taken = sizer.search(pairs, ["r"], ["w"], Areas({"r": 1.0}, {"w": 1.0}), judge)
+    assert best.pair.name == "a"
+    assert taken == 1
+
+
+def test_nothing_passes():
+    judge = Judge(lambda pair: False, lambda pair, item: True, lambda pair, item: True)
+    best, _ = sizer.search([Part("a", 10.0)], ["r"], ["w"], Areas({"r": 1.0}, {"w": 1.0}), judge)
+    assert best is None
+
+
+# =============================================================================
+# Points: a miss at any one point refuses
+# =============================================================================
+
+class Point:
+    def __init__(self, label):
+        self.label = label
+
+
+class TableEvaluator(sizer.Evaluator):
+    """Read figures by candidate and point, instead of the sizing equations."""
+
+    def __init__(self, table, labels):
+        super().__init__(None, [Point(label) for label in labels],
+                         sizer.rules(limits.load(LIMITS)), 16, 16, 1)
+        self.table = table
+
+    def _at(self, part, data, point):
+        value = self.table[data["periphery"]["rwl_driver"]][point.label]
+        read = next(item for item in self.rules["read"] if item.name == "read_access")
+        return {"read_access_ns": value}, (None if read.passes(value) else (read, value))
+
+
+@pytest.mark.parametrize("labels", [["cold", "hot"], ["hot", "cold"]])
+def test_a_miss_just_past_the_guard_band_at_one_point_refuses(labels):
+    table = {"sky130_fd_sc_hd__buf_1": {"cold": 1.3501, "hot": 1.0},
+             "sky130_fd_sc_hd__buf_2": {"cold": 1.3499, "hot": 1.0}}
+    evaluator = TableEvaluator(table, labels)
+    pair = next(sizer.pairs())
+    read = sizer.PLACEHOLDER_READ
+    refused = evaluator.read(pair, read)
+    kept = evaluator.read(pair, sizer.ReadPeriphery("sky130_fd_sc_hd__buf_2", *tuple(vars(read).values())[1:]))
+    assert not refused.ok
+    assert refused.failure[1:] == ("cold", 1.3501)
+    assert kept.ok
+
+
+# =============================================================================
+# Grid and areas
+# =============================================================================
+
+def test_grid_moves_matched_devices_as_one():
+    for pair in itertools.islice(sizer.pairs(), 0, None, 997):
+        devices = pair.devices()
+        for group in (sizer.PULL_UPS, sizer.PULL_DOWNS, sizer.ACCESS,
+                      ("g1", "g2", "g3", "g4"), ("g5", "g6", "g7", "g8"),
+                      ("n1", "n2", "n3", "n4")):
+            assert len({json.dumps(devices[name]) for name in group}) == 1
+
+
+def test_grid_fingers_fit_their_rows():
+    for pair in sizer.pairs():
+        nrow, prow = pair.rows
+        for entry in pair.devices().values():
+            row = nrow if entry["type"] == "nfet" else prow
+            assert 0.42 - 1e-9 <= entry["w"] / entry["fingers"] <= row + 1e-9
+
+
+def test_kit_cell_area_by_hand():
+    cells = sizer.kit_cells(sizer.kit_lef())
+    assert cells["sky130_fd_sc_hd__buf_1"] == pytest.approx(1.38 * 2.72)
+    assert cells["sky130_fd_sc_hd__buf_2"] == pytest.approx(1.84 * 2.72)
+
+
+def test_kit_cells_missing_or_garbled(tmp_path):
+    with pytest.raises(DesignError, match="missing"):
+        sizer.kit_cells(tmp_path / "absent.lef")
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text("MACRO x\n  CLASS CORE ;\nEND x\n")
+    with pytest.raises(DesignError, match="no cell sizes"):
+        sizer.kit_cells(garbled)
+
+
+def test_leaf_area_by_hand():
+    # inv1 one column, inv2 two columns (1.68 um over 1.0 um fingers),
+    # keeper two columns at 0.15 um: five columns of 0.46 um and the end
+    read = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_1", sizer.ENABLES[0], 0.15,
+                               (0.42, 0.84), (0.84, 1.68))
+    assert sizer.leaf_area(read) == pytest.approx((0.46 + 5 * 0.46) * 2.72)
+    longer = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_1", sizer.ENABLES[0], 0.5,
+                                 (0.42, 0.84), (0.84, 1.68))
+    assert sizer.leaf_area(longer) - sizer.leaf_area(read) == pytest.approx(2 * 0.35 * 2.72)
+
+
+def test_step_up_knobs():
+    data = json.loads(DESIGN.read_text())
+    data["periphery"]["rwl_driver"] = "sky130_fd_sc_hd__buf_2"
+    stepped = sizer.step_up(data, "rwl_driver")
+    assert stepped["periphery"]["rwl_driver"] == "sky130_fd_sc_hd__buf_4"
+    data["periphery"]["rwl_driver"] = "sky130_fd_sc_hd__buf_16"
+    assert sizer.step_up(data, "rwl_driver") is None
+    stepped = sizer.step_up(data, "n1-n4")
+    assert stepped["devices"]["n3"]["fingers"] == data["devices"]["n3"]["fingers"] + 1
+    assert stepped["devices"]["n3"]["w"] == pytest.approx(
+        data["devices"]["n3"]["w"] * (1 + 1 / data["devices"]["n3"]["fingers"]))
+
+
+# =============================================================================
+# Requests refused before any work
+# =============================================================================
+
+@pytest.mark.parametrize("arguments, words", [
+    (dict(cell="nor-pair"), "cell 'nor-pair'"),
+    (dict(cell="nand"), "not drawn yet"),
+    (dict(words=0), "words 0"),
+    (dict(words=-16), "words -16"),
+    (dict(bits=0), "bits 0"),
+    (dict(rbl_split=3), "rbl-split 3"),
+    (dict(words=12, rbl_split=4), "odd"),
+    (dict(words=18, rbl_split=4), "does not divide"),
+    (dict(kit="nokit"), "kit 'nokit'"),
+    (dict(corners=["ss:1.62"]), "not written as corner:vdd:temp"),
+    (dict(corners=["xx:1.8:27"]), "xx is not a corner"),
+    (dict(corners=["ss:1.62:hot"]), "must be numbers"),
+    (dict(corners=["ss:2.5:27"]), "outside"),
+    (dict(corners=["ss:1.8:150"]), "outside"),
+])
+def test_bad_requests(arguments, words):
+    with pytest.raises(DesignError, match=words):
+        sizer.size(**arguments)
+
+
+def test_missing_characterisation(tmp_path):
+    with pytest.raises(DesignError, match="run gosport characterise"):
+        sizer.size(char=tmp_path)
+
+
+# =============================================================================
+# Runs of the real sizer
+# =============================================================================
+
+def test_unreachable_row_names_the_row_and_point():
+    with pytest.raises(sizer.Unmet) as error:
+        sizer.size(limits_path=CASES / "limits_snm_900.toml")
+    rows = {row["row"]: row for row in error.value.report}
+    assert list(rows) == ["hold_snm"]
+    assert rows["hold_snm"]["closest"] < 950.0
+    assert rows["hold_snm"]["point"] in str(error.value)
+
+
+def test_committed_design_is_a_fresh_run():
+    """designs/rf16x16.json is what make size writes from the committed inputs."""
+    data = sizer.size(words=16, bits=16, rbl_split=1, corners=["ss:1.62:125"])
+    assert sizer.dump(data) == DESIGN.read_text()
+    assert DESIGN.read_text().splitlines()[0].startswith('{ "generator": "gosport size')
+
+
+def test_added_corner_is_reported_first_and_replaces_nothing():
+    # tt at 1.8 V and 27 C is inside the ranges but not one of the 20
+    # points, so it is characterised for this run
+    data = sizer.size(corners=["tt:1.8:27"])
+    labels = list(data["sizing"]["points"])
+    assert labels[0] == "tt:1.8:27"
+    grid = {point.label for point in limits.load(LIMITS).points()}
+    assert set(labels[1:]) == grid
+    assert data["generator"].endswith("--corner tt:1.8:27")

@@ -8,11 +8,14 @@ The commands are run from the repository root.
 
 | Command      | Action                                                                                        |
 |--------------|-----------------------------------------------------------------------------------------------|
-| `make`       | installs gosport, builds the netlists and layout of rf16x16 and signs the block off           |
+| `make`       | installs gosport, sizes rf16x16, builds its netlists and layout and signs the block off       |
+| `make size`  | characterises the 20 PVT points and writes `designs/rf16x16.json` by `gosport size` |
 | `make test`  | runs the same build and the characterisation, then `python3 -m pytest -q tests` and `signoff run signoff/rf16x16.toml` |
 | `make char`  | characterises the devices and kit cells at the 20 PVT points into `build/char/`               |
 | `make cellcap` | extracts the pair tile's wiring and diffusion into `designs/cellcap.json`                   |
 | `make clean` | removes `build/`                                                                              |
+
+`python3 -m gosport size --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125 -o FILE` writes the design of least array area, then least block area, whose predicted figures meet every binding row at each of the 20 PVT points with a guard band of 10 % on times and 50 mV on margins. It prints each row's worst figure, margin, limiting device and point, and exits with status 1 without writing a file when no size of its grid meets a row. From Python, `from gosport import size; data = size(words=16, bits=16, rbl_split=1)` returns the same data. The search is described in `doc/sizing.rst`, section 4.
 
 `python3 -m gosport area DESIGN` prints the pair tile's size, the array's area per bit and the area that one more finger of each folded group adds, from the area model of `doc/tile.rst`, without drawing anything.
 
@@ -51,5 +54,14 @@ The pair tile, the 16x16 bit array and the pair tile at the reference point of t
 | reference-point tile          | 7.18 um by 5.44 um, 19.77 um² per bit in a 16x16 array (area model) |
 
 The drawn array is larger than the abutted tiles by 0.255 um above and below, where the substrate taps centred on the outer edges and their implant stick out, and by 0.045 um at the right, where the n-well encloses the last p diffusion.
+
+`designs/rf16x16.json` is the output of `gosport size` (`make size`, run of 2026-12-24). Every row is predicted to be met with every pair device at the logic minimum, so speed is bought in the periphery alone (buf_2 read word-line drivers). The predicted worst figures over the 20 points are listed below, from that run.
+
+| Row                 | Worst predicted | Limit        | Point        |
+|---------------------|-----------------|--------------|--------------|
+| read access         | 1.221 ns        | 1.5 ns       | ss:1.62:-40  |
+| write time          | 0.639 ns        | 1.0 ns       | ss:1.62:-40  |
+| hold SNM            | 580.7 mV        | 250 mV       | sf:1.62:-40  |
+| write margin        | 435.7 mV        | 300 mV       | fs:1.62:125  |
 
 The characterisation of all 20 PVT points, the pair tile's extracted capacitances and the sizing equations are built. Every kind of predicted figure agrees with a schematic-level bench within 20 % on times and capacitance and 60 mV on voltages, at the all-minimum design and at doubled read devices (`gosport validate` of 2026-12-24, tabled in `doc/sizing.rst`). The equations chose the gated keeper, which reads the all-minimum pair in at most 1.224 ns over the 20 points (`doc/studies/keeper_choice.rst`, run of 2026-12-24). Every row, cell and fault not yet met or built is listed in `signoff/pending`.
