@@ -363,8 +363,10 @@ When no pair has passed after 24 refused checks, a screen is run once. Every
 storage sizing of the grid is judged, so the screen is exact for the storage
 rows. The write and read parts are judged at the pair of the widest devices
 with the strongest periphery of the grid, which assumes that the largest
-devices are the fastest. A part that fails the screen ends the run with exit
-status 1, and no design file is written. The report names each row missed,
+devices are the fastest. A stronger read stack deepens the RBL dip, so a dip
+missed there ends nothing and the search goes on. A part that fails the
+screen on any other row ends the run with exit status 1, and no design file
+is written. The report names each row missed,
 with its worst figure and point for the nearest candidate.
 
 For each row the report names the limiting device, which is the knob whose

@@ -58,10 +58,10 @@ ACCESS     = ("wa0", "wa0b", "wa1", "wa1b")
 GROUP_DEVICES = {"andnor_n": tile.ANDNOR_N, "andnor_p": tile.ANDNOR_P,
                  "read_n": tile.READ_N, "p1": ("p1",)}
 GROUP_ROW = {"andnor_n": "nfet", "andnor_p": "pfet", "read_n": "nfet", "p1": "pfet"}
-READ_DEVICES = tile.ANDNOR_N + tile.ANDNOR_P + tile.READ_N + ("p1",)
 
 EPSILON      = 1e-9
 SCREEN_AFTER = 24
+WIDEST_HELPS = ("write_time", "keeper_level", "read_access")
 
 
 class Unmet(DesignError):
@@ -386,6 +386,13 @@ class Evaluator:
     def read(self, pair, read):
         return self._check("read", (pair.read_key(), read), self.design(pair, read))
 
+    def worst(self, rule, pair, read, write):
+        """(value, point label) of one row's worst figure over every point."""
+        data = self.design(pair, read, write)
+        figures = {point.label: {rule.figure: _figure(self, data, rule, point)}
+                   for point in self.points}
+        return model.worst(figures, rule.figure, rule.sense)
+
     def known(self, part, key):
         return self.cache.get((part, key))
 
@@ -546,7 +553,9 @@ def screen(pair_list, reads, writes, evaluator):
     storage sizing of the grid is tried and the screen is exact there. The
     write and read parts are tried once, at the pair with the widest devices
     and the strongest periphery of the grid, which assumes that the largest
-    devices are the fastest. The search makes no such assumption.
+    devices are the fastest. The dip grows with the read stack's strength,
+    so a dip missed there refuses nothing. The search makes no such
+    assumption.
     """
     storage = {}
     for pair in pair_list:
@@ -565,7 +574,7 @@ def screen(pair_list, reads, writes, evaluator):
                                                     DRIVERS.index(item.write_driver)))
     strongest_read = max(reads, key=_strength)
     for result in (evaluator.write(widest, strongest_write), evaluator.read(widest, strongest_read)):
-        if not result.ok:
+        if not result.ok and result.failure[0].name in WIDEST_HELPS:
             _refuse(evaluator, [(result, widest, strongest_write, strongest_read)])
 
 
@@ -583,10 +592,7 @@ def _refuse(evaluator, results):
             nearest[rule.name] = (value, rule, pair, write, read)
     report = []
     for value, rule, pair, write, read in nearest.values():
-        data = evaluator.design(pair, read, write)
-        figures = {point.label: {rule.figure: _figure(evaluator, data, rule, point)}
-                   for point in evaluator.points}
-        worst, label = model.worst(figures, rule.figure, rule.sense)
+        worst, label = evaluator.worst(rule, pair, read, write)
         report.append({"row": rule.name, "source": rule.source, "figure": rule.figure,
                        "unit": rule.unit, "bound": round(rule.bound, 4),
                        "closest": _round(rule.figure, worst), "point": label})

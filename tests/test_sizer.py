@@ -56,6 +56,22 @@ def test_limits_copy_without_a_row_fails(tmp_path):
         sizer.rules(limits.load(path))
 
 
+def test_limits_copy_with_a_garbled_limit_fails(tmp_path):
+    text = LIMITS.read_text().replace("max    = 1.5", 'max    = "fast"', 1)
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match="row read_access has no max limit"):
+        sizer.rules(limits.load(path))
+
+
+def test_limits_copy_without_the_area_goal_fails(tmp_path):
+    text = LIMITS.read_text().replace('figure = "area_per_bit_um2"', 'figure = "area_um2"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match="no goal area_per_bit_um2"):
+        limits.load(path).goal("area_per_bit_um2")
+
+
 # =============================================================================
 # Search on a made-up grid
 # =============================================================================
@@ -338,6 +354,14 @@ def test_unreachable_row_names_the_row_and_point():
     assert rows["hold_snm"]["point"] in str(error.value)
 
 
+def test_unreachable_read_is_found_by_the_screen():
+    with pytest.raises(sizer.Unmet) as error:
+        sizer.size(limits_path=CASES / "limits_read_300ps.toml")
+    rows = {row["row"]: row for row in error.value.report}
+    assert list(rows) == ["read_access"]
+    assert rows["read_access"]["closest"] > 0.27
+
+
 def test_committed_design_is_a_fresh_run():
     """designs/rf16x16.json is what make size writes from the committed inputs."""
     data = sizer.size(words=16, bits=16, rbl_split=1, corners=["ss:1.62:125"])
@@ -354,3 +378,45 @@ def test_added_corner_is_reported_first_and_replaces_nothing():
     grid = {point.label for point in limits.load(LIMITS).points()}
     assert set(labels[1:]) == grid
     assert data["generator"].endswith("--corner tt:1.8:27")
+
+
+# =============================================================================
+# Screen before an exhaustive search
+# =============================================================================
+
+class Screened:
+    """Storage passes; write and read give a fixed result at every pair."""
+
+    def __init__(self, read_failure):
+        self.read_failure = read_failure
+        self.rules = {"storage": [], "write": [], "read": []}
+
+    def storage(self, pair):
+        return sizer.Result(True)
+
+    def write(self, pair, item):
+        return sizer.Result(True)
+
+    def read(self, pair, item):
+        if self.read_failure is None:
+            return sizer.Result(True)
+        return sizer.Result(False, (rule(self.read_failure), "ss:1.62:-40", 0.0))
+
+    def worst(self, rule_, pair, read, write):
+        return 2.0, "ss:1.62:-40"
+
+
+def screen(evaluator):
+    pairs = list(itertools.islice(sizer.pairs(), 50))
+    sizer.screen(pairs, list(sizer.read_peripheries()), list(sizer.write_peripheries()), evaluator)
+
+
+def test_screen_refuses_a_read_the_widest_pair_misses():
+    with pytest.raises(sizer.Unmet, match="read_access at ss:1.62:-40"):
+        screen(Screened("read_access"))
+
+
+@pytest.mark.parametrize("failure", [None, "read_dip"])
+def test_screen_passes_a_dip_or_nothing_missed(failure):
+    # A stronger read stack deepens the dip, so the widest pair's dip proves nothing
+    screen(Screened(failure))
