@@ -462,8 +462,9 @@ is measured to the limit, not to the bound.
      - yes
 
 The array takes 14.483 um² per bit by the area model, and the block about
-16.06 um² per bit with the estimated periphery. One run of ``make size`` took
-43.6 s (45.2 s of processor time on one core) on 2026-12-24. The search
+16.06 um² per bit with the estimated periphery. One run of ``gosport size``
+with the options of ``make size`` took 45.6 s (45.7 s of processor time on
+one core) on 2026-12-24, and wrote a file identical to the committed one. The search
 judged 25 pairs of the least array area, with one storage, 26 write and 151
 read checks.
 
