@@ -205,8 +205,9 @@ with their comparison against schematic-level benches ("Sizing equations").
      - The area model gives 19.77 um² per bit at the reference point and
        14.48 at the logic minimum; signoff measured 14.48 on the drawn
        minimum array (run of 2026-12-24). ``gosport size`` meets every row
-       with every pair device at the minimum and buys speed in the word-line
-       drivers and the data-out stage ("Sizing equations", section 4).
+       with every pair device at the minimum and buys the speed it needs in
+       the read word-line driver (buf_2), with the write drivers and the
+       data-out stage at the grid's least ("Sizing equations", section 4).
    * - DR16
      - medium
      - A read of 1 after a read of 1 from another pair dips RBL through the new

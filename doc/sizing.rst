@@ -194,7 +194,7 @@ VDD, WBLB at VDD and WBL swept. The trip is the bit-line voltage at which the
 lobe holding q = 1 closes. The qb curve does not depend on WBL, so it is built
 once, and the q curve is solved for 65 bit-line levels at a time. A second row
 of 65 levels spans the step in which the lobe closed, which puts the trip
-within 0.2 mV. The write time runs from WWL at
+within 0.25 mV. The write time runs from WWL at
 50 % at its driver's output to the crossing of q and qb while a 0 is written
 over a 1. The write driver's output resistance lifts WBL by the cell's current.
 
@@ -279,15 +279,18 @@ The bounds are listed in the following table.
      - 350 mV
    * - keeper level
      - section 2.4
-     - 20 % of VDD past the trip point after 3 sigma
+     - 20 % of VDD past the trip point
      - 0 mV past the rule
    * - RBL dip
      - section 2.3
      - above the trip point
      - 50 mV above it
 
-The mismatch rows of hold SNM and write margin are not predicted. Until the
-margins bench measures them, only the 50 mV guard band stands for them.
+The sizer composes the gated keeper only, which is off during every read, so
+the keeper level is that of the driving device alone and carries no mismatch
+allowance. The mismatch rows of hold SNM and write margin are not predicted.
+Until the margins bench measures them, only the 50 mV guard band stands for
+them.
 
 4.1 Grid
 --------
@@ -341,9 +344,10 @@ pfet finger of up to 1.0 um, and the keeper takes two columns at its length.
 
 The figures fall into three parts, each of which depends on its own devices
 only. The storage part (hold SNM, write trip) depends on the three storage
-sizes, the write part (write time) on the pair and the write drivers, and the
-read part (keeper level, the six reads and the dip) on the read devices and
-the read periphery. Results are kept by the part's devices, so a part is
+sizes. The write part (write time) depends on those, on g1 and g5, whose
+gates load q, and on the write drivers. The read part (keeper level, the six
+reads and the dip) depends on the read devices and the read periphery.
+Results are kept by the devices that each part depends on, so a part is
 judged once for every candidate that shares them.
 
 Pairs are taken in order of array area and peripheries in order of their own
@@ -357,22 +361,32 @@ brute-force search on 40 made-up grids.
 
 A candidate is judged at the points in an order that puts the last failing
 point first, and the reads in an order that puts the last failing read first.
-The order changes the time of a check and never its result.
+The order changes the time of a check and never its result. Until a design
+has passed, the storage part is judged first, so that a pair whose storage
+fails is dropped with every pair that shares its storage sizes.
 
-When no pair has passed after 24 refused checks, a screen is run once. Every
-storage sizing of the grid is judged, so the screen is exact for the storage
-rows. The write and read parts are judged at the pair of the widest devices
-with the strongest periphery of the grid, which assumes that the largest
-devices are the fastest. A stronger read stack deepens the RBL dip, so a dip
-missed there ends nothing and the search goes on. A part that fails the
-screen on any other row ends the run with exit status 1, and no design file
-is written. The report names each row missed,
-with its worst figure and point for the nearest candidate.
+A grid on which one row can't be met would be searched to its end, which
+takes hours when the read path is at fault. After 200 refused checks with no
+design passed, each row is therefore screened once on its own. Hold SNM,
+write margin, write time and keeper level are tried at every combination of
+the devices they depend on (the keeper level on n1 to n4, p1, the first
+data-out inverter and the keeper's length), so the screen is exact for them.
+The read access is tried at the widest read devices with buf_16 word-line
+drivers, the strongest enables, the shortest keeper and every data-out stage,
+which assumes that wider devices and stronger drivers are never slower. The
+dip grows with the read stack's strength and is not screened. A row that
+fails the screen ends the run with exit status 1, and no design file is
+written. When the whole grid is searched without a design passing, the run
+ends the same way. The report names each row missed, with the worst figure
+and point over all 20 points of the candidate nearest to meeting it.
 
 For each row the report names the limiting device, which is the knob whose
 next step most improves the row's figure at its worst point. A step is one
 more finger of a fold group or of a storage device, the next drive of a kit
 cell, or a data-out inverter at twice its width.
+
+The sizer takes at most 64 bits, and at most 16 words a read bit line,
+because the gated keeper's enable tree has two levels of 4-input gates.
 
 4.3 Sized design
 ----------------
@@ -463,10 +477,10 @@ is measured to the limit, not to the bound.
 
 The array takes 14.483 um² per bit by the area model, and the block about
 16.06 um² per bit with the estimated periphery. One run of ``gosport size``
-with the options of ``make size`` took 45.6 s (45.7 s of processor time on
-one core) on 2026-12-24, and wrote a file identical to the committed one. The search
-judged 25 pairs of the least array area, with one storage, 26 write and 151
-read checks.
+with the options of ``make size`` took 37.1 s (37.3 s of processor time on
+one core) on 2026-12-24 and wrote the committed file. The search judged 25
+pairs of the least array area, with one storage, 11 write and 150 read
+checks, and the screen did not run.
 
 The limiting read was compared with its schematic-level deck by ``gosport
 validate`` on 2026-12-24. The equations predict 1.221 ns and the deck gives

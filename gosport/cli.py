@@ -130,6 +130,8 @@ def _size(arguments):
     folder = os.path.dirname(os.path.abspath(out))
     if not os.path.isdir(folder):
         raise design.DesignError(f"-o {out}: no folder {folder}")
+    if os.path.isdir(out):
+        raise design.DesignError(f"-o {out} is a folder, not a file")
     start = time.process_time()
     data = sizer.size(words=arguments.words, bits=arguments.bits,
                       rbl_split=arguments.rbl_split, cell=arguments.cell,

@@ -60,16 +60,21 @@ GROUP_DEVICES = {"andnor_n": tile.ANDNOR_N, "andnor_p": tile.ANDNOR_P,
 GROUP_ROW = {"andnor_n": "nfet", "andnor_p": "pfet", "read_n": "nfet", "p1": "pfet"}
 
 EPSILON      = 1e-9
-SCREEN_AFTER = 24
-WIDEST_HELPS = ("write_time", "keeper_level", "read_access")
+SCREEN_AFTER = 200
+MAX_BITS     = 64
+MAX_GROUP    = 16
 
 
 class Unmet(DesignError):
-    """No size of the grid meets every row; report holds the rows' best figures."""
+    """No size of the grid meets every row; report holds the rows' best figures.
 
-    def __init__(self, message, report):
+    designs holds the design data of each report row's nearest candidate.
+    """
+
+    def __init__(self, message, report, designs_=()):
         super().__init__(message)
         self.report = report
+        self.designs = list(designs_)
 
 
 # =============================================================================
@@ -153,6 +158,14 @@ class Pair:
 
     def read_key(self):
         return self.plans
+
+    def write_key(self):
+        """What the write time reads: storage sizes and the AND-NOR gates on q."""
+        return self.storage_key() + self.plans[:2]
+
+    def keeper_key(self):
+        """What the read levels read: n1 to n4 and p1."""
+        return self.plans[2:]
 
     def width(self):
         return sum(count * width for _, count, width in self.plans)
@@ -271,8 +284,8 @@ PLACEHOLDER_WRITE = WritePeriphery(DRIVERS[0], DRIVERS[0])
 class Areas:
     """Array area from the tile's area model, periphery from kit cell sizes."""
 
-    def __init__(self, words, bits, cells):
-        self.words, self.bits = words, bits
+    def __init__(self, words, bits, cells, rbl_split=1):
+        self.words, self.bits, self.groups = words, bits, rbl_split
         self.cells = cells
         self.cache = {}
 
@@ -295,11 +308,12 @@ class Areas:
             raise DesignError(f"{name} is not in the kit's LEF") from None
 
     def read(self, read):
-        enable_first = math.ceil(self.words / 4)
+        # An enable tree and a data-out leaf a column for each read bit-line group
+        enable_first = math.ceil(self.words / self.groups / 4)
+        enables = (enable_first * self.cell(ENABLE_FIRST)
+                   + self.cell(read.enable[0]) + self.cell(read.enable[1]))
         return (self.words * self.cell(read.rwl_driver)
-                + enable_first * self.cell(ENABLE_FIRST)
-                + self.cell(read.enable[0]) + self.cell(read.enable[1])
-                + self.bits * leaf_area(read))
+                + self.groups * (enables + self.bits * leaf_area(read)))
 
     def write(self, write):
         return (self.words * self.cell(write.wwl_driver)
@@ -351,40 +365,57 @@ class Result:
     ok: bool
     failure: tuple = None           # (rule, point label, value)
     figures: dict = field(default_factory=dict)
+    candidate: tuple = None         # (pair, read periphery, write periphery)
 
 
 class Evaluator:
     """Each part of a design judged at the points, failing points first.
 
     A part's figures depend on that part's devices only, so results are kept
-    by the part's key and shared between candidates. Points are taken in an
+    by those devices and shared between candidates. Points are taken in an
     order that puts the last failing point first; the order changes the time
     of a check, never its result.
     """
 
+    PARTS = {"storage": ("hold_snm", "write_margin"), "write": ("write_time",),
+             "read": ("keeper_level", "read_access", "read_dip"),
+             "keeper": ("keeper_level",), "access": ("read_access",)}
+
     def __init__(self, cellcap, points, rule_set, words, bits, rbl_split):
         self.cellcap = cellcap
         self.points = points
-        self.rules = {part: [rule for rule in rule_set if rule.part == part]
-                      for part in ("storage", "write", "read")}
+        by_name = {rule.name: rule for rule in rule_set}
+        self.rules = {part: [by_name[name] for name in names]
+                      for part, names in self.PARTS.items()}
         self.order = {part: list(range(len(points))) for part in self.rules}
         self.cases = list(model.READS)
         self.words, self.bits, self.rbl_split = words, bits, rbl_split
         self.cache = {}
-        self.counts = {part: 0 for part in self.rules}
-        self.closest = {}
+        self.counts = {part: 0 for part in ("storage", "write", "read")}
+        self.nearest = {}
 
-    def design(self, pair, read=PLACEHOLDER_READ, write=PLACEHOLDER_WRITE):
-        return compose(self.words, self.bits, self.rbl_split, pair, read, write)
+    def design(self, pair, read=None, write=None):
+        return compose(self.words, self.bits, self.rbl_split, pair,
+                       read or PLACEHOLDER_READ, write or PLACEHOLDER_WRITE)
 
     def storage(self, pair):
-        return self._check("storage", pair.storage_key(), self.design(pair))
+        return self._check("storage", pair.storage_key(), (pair, None, None))
 
     def write(self, pair, write):
-        return self._check("write", (pair, write), self.design(pair, write=write))
+        return self._check("write", (pair.write_key(), write), (pair, None, write))
 
     def read(self, pair, read):
-        return self._check("read", (pair.read_key(), read), self.design(pair, read))
+        return self._check("read", (pair.read_key(), read), (pair, read, None))
+
+    def keeper(self, pair, read):
+        key = (pair.keeper_key(), read.inv1, read.keeper_length)
+        return self._check("keeper", key, (pair, read, None))
+
+    def access(self, pair, read):
+        return self._check("access", (pair.read_key(), read), (pair, read, None))
+
+    def known(self, part, key):
+        return self.cache.get((part, key))
 
     def worst(self, rule, pair, read, write):
         """(value, point label) of one row's worst figure over every point."""
@@ -393,13 +424,12 @@ class Evaluator:
                    for point in self.points}
         return model.worst(figures, rule.figure, rule.sense)
 
-    def known(self, part, key):
-        return self.cache.get((part, key))
-
-    def _check(self, part, key, data):
+    def _check(self, part, key, candidate):
         if (part, key) in self.cache:
             return self.cache[(part, key)]
-        self.counts[part] += 1
+        if part in self.counts:
+            self.counts[part] += 1
+        data = self.design(*candidate)
         order = self.order[part]
         result = Result(True)
         for index in list(order):
@@ -408,18 +438,18 @@ class Evaluator:
             result.figures[point.label] = figures
             if failure is not None:
                 rule, value = failure
-                result = Result(False, (rule, point.label, value), result.figures)
-                self._note(rule, point.label, value)
+                result = Result(False, (rule, point.label, value), result.figures, candidate)
+                self._note(rule, value, candidate)
                 order.remove(index)
                 order.insert(0, index)
                 break
         self.cache[(part, key)] = result
         return result
 
-    def _note(self, rule, label, value):
-        best = self.closest.get(rule.name)
+    def _note(self, rule, value, candidate):
+        best = self.nearest.get(rule.name)
         if best is None or rule.closeness(value) > rule.closeness(best[0]):
-            self.closest[rule.name] = (value, label)
+            self.nearest[rule.name] = (value, candidate)
 
     def _at(self, part, data, point):
         circuit = model.Circuit(data, self.cellcap, point)
@@ -439,13 +469,13 @@ class Evaluator:
                 if failure:
                     return figures, failure
             return figures, None
-
         if part == "write":
             return figures, judge("write_time_ns", circuit.write_time())
+        if part in ("read", "keeper"):
+            failure = judge("keeper_margin_mv", circuit.keeper_margin())
+            if failure or part == "keeper":
+                return figures, failure
 
-        failure = judge("keeper_margin_mv", circuit.keeper_margin())
-        if failure:
-            return figures, failure
         slowest = 0.0
         for case in list(self.cases):
             value = circuit.read_time(case)
@@ -457,7 +487,7 @@ class Evaluator:
                 figures["read_access_ns"] = value
                 return figures, (rules["read_access_ns"], value)
         failure = judge("read_access_ns", slowest)
-        if failure:
+        if failure or part == "access":
             return figures, failure
         figures["dip_v"] = circuit.dip()[0]
         return figures, judge("dip_margin_mv", 1000.0 * (figures["dip_v"] - circuit.trip()))
@@ -482,10 +512,11 @@ def search(pair_list, reads, writes, areas, evaluator, screen=None):
     Pairs are taken in order of array area and peripheries in order of their
     own area, so the first pair that passes with some periphery has the least
     array area. Pairs of the same array area are tried on, each against only
-    the peripheries that would make the block smaller than the best so far,
-    which is the whole pruning. screen, when given, is called once, when a
-    pair fails before any has passed. Returns the Choice, or None, and the
-    count of pairs taken.
+    the peripheries that would make the block smaller than the best so far.
+    Nothing else is left out. screen, when given, is called once, after
+    SCREEN_AFTER refused checks while no candidate has passed, and may end
+    the search by raising Unmet. Returns the Choice, or None, and the count
+    of pairs taken.
     """
     ranked = []
     for pair in pair_list:
@@ -531,7 +562,10 @@ def _periphery(pair, array, best, reads, writes, read_floor, areas, evaluator,
         return None
     ceiling = math.inf if best is None else best.block_um2 - array["array_um2"]
 
-    # The storage check is the slowest, so it comes last
+    # The storage check is the slowest of one candidate, so once a design has
+    # passed it comes last, where the area ceiling may have ruled the pair out
+    if best is None and not passes(lambda: evaluator.storage(pair).ok):
+        return None
     write = _first(writes, areas.write, ceiling - read_floor,
                    lambda item: passes(lambda: evaluator.write(pair, item).ok))
     if write is None:
@@ -547,57 +581,100 @@ def _periphery(pair, array, best, reads, writes, read_floor, areas, evaluator,
 
 
 def screen(pair_list, reads, writes, evaluator):
-    """Refuse a grid whose strongest sizes for some part miss a row.
+    """Refuse a grid on which some row alone can't be met.
 
-    Storage figures depend on the three storage sizes alone, so every
-    storage sizing of the grid is tried and the screen is exact there. The
-    write and read parts are tried once, at the pair with the widest devices
-    and the strongest periphery of the grid, which assumes that the largest
-    devices are the fastest. The dip grows with the read stack's strength,
-    so a dip missed there refuses nothing. The search makes no such
-    assumption.
+    Hold SNM and write margin depend on the storage sizes, the write time on
+    those, the AND-NOR gates on q and the write drivers, and the keeper level
+    on n1 to n4, p1, the first data-out inverter and the keeper's length.
+    Every such combination of the grid is tried until one passes, so these
+    rows are screened exactly. Read access depends on the whole read path,
+    which is too large to try whole. It is tried at the widest read devices
+    with the strongest drivers and enables, the shortest keeper and every
+    data-out stage, which assumes that wider devices and stronger drivers
+    are never slower. The dip grows with the read stack's strength and is not
+    screened. A row that passes the screen can still fail in combination with
+    the others, and then the search, which assumes nothing, runs to its end.
     """
-    storage = {}
-    for pair in pair_list:
-        storage.setdefault(pair.storage_key(), pair)
-    results = []
-    for pair in storage.values():
-        result = evaluator.storage(pair)
-        if result.ok:
-            break
-        results.append((result, pair, PLACEHOLDER_WRITE, PLACEHOLDER_READ))
-    else:
-        _refuse(evaluator, results)
+    def each(key, items):
+        seen = {}
+        for item in items:
+            seen.setdefault(key(item), item)
+        return list(seen.values())
 
-    widest = max(pair_list, key=lambda pair: (pair.width(), pair.access, _order(pair)))
-    strongest_write = max(writes, key=lambda item: (DRIVERS.index(item.wwl_driver),
-                                                    DRIVERS.index(item.write_driver)))
-    strongest_read = max(reads, key=_strength)
-    for result in (evaluator.write(widest, strongest_write), evaluator.read(widest, strongest_read)):
-        if not result.ok and result.failure[0].name in WIDEST_HELPS:
-            _refuse(evaluator, [(result, widest, strongest_write, strongest_read)])
+    storage = each(Pair.storage_key, pair_list)
+    _reachable(evaluator, (evaluator.storage(pair) for pair in storage))
+
+    strong_writes = sorted(writes, key=_write_strength, reverse=True)
+    _reachable(evaluator, (evaluator.write(pair, write)
+                           for pair in each(Pair.write_key, pair_list) for write in strong_writes))
+
+    keepers = each(lambda read: (read.inv1, read.keeper_length), reads)
+    _reachable(evaluator, (evaluator.keeper(pair, read)
+                           for pair in each(Pair.keeper_key, pair_list) for read in keepers))
+
+    widest = max(pair.width() for pair in pair_list)
+    strong = max(_read_strength(read)[:3] for read in reads)
+    widest_pairs = each(Pair.read_key, [pair for pair in pair_list if pair.width() == widest])
+    _reachable(evaluator, (evaluator.access(pair, read) for pair in widest_pairs
+                           for read in reads if _read_strength(read)[:3] == strong))
 
 
-def _strength(read):
+def _write_strength(write):
+    return (DRIVERS.index(write.wwl_driver), DRIVERS.index(write.write_driver))
+
+
+def _read_strength(read):
     return (DRIVERS.index(read.rwl_driver), ENABLES.index(read.enable), -read.keeper_length,
-            sum(read.inv2), sum(read.inv1), _order(read))
+            read.inv2, read.inv1)
 
 
-def _refuse(evaluator, results):
-    """Unmet, naming each missed row at its worst point for the nearest candidate."""
-    nearest = {}
-    for result, pair, write, read in results:
+def _reachable(evaluator, results):
+    """Go on at the first passing result; refuse with the failures if none passes."""
+    failures = []
+    for result in results:
+        if result.ok:
+            return
         rule, _, value = result.failure
-        if rule.name not in nearest or rule.closeness(value) > rule.closeness(nearest[rule.name][0]):
-            nearest[rule.name] = (value, rule, pair, write, read)
-    report = []
-    for value, rule, pair, write, read in nearest.values():
+        failures.append((rule, value, result.candidate))
+    raise unmet(evaluator, failures, "screen")
+
+
+def unmet(evaluator, failures, found_by):
+    """Unmet naming each missed row at the worst point of its nearest candidate."""
+    nearest = {}
+    for rule, value, candidate in failures:
+        if rule.name not in nearest or rule.closeness(value) > rule.closeness(nearest[rule.name][1]):
+            nearest[rule.name] = (rule, value, candidate)
+    report, data = [], []
+    for rule, value, (pair, read, write) in nearest.values():
         worst, label = evaluator.worst(rule, pair, read, write)
+        data.append(evaluator.design(pair, read, write))
         report.append({"row": rule.name, "source": rule.source, "figure": rule.figure,
                        "unit": rule.unit, "bound": round(rule.bound, 4),
-                       "closest": _round(rule.figure, worst), "point": label})
+                       "closest": _round(rule.figure, worst), "point": label,
+                       "found_by": found_by, "design": describe(pair, read, write)})
     names = ", ".join(f"{row['row']} at {row['point']}" for row in report)
-    raise Unmet(f"no size within the tile's largest devices meets {names}", report)
+    if found_by == "screen":
+        message = f"no size of the grid meets {names}"
+    else:
+        message = f"no size of the grid meets every row; nearest misses: {names}"
+    return Unmet(message, report, data)
+
+
+def describe(pair, read=None, write=None):
+    """A candidate in a few words, for a report."""
+    words = [f"rows {pair.rows[0]:g}/{pair.rows[1]:g}",
+             f"pu {pair.pull_up[0]:g}/{pair.pull_up[1]:g}",
+             f"pd {pair.pull_down[0]:g}/{pair.pull_down[1]:g}",
+             f"wa {pair.access[0]:g}/{pair.access[1]:g}"]
+    words += [f"{group} {count}x{width:g}" for group, count, width in pair.plans]
+    if read is not None:
+        words += [read.rwl_driver.split("__")[-1], f"keeper l {read.keeper_length:g}",
+                  f"inv1 {read.inv1[0]:g}/{read.inv1[1]:g}", f"inv2 {read.inv2[0]:g}/{read.inv2[1]:g}"]
+    if write is not None:
+        words += [f"wwl {write.wwl_driver.split('__')[-1]}",
+                  f"write {write.write_driver.split('__')[-1]}"]
+    return ", ".join(words)
 
 
 def _first(items, area, ceiling, passes):
@@ -628,13 +705,13 @@ def size(words=16, bits=16, rbl_split=1, cell="andnor-pair", corners=(), kit=des
     limits_data = limits_file.load(limits_path)
     extra = [limits_data.point(text) for text in corners]
     _tools()
-    cellcap = designs.read_json(cellcap_path)
+    cellcap = read_cellcap(cellcap_path)
     cells = kit_cells(kit_lef())
     points, sources = load_points(limits_data, extra, char, limits_path)
     rule_set = rules(limits_data)
     area_limit = limits_data.goal("area_per_bit_um2")
 
-    areas = Areas(words, bits, cells)
+    areas = Areas(words, bits, cells, rbl_split)
     evaluator = Evaluator(cellcap, points, rule_set, words, bits, rbl_split)
     pair_list = [pair for pair in pairs()
                  if (areas.array(pair) or {}).get("per_bit_um2", math.inf) <= area_limit + EPSILON]
@@ -644,10 +721,8 @@ def size(words=16, bits=16, rbl_split=1, cell="andnor-pair", corners=(), kit=des
     best, taken = search(pair_list, reads, writes, areas, evaluator,
                          lambda: screen(pair_list, reads, writes, evaluator))
     if best is None:
-        report = unmet_report(rule_set, evaluator.closest)
-        names = ", ".join(f"{row['row']} at {row['point']}" for row in report)
-        raise Unmet(f"no size within the tile's largest devices meets {names or 'every row'}",
-                    report)
+        raise unmet(evaluator, [(rule, value, candidate) for rule, (value, candidate)
+                                in _by_rule(rule_set, evaluator.nearest)], "search")
 
     data = compose(words, bits, rbl_split, best.pair, best.read, best.write)
     full = final_figures(evaluator, best)
@@ -697,7 +772,9 @@ def check_request(cell, words, bits, rbl_split, kit):
     for name, value in (("words", words), ("bits", bits)):
         if not designs._is_int(value) or value < 1:
             raise DesignError(f"{name} {value!r} is not a positive count")
-    if rbl_split not in designs.SPLITS:
+    if bits > MAX_BITS:
+        raise DesignError(f"bits {bits} is past {MAX_BITS}, the widest word the sizer takes")
+    if not designs._is_int(rbl_split) or rbl_split not in designs.SPLITS:
         raise DesignError(f"rbl-split {rbl_split!r} is not one of "
                           f"{', '.join(str(split) for split in designs.SPLITS)}")
     if words % rbl_split:
@@ -705,6 +782,24 @@ def check_request(cell, words, bits, rbl_split, kit):
     if (words // rbl_split) % 2:
         raise DesignError(f"{words // rbl_split} words a read bit line is odd, "
                           "but pair tiles hold two words each")
+    if words // rbl_split > MAX_GROUP:
+        raise DesignError(f"{words // rbl_split} words a read bit line is past {MAX_GROUP}, "
+                          "the word selects that the keeper's two-level enable tree takes")
+
+
+def read_cellcap(path):
+    """The pair tile's extraction, with the sections the equations read."""
+    data = designs.read_json(path)
+    sections = {"tile_um": ("width", "height"), "wire_ff": (), "coupling_ff": (),
+                "devices": tuple(designs.DEVICES), "diffusion": ()}
+    for section, keys in sections.items():
+        if not isinstance(data.get(section), dict):
+            raise DesignError(f"{path}: {section} is not an object, so it is no pair tile "
+                              "extraction")
+        for key in keys:
+            if key not in data[section]:
+                raise DesignError(f"{path}: {section} has no {key}")
+    return data
 
 
 def _tools():
@@ -733,13 +828,19 @@ def load_points(limits_data, extra, char, limits_path):
         _read_points(characterise.load(path), found)
         sources[corner] = digest(path)
 
+    # An added point is characterised once into a folder of its own
     for point in wanted:
         if point.label in found:
             continue
         folder = Path(char) / "extra" / point.label.replace(":", "_")
-        written = characterise.run(limits_path, [point.corner], folder, points=[point])
-        _read_points(characterise.load(written[0]), found)
-        sources[point.label] = digest(written[0])
+        path = folder / f"{point.corner}.json"
+        if not path.is_file():
+            path = characterise.run(limits_path, [point.corner], folder, points=[point])[0]
+        _read_points(characterise.load(path), found)
+        sources[point.label] = digest(path)
+    missing = [point.label for point in wanted if point.label not in found]
+    if missing:
+        raise DesignError(f"the characterisation has no point {missing[0]}")
     return [found[point.label] for point in wanted], sources
 
 
@@ -801,15 +902,8 @@ def rows_table(rule_set, full, evaluator, best, points):
     return table
 
 
-def unmet_report(rule_set, closest):
-    report = []
-    for rule in rule_set:
-        if rule.name in closest:
-            value, label = closest[rule.name]
-            report.append({"row": rule.name, "source": rule.source, "figure": rule.figure,
-                           "unit": rule.unit, "bound": round(rule.bound, 4),
-                           "closest": _round(rule.figure, value), "point": label})
-    return report
+def _by_rule(rule_set, nearest):
+    return [(rule, nearest[rule.name]) for rule in rule_set if rule.name in nearest]
 
 
 # Knobs that the limiting device is picked from, by row

@@ -230,6 +230,11 @@ def test_size_refuses_a_missing_folder(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_size_refuses_a_folder_as_output(tmp_path):
+    assert_refused(run(["size", "-o", str(tmp_path)]), "is a folder")
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_size_without_ngspice(tmp_path):
     out = tmp_path / "rf16x16.json"
     result = run(["size", "-o", str(out)], python_only(tmp_path))

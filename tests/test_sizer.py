@@ -10,8 +10,9 @@ from dataclasses import dataclass
 import pytest
 
 from conftest import DESIGN, REPO
-from gosport import limits, sizer
+from gosport import limits, model, sizer
 from gosport.design import DesignError
+from gosport.validate import Characterisation
 
 LIMITS = REPO / "signoff" / "rf16x16.limits.toml"
 CASES  = REPO / "tests" / "cases"
@@ -81,12 +82,13 @@ class Part:
     name: str
     array: float = 0.0
     size: float = 0.0
+    storage: str = ""
 
     def width(self):
         return self.size
 
     def storage_key(self):
-        return self.name
+        return self.storage or self.name
 
     def read_key(self):
         return self.name
@@ -117,13 +119,15 @@ class Judge:
     def __init__(self, storage, write, read):
         self.tables = {"storage": storage, "write": write, "read": read}
         self.asked = 0
+        self.stored = {}
 
     def known(self, part, key):
-        return None
+        return self.stored.get(key) if part == "storage" else None
 
     def storage(self, pair):
         self.asked += 1
-        return Result(self.tables["storage"](pair))
+        self.stored[pair.storage_key()] = Result(self.tables["storage"](pair))
+        return self.stored[pair.storage_key()]
 
     def write(self, pair, item):
         self.asked += 1
@@ -149,15 +153,16 @@ def brute_force(pairs, reads, writes, areas, judge):
 @pytest.mark.parametrize("seed", range(40))
 def test_search_finds_the_known_optimum(seed):
     draw = random.Random(seed)
-    pairs = [Part(f"p{index}", draw.choice((10.0, 11.0, 12.0, 13.0)), draw.random())
+    pairs = [Part(f"p{index}", draw.choice((10.0, 11.0, 12.0, 13.0)), draw.random(),
+                  draw.choice(("s0", "s1", "s2")))
              for index in range(8)]
     reads = {f"r{index}": draw.choice((1.0, 2.0, 3.0, 5.0)) for index in range(6)}
     writes = {f"w{index}": draw.choice((1.0, 2.0, 4.0)) for index in range(4)}
     passes = {key: draw.random() < 0.5 for key in
-              [(p.name,) for p in pairs]
+              [(storage,) for storage in ("s0", "s1", "s2")]
               + [(p.name, r) for p in pairs for r in reads]
               + [(p.name, w) for p in pairs for w in writes]}
-    judge = Judge(lambda pair: passes[(pair.name,)],
+    judge = Judge(lambda pair: passes[(pair.storage,)],
                   lambda pair, item: passes[(pair.name, item)],
                   lambda pair, item: passes[(pair.name, item)])
     areas = Areas(reads, writes)
@@ -325,6 +330,9 @@ def test_step_up_knobs():
     (dict(words=12, rbl_split=4), "odd"),
     (dict(words=18, rbl_split=4), "does not divide"),
     (dict(kit="nokit"), "kit 'nokit'"),
+    (dict(bits=65), "bits 65 is past 64"),
+    (dict(words=32), "32 words a read bit line is past 16"),
+    (dict(rbl_split=True), "rbl-split True"),
     (dict(corners=["ss:1.62"]), "not written as corner:vdd:temp"),
     (dict(corners=["xx:1.8:27"]), "xx is not a corner"),
     (dict(corners=["ss:1.62:hot"]), "must be numbers"),
@@ -336,6 +344,17 @@ def test_bad_requests(arguments, words):
         sizer.size(**arguments)
 
 
+def test_cellcap_of_another_shape(tmp_path):
+    with pytest.raises(DesignError, match="tile_um is not an object"):
+        sizer.size(cellcap_path=DESIGN)
+    garbled = tmp_path / "cellcap.json"
+    data = json.loads((REPO / "designs" / "cellcap.json").read_text())
+    del data["devices"]["n4"]
+    garbled.write_text(json.dumps(data))
+    with pytest.raises(DesignError, match="devices has no n4"):
+        sizer.size(cellcap_path=garbled)
+
+
 def test_missing_characterisation(tmp_path):
     with pytest.raises(DesignError, match="run gosport characterise"):
         sizer.size(char=tmp_path)
@@ -345,21 +364,36 @@ def test_missing_characterisation(tmp_path):
 # Runs of the real sizer
 # =============================================================================
 
+def worst_over_points(data, figure, pick):
+    """A row's worst figure over the 20 points, straight from the equations."""
+    limits_data = limits.load(LIMITS)
+    chars = Characterisation(REPO / "build" / "char")
+    cellcap = json.loads((REPO / "designs" / "cellcap.json").read_text())
+    values = {}
+    for point in limits_data.points():
+        at = chars.point(point.label, limits_data)
+        values[point.label] = model.figures(data, cellcap, at, [figure])[figure]
+    label = pick(values, key=values.get)
+    return values[label], label
+
+
 def test_unreachable_row_names_the_row_and_point():
     with pytest.raises(sizer.Unmet) as error:
         sizer.size(limits_path=CASES / "limits_snm_900.toml")
-    rows = {row["row"]: row for row in error.value.report}
-    assert list(rows) == ["hold_snm"]
-    assert rows["hold_snm"]["closest"] < 950.0
-    assert rows["hold_snm"]["point"] in str(error.value)
+    (row,) = error.value.report
+    assert (row["row"], row["found_by"]) == ("hold_snm", "search")
+    value, label = worst_over_points(error.value.designs[0], "hold_snm_mv", min)
+    assert row["closest"] == pytest.approx(value, abs=0.1)
+    assert row["point"] == label
+    assert f"hold_snm at {label}" in str(error.value)
 
 
 def test_unreachable_read_is_found_by_the_screen():
     with pytest.raises(sizer.Unmet) as error:
         sizer.size(limits_path=CASES / "limits_read_300ps.toml")
-    rows = {row["row"]: row for row in error.value.report}
-    assert list(rows) == ["read_access"]
-    assert rows["read_access"]["closest"] > 0.27
+    (row,) = error.value.report
+    assert (row["row"], row["found_by"]) == ("read_access", "screen")
+    assert row["closest"] > 0.27
 
 
 def test_committed_design_is_a_fresh_run():
@@ -385,38 +419,120 @@ def test_added_corner_is_reported_first_and_replaces_nothing():
 # =============================================================================
 
 class Screened:
-    """Storage passes; write and read give a fixed result at every pair."""
+    """Each part passes where its predicate says so, at any pair of the grid."""
 
-    def __init__(self, read_failure):
-        self.read_failure = read_failure
-        self.rules = {"storage": [], "write": [], "read": []}
+    def __init__(self, storage=None, write=None, keeper=None, access=None):
+        always = lambda *candidate: True
+        self.tests = {"storage": storage or always, "write": write or always,
+                      "keeper": keeper or always, "access": access or always}
+        self.names = {"storage": "hold_snm", "write": "write_time",
+                      "keeper": "keeper_level", "access": "read_access"}
+
+        self.rules = {part: rule(name) for part, name in self.names.items()}
+
+    def _result(self, part, pair, read=None, write=None):
+        arguments = [item for item in (pair, read, write) if item is not None]
+        if self.tests[part](*arguments):
+            return sizer.Result(True)
+        return sizer.Result(False, (self.rules[part], "ss:1.62:-40", 0.0), {},
+                            (pair, read, write))
 
     def storage(self, pair):
-        return sizer.Result(True)
+        return self._result("storage", pair)
 
     def write(self, pair, item):
-        return sizer.Result(True)
+        return self._result("write", pair, write=item)
 
-    def read(self, pair, item):
-        if self.read_failure is None:
-            return sizer.Result(True)
-        return sizer.Result(False, (rule(self.read_failure), "ss:1.62:-40", 0.0))
+    def keeper(self, pair, item):
+        return self._result("keeper", pair, read=item)
+
+    def access(self, pair, item):
+        return self._result("access", pair, read=item)
 
     def worst(self, rule_, pair, read, write):
         return 2.0, "ss:1.62:-40"
 
+    def design(self, pair, read, write):
+        return {"devices": pair.devices()}
+
+
+SCREEN_PAIRS = list(itertools.islice(sizer.pairs(), 0, None, 37))
+
 
 def screen(evaluator):
-    pairs = list(itertools.islice(sizer.pairs(), 50))
-    sizer.screen(pairs, list(sizer.read_peripheries()), list(sizer.write_peripheries()), evaluator)
+    sizer.screen(SCREEN_PAIRS, list(sizer.read_peripheries()), list(sizer.write_peripheries()),
+                 evaluator)
 
 
-def test_screen_refuses_a_read_the_widest_pair_misses():
-    with pytest.raises(sizer.Unmet, match="read_access at ss:1.62:-40"):
-        screen(Screened("read_access"))
+@pytest.mark.parametrize("part, row", [("storage", "hold_snm"), ("write", "write_time"),
+                                       ("keeper", "keeper_level"), ("access", "read_access")])
+def test_screen_refuses_a_row_that_no_size_meets(part, row):
+    with pytest.raises(sizer.Unmet, match=f"{row} at ss:1.62:-40") as error:
+        screen(Screened(**{part: lambda *candidate: False}))
+    assert [item["found_by"] for item in error.value.report] == ["screen"]
 
 
-@pytest.mark.parametrize("failure", [None, "read_dip"])
-def test_screen_passes_a_dip_or_nothing_missed(failure):
-    # A stronger read stack deepens the dip, so the widest pair's dip proves nothing
-    screen(Screened(failure))
+def test_screen_passes_a_grid_where_every_row_is_met_somewhere():
+    screen(Screened())
+
+
+def test_screen_finds_the_one_weak_write_that_passes():
+    # Only the narrowest pull-up with the weakest drivers writes in time,
+    # so a screen that tried the strongest drivers alone would refuse
+    weakest = sizer.WritePeriphery(sizer.DRIVERS[0], sizer.DRIVERS[0])
+    screen(Screened(write=lambda pair, item: item == weakest and pair.pull_up == (0.42, 0.25)))
+
+
+def test_screen_finds_the_one_keeper_level_that_passes():
+    screen(Screened(keeper=lambda pair, item: item.inv1 == (0.64, 0.84) and pair.keeper_key()
+                    == SCREEN_PAIRS[-1].keeper_key()))
+
+
+def test_screen_tries_reads_only_at_the_widest_pair():
+    widest = max(pair.width() for pair in SCREEN_PAIRS)
+    screen(Screened(access=lambda pair, item: pair.width() == widest
+                    and item.inv2 == sizer.INV2[0]))
+    with pytest.raises(sizer.Unmet):
+        screen(Screened(access=lambda pair, item: pair.width() < widest))
+
+
+# =============================================================================
+# The equations behind one check
+# =============================================================================
+
+SIZED_READ = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_2", sizer.ENABLES[0], 0.15,
+                                 (0.42, 0.42), (0.42, 0.84))
+
+
+def real_evaluator(read_bound=None):
+    limits_data = limits.load(LIMITS)
+    chars = Characterisation(REPO / "build" / "char")
+    points = [chars.point(label, limits_data) for label in ("ff:1.98:125", "ss:1.62:-40")]
+    rule_set = []
+    for item in sizer.rules(limits_data):
+        if item.name == "read_access" and read_bound is not None:
+            item = sizer.Rule(item.name, item.figure, item.sense, item.limit, read_bound,
+                              item.unit, item.part, item.source)
+        rule_set.append(item)
+    cellcap = json.loads((REPO / "designs" / "cellcap.json").read_text())
+    return sizer.Evaluator(cellcap, points, rule_set, 16, 16, 1)
+
+
+def test_read_check_holds_every_read_and_the_dip():
+    pair = next(sizer.pairs())
+    result = real_evaluator().read(pair, SIZED_READ)
+    assert result.ok
+    figures = result.figures["ss:1.62:-40"]
+    reads = [figures[f"{case}_ns"] for case in model.READS]
+    assert figures["read_access_ns"] == max(reads)
+    assert {"keeper_margin_mv", "dip_margin_mv"} <= set(figures)
+
+
+def test_read_check_refuses_just_past_its_bound():
+    pair = next(sizer.pairs())
+    slowest = real_evaluator().read(pair, SIZED_READ).figures["ss:1.62:-40"]["read_access_ns"]
+    refused = real_evaluator(slowest - 0.001).read(pair, SIZED_READ)
+    assert not refused.ok
+    assert refused.failure[0].name == "read_access"
+    assert refused.failure[1] == "ss:1.62:-40"
+    assert real_evaluator(slowest + 0.001).read(pair, SIZED_READ).ok
