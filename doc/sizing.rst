@@ -373,7 +373,10 @@ the devices they depend on (the keeper level on n1 to n4, p1, the first
 data-out inverter and the keeper's length), so the screen is exact for them.
 The read access is tried at the widest read devices with buf_16 word-line
 drivers, the strongest enables, the shortest keeper and every data-out stage,
-which assumes that wider devices and stronger drivers are never slower. The
+which assumes that wider devices and stronger drivers are never slower. At
+ss, -40 C, 1.62 V that path reads in 0.584 ns, and none of 60 candidates
+drawn from the grid with a fixed seed read faster (a probe of 2026-12-24;
+tests/test_sizer.py repeats it with 30). The
 dip grows with the read stack's strength and is not screened. A row that
 fails the screen ends the run with exit status 1, and no design file is
 written. When the whole grid is searched without a design passing, the run

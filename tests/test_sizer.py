@@ -536,3 +536,35 @@ def test_read_check_refuses_just_past_its_bound():
     assert refused.failure[0].name == "read_access"
     assert refused.failure[1] == "ss:1.62:-40"
     assert real_evaluator(slowest + 0.001).read(pair, SIZED_READ).ok
+
+
+def test_no_sampled_read_path_beats_the_screened_one():
+    """Probe of the read screen's premise at the limiting point.
+
+    The screen takes the widest read devices with the strongest drivers as
+    the fastest read path. No candidate of a fixed-seed sample of the grid
+    may read faster at ss, -40 C, 1.62 V.
+    """
+    limits_data = limits.load(LIMITS)
+    point = Characterisation(REPO / "build" / "char").point("ss:1.62:-40", limits_data)
+    cellcap = json.loads((REPO / "designs" / "cellcap.json").read_text())
+    areas = sizer.Areas(16, 16, {})
+    pairs = [pair for pair in sizer.pairs()
+             if (areas.array(pair) or {}).get("per_bit_um2", 99.0) <= 20.0]
+    reads = list(sizer.read_peripheries())
+
+    def access(pair, read):
+        data = sizer.compose(16, 16, 1, pair, read, sizer.PLACEHOLDER_WRITE)
+        circuit = model.Circuit(data, cellcap, point)
+        return max(circuit.read_time(case) for case in model.READS)
+
+    widest = max(pair.width() for pair in pairs)
+    plans = {pair.read_key(): pair for pair in pairs if pair.width() == widest}
+    strong = max(sizer._read_strength(read)[:3] for read in reads)
+    screened = min(access(pair, read) for pair in plans.values() for read in reads
+                   if sizer._read_strength(read)[:3] == strong)
+
+    draw = random.Random(1)
+    for _ in range(30):
+        pair, read = draw.choice(pairs), draw.choice(reads)
+        assert access(pair, read) >= screened, sizer.describe(pair, read)
