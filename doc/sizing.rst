@@ -95,7 +95,11 @@ All figures are computed by ``gosport.model.figures(design, cellcap,
 point)`` at one PVT point. Currents are taken from the tables, capacitances
 from the per-cell data, and node voltages follow C dV/dt = I by explicit
 integration with a step that moves no node by more than 10 mV. Every loop is
-bounded by a count.
+bounded by a count. A run ends after the last edge once every node has
+stopped moving, the inner nodes of the stacks included. Before the inner
+nodes were counted, a word line driven by buf_16 fell before X began to
+rise, the run ended with X still low, and the read of 0 after a read of 1
+from another pair never completed.
 
 Three effects were found necessary by comparison with the benches of
 section 3.
@@ -365,31 +369,35 @@ The order changes the time of a check and never its result. Until a design
 has passed, the storage part is judged first, so that a pair whose storage
 fails is dropped with every pair that shares its storage sizes.
 
-A grid on which one row can't be met would be searched to its end, which
-takes hours when the read path is at fault. After 200 refused checks with no
-design passed, each row is therefore screened once on its own. Hold SNM,
-write margin, write time and keeper level are tried at every combination of
-the devices they depend on (the keeper level on n1 to n4, p1, the first
-data-out inverter and the keeper's length), so the screen is exact for them.
-The read access is tried at the widest read devices with buf_16 word-line
-drivers, the strongest enables, the shortest keeper and every data-out stage,
-which assumes that wider devices and stronger drivers are never slower. At
-ss, -40 C, 1.62 V that path reads in 0.584 ns, and none of 60 candidates
-drawn from the grid with a fixed seed read faster (a probe of 2026-12-24;
-tests/test_sizer.py repeats it with 30). The
-dip grows with the read stack's strength and is not screened. A row that
-fails the screen ends the run with exit status 1, and no design file is
-written. When the whole grid is searched without a design passing, the run
-ends the same way. The report names each row missed, with the worst figure
-and point over all 20 points of the candidate nearest to meeting it.
+A grid on which one row can't be met would be searched to its end. After
+200 refused checks with no design passed, the rows are therefore screened.
+Hold SNM and write margin are tried together at every storage sizing, the
+write time at every combination of storage sizes, g1, g5 and write drivers,
+and the keeper level at every combination of n1 to n4, p1, the first
+data-out inverter and the keeper's length, so every refusal of the screen is
+exact. Read access and the dip depend on every read device and the whole
+read periphery, and read access is not monotone in the pair devices (a third
+p1 finger over two read stacks slows the read of 0 after a read of 1 in the
+same pair, tests/test_sizer.py). These rows are therefore left to the
+search. When read access is out of reach on the whole grid, the search judges
+about 260,000 read checks, which takes hours.
+
+A row that fails the screen ends the run with exit status 1, and no design
+file is written. When the whole grid is searched without a design passing,
+the run ends the same way. It names the rows of the parts that no candidate
+passed, or, when each part passed for some candidate but never all together,
+every row that refused a candidate. For each row named, the report gives the
+worst figure and point, over every point of the run, of the candidate whose
+first failing figure came nearest to the row's bound.
 
 For each row the report names the limiting device, which is the knob whose
 next step most improves the row's figure at its worst point. A step is one
 more finger of a fold group or of a storage device, the next drive of a kit
 cell, or a data-out inverter at twice its width.
 
-The sizer takes at most 64 bits, and at most 16 words a read bit line,
-because the gated keeper's enable tree has two levels of 4-input gates.
+The sizer takes at most 64 bits, the widest word it is meant for, and at
+most 16 words a read bit line, because the gated keeper's enable tree has two
+levels of 4-input gates.
 
 4.3 Sized design
 ----------------
@@ -480,8 +488,8 @@ is measured to the limit, not to the bound.
 
 The array takes 14.483 um² per bit by the area model, and the block about
 16.06 um² per bit with the estimated periphery. One run of ``gosport size``
-with the options of ``make size`` took 37.1 s (37.3 s of processor time on
-one core) on 2026-12-24 and wrote the committed file. The search judged 25
+with the options of ``make size`` took 34.9 s (35.2 s of processor time on
+one core) on 2026-12-24 and wrote a file identical to the committed one. The search judged 25
 pairs of the least array area, with one storage, 11 write and 150 read
 checks, and the screen did not run.
 

@@ -125,8 +125,9 @@ def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None, 
     currents(t, values, step) gives the current into each node. The step is
     limited so that no node moves more than DV_MAX; a step that would move one
     further is taken again, shorter, with the stacks' inner nodes restored.
-    Past quiet_after the run ends once every node has stopped moving, and a
-    Trace holds its last value after its end.
+    Past quiet_after the run ends once every node, the stacks' inner nodes
+    included, has stopped moving, and a Trace holds its last value after its
+    end.
     """
     values = list(start)
     times = [t0]
@@ -148,7 +149,11 @@ def integrate(start, caps, currents, t0, t1, vdd, until=None, quiet_after=None, 
                 item.restore()
             step = DV_MAX / fastest
             continue
-        if quiet_after is not None and t > quiet_after and fastest < QUIET:
+        # A stack's inner node can still be charging while the outer nodes
+        # rest, for example right after a fast word-line edge, so it counts
+        inner = max([abs(item.voltage - item.saved) / step for item in stacks
+                     if item.voltage is not None and item.saved is not None] or [0.0])
+        if quiet_after is not None and t > quiet_after and max(fastest, inner) < QUIET:
             break
         values = [min(max(value + rate * step, -0.3), vdd + 0.3)
                   for value, rate in zip(values, rates)]

@@ -68,7 +68,8 @@ MAX_GROUP    = 16
 class Unmet(DesignError):
     """No size of the grid meets every row; report holds the rows' best figures.
 
-    designs holds the design data of each report row's nearest candidate.
+    designs holds the design data of each report row's candidate, with the
+    least periphery of the grid for the parts that the row does not read.
     """
 
     def __init__(self, message, report, designs_=()):
@@ -89,7 +90,6 @@ class Rule:
     limit: float
     bound: float        # the limit less the guard band
     unit: str
-    part: str           # "storage", "write" or "read"
     source: str
 
     def passes(self, value):
@@ -113,18 +113,14 @@ def rules(limits_data):
     snm = limits_data.row("hold_snm", "min")
     trip = limits_data.row("write_margin", "min")
     return (
-        Rule("hold_snm", "hold_snm_mv", "min", snm, snm + GUARD_MV, "mV", "storage",
-             "row 4"),
-        Rule("write_margin", "write_trip_mv", "min", trip, trip + GUARD_MV, "mV", "storage",
-             "row 5"),
+        Rule("hold_snm", "hold_snm_mv", "min", snm, snm + GUARD_MV, "mV", "row 4"),
+        Rule("write_margin", "write_trip_mv", "min", trip, trip + GUARD_MV, "mV", "row 5"),
         Rule("write_time", "write_time_ns", "max", write, write * (1 - GUARD_TIME), "ns",
-             "write", "row 3"),
-        Rule("keeper_level", "keeper_margin_mv", "min", 0.0, 0.0, "mV", "read",
-             "keeper-level rule"),
+             "row 3"),
+        Rule("keeper_level", "keeper_margin_mv", "min", 0.0, 0.0, "mV", "keeper-level rule"),
         Rule("read_access", "read_access_ns", "max", read, read * (1 - GUARD_TIME), "ns",
-             "read", "row 2"),
-        Rule("read_dip", "dip_margin_mv", "min", 0.0, GUARD_MV, "mV", "read",
-             "read-after-read dip"),
+             "row 2"),
+        Rule("read_dip", "dip_margin_mv", "min", 0.0, GUARD_MV, "mV", "read-after-read dip"),
     )
 
 
@@ -194,10 +190,10 @@ def _widths(row):
     return tuple(sorted({MIN_WIDTH, row}))
 
 
-def pairs(grid_rows=PAIR_ROWS):
+def pairs():
     """Every pair of the grid, each drawn once."""
     seen = set()
-    for nrow, prow in grid_rows:
+    for nrow, prow in PAIR_ROWS:
         n_widths, p_widths = _widths(nrow), _widths(prow)
         storage = itertools.product(
             itertools.product(p_widths, PU_LENGTHS), n_widths,
@@ -379,7 +375,7 @@ class Evaluator:
 
     PARTS = {"storage": ("hold_snm", "write_margin"), "write": ("write_time",),
              "read": ("keeper_level", "read_access", "read_dip"),
-             "keeper": ("keeper_level",), "access": ("read_access",)}
+             "keeper": ("keeper_level",)}
 
     def __init__(self, cellcap, points, rule_set, words, bits, rbl_split):
         self.cellcap = cellcap
@@ -393,6 +389,7 @@ class Evaluator:
         self.cache = {}
         self.counts = {part: 0 for part in ("storage", "write", "read")}
         self.nearest = {}
+        self.passed = set()
 
     def design(self, pair, read=None, write=None):
         return compose(self.words, self.bits, self.rbl_split, pair,
@@ -410,9 +407,6 @@ class Evaluator:
     def keeper(self, pair, read):
         key = (pair.keeper_key(), read.inv1, read.keeper_length)
         return self._check("keeper", key, (pair, read, None))
-
-    def access(self, pair, read):
-        return self._check("access", (pair.read_key(), read), (pair, read, None))
 
     def known(self, part, key):
         return self.cache.get((part, key))
@@ -443,6 +437,8 @@ class Evaluator:
                 order.remove(index)
                 order.insert(0, index)
                 break
+        if result.ok:
+            self.passed.add(part)
         self.cache[(part, key)] = result
         return result
 
@@ -487,7 +483,7 @@ class Evaluator:
                 figures["read_access_ns"] = value
                 return figures, (rules["read_access_ns"], value)
         failure = judge("read_access_ns", slowest)
-        if failure or part == "access":
+        if failure:
             return figures, failure
         figures["dip_v"] = circuit.dip()[0]
         return figures, judge("dip_margin_mv", 1000.0 * (figures["dip_v"] - circuit.trip()))
@@ -586,14 +582,11 @@ def screen(pair_list, reads, writes, evaluator):
     Hold SNM and write margin depend on the storage sizes, the write time on
     those, the AND-NOR gates on q and the write drivers, and the keeper level
     on n1 to n4, p1, the first data-out inverter and the keeper's length.
-    Every such combination of the grid is tried until one passes, so these
-    rows are screened exactly. Read access depends on the whole read path,
-    which is too large to try whole. It is tried at the widest read devices
-    with the strongest drivers and enables, the shortest keeper and every
-    data-out stage, which assumes that wider devices and stronger drivers
-    are never slower. The dip grows with the read stack's strength and is not
-    screened. A row that passes the screen can still fail in combination with
-    the others, and then the search, which assumes nothing, runs to its end.
+    Every such combination of the grid is tried until one passes, so each
+    refusal is exact. Read access and the dip depend on every read device and
+    the whole read periphery, and neither is monotone in any one of them, so
+    they are left to the search. A row that passes the screen can still fail
+    in combination with the others, and then the search runs to its end.
     """
     def each(key, items):
         seen = {}
@@ -612,20 +605,9 @@ def screen(pair_list, reads, writes, evaluator):
     _reachable(evaluator, (evaluator.keeper(pair, read)
                            for pair in each(Pair.keeper_key, pair_list) for read in keepers))
 
-    widest = max(pair.width() for pair in pair_list)
-    strong = max(_read_strength(read)[:3] for read in reads)
-    widest_pairs = each(Pair.read_key, [pair for pair in pair_list if pair.width() == widest])
-    _reachable(evaluator, (evaluator.access(pair, read) for pair in widest_pairs
-                           for read in reads if _read_strength(read)[:3] == strong))
-
 
 def _write_strength(write):
     return (DRIVERS.index(write.wwl_driver), DRIVERS.index(write.write_driver))
-
-
-def _read_strength(read):
-    return (DRIVERS.index(read.rwl_driver), ENABLES.index(read.enable), -read.keeper_length,
-            read.inv2, read.inv1)
 
 
 def _reachable(evaluator, results):
@@ -640,7 +622,11 @@ def _reachable(evaluator, results):
 
 
 def unmet(evaluator, failures, found_by):
-    """Unmet naming each missed row at the worst point of its nearest candidate."""
+    """Unmet naming each missed row, at the worst point of one candidate.
+
+    The candidate of a row is the one whose first failing figure came
+    nearest to the row's bound.
+    """
     nearest = {}
     for rule, value, candidate in failures:
         if rule.name not in nearest or rule.closeness(value) > rule.closeness(nearest[rule.name][1]):
@@ -653,11 +639,11 @@ def unmet(evaluator, failures, found_by):
                        "unit": rule.unit, "bound": round(rule.bound, 4),
                        "closest": _round(rule.figure, worst), "point": label,
                        "found_by": found_by, "design": describe(pair, read, write)})
-    names = ", ".join(f"{row['row']} at {row['point']}" for row in report)
+    names = ", ".join(f"{row['row']} at {row['point']}" for row in report) or "every row"
     if found_by == "screen":
         message = f"no size of the grid meets {names}"
     else:
-        message = f"no size of the grid meets every row; nearest misses: {names}"
+        message = f"no size of the grid meets every row; misses: {names}"
     return Unmet(message, report, data)
 
 
@@ -721,8 +707,7 @@ def size(words=16, bits=16, rbl_split=1, cell="andnor-pair", corners=(), kit=des
     best, taken = search(pair_list, reads, writes, areas, evaluator,
                          lambda: screen(pair_list, reads, writes, evaluator))
     if best is None:
-        raise unmet(evaluator, [(rule, value, candidate) for rule, (value, candidate)
-                                in _by_rule(rule_set, evaluator.nearest)], "search")
+        raise unmet(evaluator, search_misses(rule_set, evaluator), "search")
 
     data = compose(words, bits, rbl_split, best.pair, best.read, best.write)
     full = final_figures(evaluator, best)
@@ -788,17 +773,51 @@ def check_request(cell, words, bits, rbl_split, kit):
 
 
 def read_cellcap(path):
-    """The pair tile's extraction, with the sections the equations read."""
+    """The pair tile's extraction, with every section the equations read."""
     data = designs.read_json(path)
-    sections = {"tile_um": ("width", "height"), "wire_ff": (), "coupling_ff": (),
-                "devices": tuple(designs.DEVICES), "diffusion": ()}
-    for section, keys in sections.items():
-        if not isinstance(data.get(section), dict):
-            raise DesignError(f"{path}: {section} is not an object, so it is no pair tile "
-                              "extraction")
-        for key in keys:
-            if key not in data[section]:
-                raise DesignError(f"{path}: {section} has no {key}")
+
+    def refuse(where, what):
+        raise DesignError(f"{path}: {where} {what}")
+
+    def numbers(where, entry):
+        if not isinstance(entry, dict):
+            refuse(where, "is not an object, so this is no pair tile extraction")
+        for key, value in entry.items():
+            if not designs._is_number(value):
+                refuse(f"{where}.{key}", "is not a number")
+
+    numbers("tile_um", data.get("tile_um"))
+    for key in ("width", "height"):
+        if key not in data["tile_um"]:
+            refuse("tile_um", f"has no {key}")
+    numbers("wire_ff", data.get("wire_ff"))
+    if not isinstance(data.get("coupling_ff"), dict):
+        refuse("coupling_ff", "is not an object")
+    for net, entry in data["coupling_ff"].items():
+        numbers(f"coupling_ff.{net}", entry)
+
+    devices = data.get("devices")
+    if not isinstance(devices, dict):
+        refuse("devices", "is not an object")
+    for name in designs.DEVICES:
+        entry = devices.get(name)
+        if not isinstance(entry, dict):
+            refuse("devices", f"has no {name}")
+        for key in ("type", "d", "s"):
+            if not isinstance(entry.get(key), str):
+                refuse(f"devices.{name}", f"has no {key}")
+
+    diffusion = data.get("diffusion")
+    if not isinstance(diffusion, dict) or "nfet" not in diffusion.get("RBL", {}):
+        refuse("diffusion", "has no nfet drain on RBL")
+    for net, kinds in diffusion.items():
+        if not isinstance(kinds, dict):
+            refuse(f"diffusion.{net}", "is not an object")
+        for kind, geometry in kinds.items():
+            numbers(f"diffusion.{net}.{kind}", geometry)
+            for key in ("area_um2", "perimeter_um", "width_um"):
+                if key not in geometry:
+                    refuse(f"diffusion.{net}.{kind}", f"has no {key}")
     return data
 
 
@@ -902,8 +921,19 @@ def rows_table(rule_set, full, evaluator, best, points):
     return table
 
 
-def _by_rule(rule_set, nearest):
-    return [(rule, nearest[rule.name]) for rule in rule_set if rule.name in nearest]
+def search_misses(rule_set, evaluator):
+    """The rows of the parts that no candidate passed, or every row that failed.
+
+    A part that passed for some candidate met each of its rows there, so
+    only the rows of the other parts are named. When every part passed for
+    some candidate but none passed together, every row that refused a
+    candidate is named.
+    """
+    parts = {name: part for part in ("storage", "write", "read")
+             for name in Evaluator.PARTS[part]}
+    failed = [rule for rule in rule_set if rule.name in evaluator.nearest]
+    unmet_rows = [rule for rule in failed if parts[rule.name] not in evaluator.passed]
+    return [(rule,) + evaluator.nearest[rule.name] for rule in (unmet_rows or failed)]
 
 
 # Knobs that the limiting device is picked from, by row

@@ -221,3 +221,22 @@ def test_read_that_never_crosses_gives_the_window(design, cellcap, typical):
     strong = static_keeper(design, {"w": 2.0, "l": 0.15}, {"w": 2.0, "l": 0.15})
     circuit = model.Circuit(strong, cellcap, typical)
     assert circuit.read_time("read1_idle") == model.WINDOW_NS
+
+
+def test_integration_waits_for_a_charging_stack(design, cellcap):
+    """A fast word line ends before X moves; the run must not stop while xp charges.
+
+    With buf_16 read word-line drivers the old pair's RWL falls within 0.1 ns,
+    and X stayed at its start when the integration ended on quiet outer nodes.
+    """
+    data = copy.deepcopy(design)
+    data["periphery"]["rwl_driver"] = "sky130_fd_sc_hd__buf_16"
+    from gosport import limits
+    from gosport.validate import Characterisation
+    limits_data = limits.load(REPO / "signoff" / "rf16x16.limits.toml")
+    point = Characterisation(REPO / "build" / "char").point("ss:1.62:-40", limits_data)
+    circuit = model.Circuit(data, cellcap, point)
+    traces = circuit.traces("read0_after1_other")
+    old_x = traces["x"][0]
+    assert old_x.values[-1] > 0.9 * circuit.vdd
+    assert circuit.read_time("read0_after1_other") < model.WINDOW_NS

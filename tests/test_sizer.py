@@ -344,15 +344,45 @@ def test_bad_requests(arguments, words):
         sizer.size(**arguments)
 
 
-def test_cellcap_of_another_shape(tmp_path):
+def cellcap_without_n4(data):
+    del data["devices"]["n4"]
+
+
+def cellcap_g1_without_drain(data):
+    del data["devices"]["g1"]["d"]
+
+
+def cellcap_width_as_text(data):
+    data["tile_um"]["width"] = "5.26"
+
+
+def cellcap_without_diffusion(data):
+    data["diffusion"] = {}
+
+
+def cellcap_coupling_garbled(data):
+    data["coupling_ff"]["RBL"]["x"] = None
+
+
+@pytest.mark.parametrize("change, words", [
+    (cellcap_without_n4, "devices has no n4"),
+    (cellcap_g1_without_drain, "devices.g1 has no d"),
+    (cellcap_width_as_text, "tile_um.width is not a number"),
+    (cellcap_without_diffusion, "no nfet drain on RBL"),
+    (cellcap_coupling_garbled, "coupling_ff.RBL.x is not a number"),
+])
+def test_cellcap_garbled(tmp_path, change, words):
+    data = json.loads((REPO / "designs" / "cellcap.json").read_text())
+    change(data)
+    garbled = tmp_path / "cellcap.json"
+    garbled.write_text(json.dumps(data))
+    with pytest.raises(DesignError, match=words):
+        sizer.read_cellcap(garbled)
+
+
+def test_cellcap_of_another_shape():
     with pytest.raises(DesignError, match="tile_um is not an object"):
         sizer.size(cellcap_path=DESIGN)
-    garbled = tmp_path / "cellcap.json"
-    data = json.loads((REPO / "designs" / "cellcap.json").read_text())
-    del data["devices"]["n4"]
-    garbled.write_text(json.dumps(data))
-    with pytest.raises(DesignError, match="devices has no n4"):
-        sizer.size(cellcap_path=garbled)
 
 
 def test_missing_characterisation(tmp_path):
@@ -388,12 +418,22 @@ def test_unreachable_row_names_the_row_and_point():
     assert f"hold_snm at {label}" in str(error.value)
 
 
-def test_unreachable_read_is_found_by_the_screen():
+def test_unreachable_read_is_found_by_the_search(monkeypatch):
+    # The whole grid would take hours, so the search runs on one pair and
+    # four read peripheries, and no read path of these meets 0.27 ns
+    monkeypatch.setattr(sizer, "PAIR_ROWS", ((0.42, 0.42),))
+    monkeypatch.setattr(sizer, "PU_LENGTHS", (0.15,))
+    monkeypatch.setattr(sizer, "WA_LENGTHS", (0.15,))
+    peripheries = [sizer.ReadPeriphery(driver, sizer.ENABLES[0], 0.15, (0.42, 0.42), inv2)
+                   for driver in sizer.DRIVERS[1:3] for inv2 in sizer.INV2[:2]]
+    monkeypatch.setattr(sizer, "read_peripheries", lambda: iter(peripheries))
     with pytest.raises(sizer.Unmet) as error:
         sizer.size(limits_path=CASES / "limits_read_300ps.toml")
     (row,) = error.value.report
-    assert (row["row"], row["found_by"]) == ("read_access", "screen")
-    assert row["closest"] > 0.27
+    assert (row["row"], row["found_by"]) == ("read_access", "search")
+    value, label = worst_over_points(error.value.designs[0], "read_access_ns", max)
+    assert row["closest"] == pytest.approx(value, abs=1e-4)
+    assert row["point"] == label
 
 
 def test_committed_design_is_a_fresh_run():
@@ -421,12 +461,11 @@ def test_added_corner_is_reported_first_and_replaces_nothing():
 class Screened:
     """Each part passes where its predicate says so, at any pair of the grid."""
 
-    def __init__(self, storage=None, write=None, keeper=None, access=None):
+    def __init__(self, storage=None, write=None, keeper=None):
         always = lambda *candidate: True
         self.tests = {"storage": storage or always, "write": write or always,
-                      "keeper": keeper or always, "access": access or always}
-        self.names = {"storage": "hold_snm", "write": "write_time",
-                      "keeper": "keeper_level", "access": "read_access"}
+                      "keeper": keeper or always}
+        self.names = {"storage": "hold_snm", "write": "write_time", "keeper": "keeper_level"}
 
         self.rules = {part: rule(name) for part, name in self.names.items()}
 
@@ -446,9 +485,6 @@ class Screened:
     def keeper(self, pair, item):
         return self._result("keeper", pair, read=item)
 
-    def access(self, pair, item):
-        return self._result("access", pair, read=item)
-
     def worst(self, rule_, pair, read, write):
         return 2.0, "ss:1.62:-40"
 
@@ -465,7 +501,7 @@ def screen(evaluator):
 
 
 @pytest.mark.parametrize("part, row", [("storage", "hold_snm"), ("write", "write_time"),
-                                       ("keeper", "keeper_level"), ("access", "read_access")])
+                                       ("keeper", "keeper_level")])
 def test_screen_refuses_a_row_that_no_size_meets(part, row):
     with pytest.raises(sizer.Unmet, match=f"{row} at ss:1.62:-40") as error:
         screen(Screened(**{part: lambda *candidate: False}))
@@ -484,16 +520,136 @@ def test_screen_finds_the_one_weak_write_that_passes():
 
 
 def test_screen_finds_the_one_keeper_level_that_passes():
-    screen(Screened(keeper=lambda pair, item: item.inv1 == (0.64, 0.84) and pair.keeper_key()
-                    == SCREEN_PAIRS[-1].keeper_key()))
+    screen(Screened(keeper=lambda pair, item: item.inv1 == (0.64, 0.84)
+                    and item.keeper_length == 0.5
+                    and pair.keeper_key() == SCREEN_PAIRS[-1].keeper_key()))
 
 
-def test_screen_tries_reads_only_at_the_widest_pair():
-    widest = max(pair.width() for pair in SCREEN_PAIRS)
-    screen(Screened(access=lambda pair, item: pair.width() == widest
-                    and item.inv2 == sizer.INV2[0]))
-    with pytest.raises(sizer.Unmet):
-        screen(Screened(access=lambda pair, item: pair.width() < widest))
+def test_screen_leaves_reads_to_the_search():
+    # No read path of the made-up grid passes, yet the screen refuses nothing
+    screen(Screened())
+
+
+# =============================================================================
+# Search and screen together
+# =============================================================================
+
+def test_screen_runs_once_after_the_count_of_misses():
+    calls = []
+    pairs = [Part(f"p{index}", 10.0 + index) for index in range(3)]
+    reads = {f"r{index}": 1.0 + index for index in range(sizer.SCREEN_AFTER)}
+    judge = Judge(lambda pair: True, lambda pair, item: True, lambda pair, item: False)
+    best, _ = sizer.search(pairs, list(reads), ["w"], Areas(reads, {"w": 1.0}), judge,
+                           lambda: calls.append(judge.asked))
+    assert best is None
+    assert len(calls) == 1
+
+
+def test_screen_is_not_run_once_a_design_passes():
+    calls = []
+    judge = Judge(lambda pair: True, lambda pair, item: True, lambda pair, item: True)
+    sizer.search([Part("a", 10.0)], ["r"], ["w"], Areas({"r": 1.0}, {"w": 1.0}), judge,
+                 lambda: calls.append(1))
+    assert calls == []
+
+
+class Missed:
+    """Nearest failures and passed parts, as the search leaves them."""
+
+    def __init__(self, failed, passed):
+        self.nearest = {name: (0.0, None) for name in failed}
+        self.passed = set(passed)
+
+
+def test_search_names_only_rows_that_no_candidate_met():
+    rule_set = sizer.rules(limits.load(LIMITS))
+    misses = sizer.search_misses(rule_set, Missed(["write_time", "read_access"], ["read"]))
+    assert [rule.name for rule, *_ in misses] == ["write_time"]
+
+
+def test_search_names_every_failed_row_when_only_the_combination_fails():
+    rule_set = sizer.rules(limits.load(LIMITS))
+    misses = sizer.search_misses(rule_set, Missed(["hold_snm", "read_access"],
+                                                  ["storage", "write", "read"]))
+    assert [rule.name for rule, *_ in misses] == ["hold_snm", "read_access"]
+
+
+# =============================================================================
+# Cache keys hold what each part reads
+# =============================================================================
+
+def swap(pair, group, count, width):
+    plans = tuple((name, count, width) if name == group else (name, k, w)
+                  for name, k, w in pair.plans)
+    return sizer.Pair(pair.rows, pair.pull_up, pair.pull_down, pair.access, plans)
+
+
+def test_keys_follow_the_devices_each_part_reads():
+    pair = next(sizer.pairs())
+    wider_p1 = swap(pair, "p1", 2, 0.42)
+    wider_gate = swap(pair, "andnor_n", 2, 0.42)
+    assert wider_p1.write_key() == pair.write_key()
+    assert wider_gate.write_key() != pair.write_key()
+    assert wider_gate.keeper_key() == pair.keeper_key()
+    assert wider_p1.keeper_key() != pair.keeper_key()
+    assert wider_p1.storage_key() == pair.storage_key()
+
+
+def test_pairs_sharing_a_write_key_write_alike():
+    pair = next(sizer.pairs())
+    evaluator = real_evaluator()
+    write = sizer.WritePeriphery(sizer.DRIVERS[1], sizer.DRIVERS[1])
+    point = evaluator.points[1]
+    times = [_figure(evaluator, evaluator.design(other, write=write), "write_time_ns", point)
+             for other in (pair, swap(pair, "p1", 2, 0.42), swap(pair, "read_n", 3, 0.42))]
+    assert times[0] == times[1] == times[2]
+    changed = _figure(evaluator, evaluator.design(swap(pair, "andnor_n", 2, 0.42), write=write),
+                      "write_time_ns", point)
+    assert changed != times[0]
+
+
+def _figure(evaluator, data, figure, point):
+    return model.figures(data, evaluator.cellcap, point, [figure])[figure]
+
+
+# =============================================================================
+# Periphery area of split bit lines
+# =============================================================================
+
+def test_read_periphery_of_two_groups_by_hand():
+    cells = {name: 1.0 for name in (sizer.DRIVERS + designs_enables())}
+    read = sizer.PLACEHOLDER_READ
+    one = sizer.Areas(16, 16, cells, 1).read(read)
+    two = sizer.Areas(16, 16, cells, 2).read(read)
+    leaf = sizer.leaf_area(read)
+
+    # 16 drivers; per group a first level of 4 or 2 or4_1, the two enables and 16 leaves
+    assert one == pytest.approx(16 + (4 + 2) + 16 * leaf)
+    assert two == pytest.approx(16 + 2 * ((2 + 2) + 16 * leaf))
+
+
+def designs_enables():
+    return tuple(name for pair in sizer.ENABLES for name in pair) + (sizer.ENABLE_FIRST,)
+
+
+# =============================================================================
+# Characterisation of an added point
+# =============================================================================
+
+def test_added_point_file_is_reused_and_must_hold_the_point(tmp_path):
+    char = tmp_path / "char"
+    char.mkdir()
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        (char / f"{corner}.json").symlink_to(REPO / "build" / "char" / f"{corner}.json")
+
+    # A file in the added point's folder is read instead of a new run; this
+    # one is the grid's tt file, which lacks the point
+    folder = char / "extra" / "tt_1.8_27"
+    folder.mkdir(parents=True)
+    (folder / "tt.json").symlink_to(REPO / "build" / "char" / "tt.json")
+    limits_data = limits.load(LIMITS)
+    with pytest.raises(DesignError, match="no point tt:1.8:27"):
+        sizer.load_points(limits_data, [limits_data.point("tt:1.8:27")], char, LIMITS)
 
 
 # =============================================================================
@@ -512,7 +668,7 @@ def real_evaluator(read_bound=None):
     for item in sizer.rules(limits_data):
         if item.name == "read_access" and read_bound is not None:
             item = sizer.Rule(item.name, item.figure, item.sense, item.limit, read_bound,
-                              item.unit, item.part, item.source)
+                              item.unit, item.source)
         rule_set.append(item)
     cellcap = json.loads((REPO / "designs" / "cellcap.json").read_text())
     return sizer.Evaluator(cellcap, points, rule_set, 16, 16, 1)
@@ -538,33 +694,28 @@ def test_read_check_refuses_just_past_its_bound():
     assert real_evaluator(slowest + 0.001).read(pair, SIZED_READ).ok
 
 
-def test_no_sampled_read_path_beats_the_screened_one():
-    """Probe of the read screen's premise at the limiting point.
+def test_read_access_is_not_monotone_in_p1():
+    """Why read access is left to the search: a wider p1 can read slower.
 
-    The screen takes the widest read devices with the strongest drivers as
-    the fastest read path. No candidate of a fixed-seed sample of the grid
-    may read faster at ss, -40 C, 1.62 V.
+    A third p1 finger over two read stacks fights the n1/n2 stack in the
+    read of 0 after a read of 1 in the same pair at ss, 125 C, 1.62 V.
     """
     limits_data = limits.load(LIMITS)
-    point = Characterisation(REPO / "build" / "char").point("ss:1.62:-40", limits_data)
+    point = Characterisation(REPO / "build" / "char").point("ss:1.62:125", limits_data)
     cellcap = json.loads((REPO / "designs" / "cellcap.json").read_text())
-    areas = sizer.Areas(16, 16, {})
-    pairs = [pair for pair in sizer.pairs()
-             if (areas.array(pair) or {}).get("per_bit_um2", 99.0) <= 20.0]
-    reads = list(sizer.read_peripheries())
-
-    def access(pair, read):
+    read = sizer.ReadPeriphery(sizer.DRIVERS[1], sizer.ENABLES[0], 0.15, (0.42, 0.42),
+                               (0.42, 0.84))
+    times = []
+    for fingers in (2, 3):
+        pair = sizer.Pair((0.42, 0.455), (0.42, 0.15), (0.42, 0.15), (0.42, 0.15),
+                          (("andnor_n", 1, 0.42), ("andnor_p", 1, 0.42), ("read_n", 2, 0.42),
+                           ("p1", fingers, 0.455)))
         data = sizer.compose(16, 16, 1, pair, read, sizer.PLACEHOLDER_WRITE)
-        circuit = model.Circuit(data, cellcap, point)
-        return max(circuit.read_time(case) for case in model.READS)
+        tile_check(data)
+        times.append(model.figures(data, cellcap, point, ["read_access_ns"])["read_access_ns"])
+    assert times[1] > times[0] + 0.03
 
-    widest = max(pair.width() for pair in pairs)
-    plans = {pair.read_key(): pair for pair in pairs if pair.width() == widest}
-    strong = max(sizer._read_strength(read)[:3] for read in reads)
-    screened = min(access(pair, read) for pair in plans.values() for read in reads
-                   if sizer._read_strength(read)[:3] == strong)
 
-    draw = random.Random(1)
-    for _ in range(30):
-        pair, read = draw.choice(pairs), draw.choice(reads)
-        assert access(pair, read) >= screened, sizer.describe(pair, read)
+def tile_check(data):
+    from gosport import tile
+    tile.check(data)

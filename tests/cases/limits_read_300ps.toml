@@ -1,4 +1,5 @@
-# Test case: the limits copy with read access lowered to 0.3 ns, which no read path of the grid reaches
+# Test case: the limits copy with read access lowered to 0.3 ns, which no read path of the grid
+# reaches, and the area per bit lowered to 14.5 um2, which only one-finger tiles meet
 # ==========================================================================
 # rf16x16.limits.toml
 # Specification of the 16x16 two-port register file
@@ -52,7 +53,7 @@ temp    = 125
 [[goal]]
 figure = "area_per_bit_um2"
 value  = "$array.area_um2 / 256"
-max    = 20
+max    = 14.5
 
 [[goal]]
 figure = "block_area_per_bit_um2"
