@@ -95,11 +95,9 @@ All figures are computed by ``gosport.model.figures(design, cellcap,
 point)`` at one PVT point. Currents are taken from the tables, capacitances
 from the per-cell data, and node voltages follow C dV/dt = I by explicit
 integration with a step that moves no node by more than 10 mV. Every loop is
-bounded by a count. A run ends after the last edge once every node has
-stopped moving, the inner nodes of the stacks included. Before the inner
-nodes were counted, a word line driven by buf_16 fell before X began to
-rise, the run ended with X still low, and the read of 0 after a read of 1
-from another pair never completed.
+bounded by a count. A read ends after the last edge once every node has
+stopped moving, the inner nodes of the stacks included, because a word line
+driven by buf_16 can fall before X begins to rise.
 
 Three effects were found necessary by comparison with the benches of
 section 3.
@@ -382,13 +380,13 @@ same pair, tests/test_sizer.py). These rows are therefore left to the
 search. When read access is out of reach on the whole grid, the search judges
 about 260,000 read checks, which takes hours.
 
-A row that fails the screen ends the run with exit status 1, and no design
+A part that fails the screen ends the run with exit status 1, and no design
 file is written. When the whole grid is searched without a design passing,
-the run ends the same way. It names the rows of the parts that no candidate
-passed, or, when each part passed for some candidate but never all together,
-every row that refused a candidate. For each row named, the report gives the
-worst figure and point, over every point of the run, of the candidate whose
-first failing figure came nearest to the row's bound.
+the run ends the same way. The message names the rows that refused
+candidates. For each, the report gives the worst figure and point, over every
+point of the run, of the candidate whose first failing figure came nearest to
+the row's bound. A row named there refused some candidates and may have
+passed others.
 
 For each row the report names the limiting device, which is the knob whose
 next step most improves the row's figure at its worst point. A step is one

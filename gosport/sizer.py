@@ -389,7 +389,6 @@ class Evaluator:
         self.cache = {}
         self.counts = {part: 0 for part in ("storage", "write", "read")}
         self.nearest = {}
-        self.passed = set()
 
     def design(self, pair, read=None, write=None):
         return compose(self.words, self.bits, self.rbl_split, pair,
@@ -437,8 +436,6 @@ class Evaluator:
                 order.remove(index)
                 order.insert(0, index)
                 break
-        if result.ok:
-            self.passed.add(part)
         self.cache[(part, key)] = result
         return result
 
@@ -595,22 +592,25 @@ def screen(pair_list, reads, writes, evaluator):
         return list(seen.values())
 
     storage = each(Pair.storage_key, pair_list)
-    _reachable(evaluator, (evaluator.storage(pair) for pair in storage))
+    _reachable(evaluator, (evaluator.storage(pair) for pair in storage),
+               "hold SNM and write margin together")
 
     strong_writes = sorted(writes, key=_write_strength, reverse=True)
     _reachable(evaluator, (evaluator.write(pair, write)
-                           for pair in each(Pair.write_key, pair_list) for write in strong_writes))
+                           for pair in each(Pair.write_key, pair_list) for write in strong_writes),
+               "the write time")
 
     keepers = each(lambda read: (read.inv1, read.keeper_length), reads)
     _reachable(evaluator, (evaluator.keeper(pair, read)
-                           for pair in each(Pair.keeper_key, pair_list) for read in keepers))
+                           for pair in each(Pair.keeper_key, pair_list) for read in keepers),
+               "the keeper level")
 
 
 def _write_strength(write):
     return (DRIVERS.index(write.wwl_driver), DRIVERS.index(write.write_driver))
 
 
-def _reachable(evaluator, results):
+def _reachable(evaluator, results, rows):
     """Go on at the first passing result; refuse with the failures if none passes."""
     failures = []
     for result in results:
@@ -618,10 +618,10 @@ def _reachable(evaluator, results):
             return
         rule, _, value = result.failure
         failures.append((rule, value, result.candidate))
-    raise unmet(evaluator, failures, "screen")
+    raise unmet(evaluator, failures, "screen", rows)
 
 
-def unmet(evaluator, failures, found_by):
+def unmet(evaluator, failures, found_by, rows="every row"):
     """Unmet naming each missed row, at the worst point of one candidate.
 
     The candidate of a row is the one whose first failing figure came
@@ -639,12 +639,8 @@ def unmet(evaluator, failures, found_by):
                        "unit": rule.unit, "bound": round(rule.bound, 4),
                        "closest": _round(rule.figure, worst), "point": label,
                        "found_by": found_by, "design": describe(pair, read, write)})
-    names = ", ".join(f"{row['row']} at {row['point']}" for row in report) or "every row"
-    if found_by == "screen":
-        message = f"no size of the grid meets {names}"
-    else:
-        message = f"no size of the grid meets every row; misses: {names}"
-    return Unmet(message, report, data)
+    names = ", ".join(f"{row['row']} at {row['point']}" for row in report) or "none"
+    return Unmet(f"no size of the grid meets {rows}; refused by {names}", report, data)
 
 
 def describe(pair, read=None, write=None):
@@ -775,6 +771,8 @@ def check_request(cell, words, bits, rbl_split, kit):
 def read_cellcap(path):
     """The pair tile's extraction, with every section the equations read."""
     data = designs.read_json(path)
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: top level is not an object")
 
     def refuse(where, what):
         raise DesignError(f"{path}: {where} {what}")
@@ -791,6 +789,8 @@ def read_cellcap(path):
         if key not in data["tile_um"]:
             refuse("tile_um", f"has no {key}")
     numbers("wire_ff", data.get("wire_ff"))
+    if model.ENABLE_WIRE not in data["wire_ff"]:
+        refuse("wire_ff", f"has no {model.ENABLE_WIRE}")
     if not isinstance(data.get("coupling_ff"), dict):
         refuse("coupling_ff", "is not an object")
     for net, entry in data["coupling_ff"].items():
@@ -806,6 +806,8 @@ def read_cellcap(path):
         for key in ("type", "d", "s"):
             if not isinstance(entry.get(key), str):
                 refuse(f"devices.{name}", f"has no {key}")
+        if entry["type"] not in ("nfet", "pfet"):
+            refuse(f"devices.{name}", f"type {entry['type']!r} is not nfet or pfet")
 
     diffusion = data.get("diffusion")
     if not isinstance(diffusion, dict) or "nfet" not in diffusion.get("RBL", {}):
@@ -818,6 +820,8 @@ def read_cellcap(path):
             for key in ("area_um2", "perimeter_um", "width_um"):
                 if key not in geometry:
                     refuse(f"diffusion.{net}.{kind}", f"has no {key}")
+    if diffusion["RBL"]["nfet"]["width_um"] <= 0:
+        refuse("diffusion.RBL.nfet.width_um", "is not positive")
     return data
 
 
@@ -922,18 +926,9 @@ def rows_table(rule_set, full, evaluator, best, points):
 
 
 def search_misses(rule_set, evaluator):
-    """The rows of the parts that no candidate passed, or every row that failed.
-
-    A part that passed for some candidate met each of its rows there, so
-    only the rows of the other parts are named. When every part passed for
-    some candidate but none passed together, every row that refused a
-    candidate is named.
-    """
-    parts = {name: part for part in ("storage", "write", "read")
-             for name in Evaluator.PARTS[part]}
-    failed = [rule for rule in rule_set if rule.name in evaluator.nearest]
-    unmet_rows = [rule for rule in failed if parts[rule.name] not in evaluator.passed]
-    return [(rule,) + evaluator.nearest[rule.name] for rule in (unmet_rows or failed)]
+    """Every row that refused a candidate, with its nearest candidate."""
+    return [(rule,) + evaluator.nearest[rule.name] for rule in rule_set
+            if rule.name in evaluator.nearest]
 
 
 # Knobs that the limiting device is picked from, by row

@@ -364,7 +364,23 @@ def cellcap_coupling_garbled(data):
     data["coupling_ff"]["RBL"]["x"] = None
 
 
+def cellcap_without_enable_wire(data):
+    del data["wire_ff"]["RWL0"]
+
+
+def cellcap_zero_width(data):
+    data["diffusion"]["RBL"]["nfet"]["width_um"] = 0
+
+
+def cellcap_odd_type(data):
+    data["devices"]["n2"]["type"] = "nmos"
+
+
 @pytest.mark.parametrize("change, words", [
+    (cellcap_without_enable_wire, "wire_ff has no RWL0"),
+    (cellcap_zero_width, "width_um is not positive"),
+    (cellcap_odd_type, "type 'nmos' is not nfet or pfet"),
+    (lambda data: data.clear(), "tile_um is not an object"),
     (cellcap_without_n4, "devices has no n4"),
     (cellcap_g1_without_drain, "devices.g1 has no d"),
     (cellcap_width_as_text, "tile_um.width is not a number"),
@@ -378,6 +394,13 @@ def test_cellcap_garbled(tmp_path, change, words):
     garbled.write_text(json.dumps(data))
     with pytest.raises(DesignError, match=words):
         sizer.read_cellcap(garbled)
+
+
+def test_cellcap_that_is_a_list(tmp_path):
+    path = tmp_path / "cellcap.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(DesignError, match="top level is not an object"):
+        sizer.read_cellcap(path)
 
 
 def test_cellcap_of_another_shape():
@@ -554,23 +577,15 @@ def test_screen_is_not_run_once_a_design_passes():
 
 
 class Missed:
-    """Nearest failures and passed parts, as the search leaves them."""
+    """Nearest failures, as the search leaves them."""
 
-    def __init__(self, failed, passed):
+    def __init__(self, failed):
         self.nearest = {name: (0.0, None) for name in failed}
-        self.passed = set(passed)
 
 
-def test_search_names_only_rows_that_no_candidate_met():
+def test_search_names_every_row_that_refused_a_candidate():
     rule_set = sizer.rules(limits.load(LIMITS))
-    misses = sizer.search_misses(rule_set, Missed(["write_time", "read_access"], ["read"]))
-    assert [rule.name for rule, *_ in misses] == ["write_time"]
-
-
-def test_search_names_every_failed_row_when_only_the_combination_fails():
-    rule_set = sizer.rules(limits.load(LIMITS))
-    misses = sizer.search_misses(rule_set, Missed(["hold_snm", "read_access"],
-                                                  ["storage", "write", "read"]))
+    misses = sizer.search_misses(rule_set, Missed(["read_access", "hold_snm"]))
     assert [rule.name for rule, *_ in misses] == ["hold_snm", "read_access"]
 
 

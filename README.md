@@ -15,7 +15,7 @@ The commands are run from the repository root.
 | `make cellcap` | extracts the pair tile's wiring and diffusion into `designs/cellcap.json`                   |
 | `make clean` | removes `build/`                                                                              |
 
-`python3 -m gosport size --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125 -o FILE` writes the design of least array area, then least block area, whose predicted figures meet every binding row at each of the 20 PVT points with a guard band of 10 % on times and 50 mV on margins. It prints each row's worst figure, margin, limiting device and point, and exits with status 1 without writing a file when no size of its grid meets every row, naming the rows missed. From Python, `from gosport import size; data = size(words=16, bits=16, rbl_split=1)` returns the same data. The search is described in `doc/sizing.rst`, section 4.
+`python3 -m gosport size --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125 -o FILE` writes the design of least array area, then least block area, whose predicted figures meet every binding row at each of the 20 PVT points with a guard band of 10 % on times and 50 mV on margins. It prints each row's worst figure, margin, limiting device and point, and exits with status 1 without writing a file when no size of its grid meets every row, naming the rows that refused candidates. From Python, `from gosport import size; data = size(words=16, bits=16, rbl_split=1)` returns the same data. The search is described in `doc/sizing.rst`, section 4.
 
 `python3 -m gosport area DESIGN` prints the pair tile's size, the array's area per bit and the area that one more finger of each folded group adds, from the area model of `doc/tile.rst`, without drawing anything.
 
