@@ -404,8 +404,8 @@ designs/rf16x16.json is written by ``make size``, which runs ``gosport size
 --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125``.
 It holds the characterisation digests and the designs/cellcap.json that were
 used, and a test fails when a fresh run differs from it. A second extraction
-of the sized tile gave a designs/cellcap.json identical to the one the sizer
-read, so the two passes of size, layout and extraction settle at the first.
+of the sized tile (``gosport cellcap`` of 2026-12-24) gave a
+designs/cellcap.json identical to the one the sizer read, so the two passes of size, layout and extraction settle at the first.
 
 Every row is met with every pair device at the logic minimum, in rows of
 0.42 um. Speed is bought in the periphery alone. The sized devices are listed
@@ -434,7 +434,8 @@ in the following table.
    * - second data-out inverter
      - nfet 0.42/0.15 um, pfet 0.84/0.15 um
 
-The predicted worst figure of each row over the 20 points follows. The margin
+The predicted worst figure of each row over the 20 points, from the run of
+2026-12-24 that wrote the committed file, follows. The margin
 is measured to the limit, not to the bound.
 
 .. list-table::

@@ -131,21 +131,9 @@ def check(data):
     if not isinstance(block, str) or not BLOCK_NAME.fullmatch(block):
         raise DesignError(f"block {block!r} is not a cell name")
 
-    for key in ("words", "bits"):
-        value = data.get(key)
-        if not _is_int(value) or value < 1:
-            raise DesignError(f"{key} {value!r} is not a positive integer")
-    if data["words"] % 2:
-        raise DesignError(f"words {data['words']} is odd, "
-                          "but pair tiles hold two words each")
+    check_shape(data.get("words"), data.get("bits"), data.get("rbl_split"))
     if data.get("cell") not in CELLS:
         raise DesignError(f"cell {data.get('cell')!r} is not one of {', '.join(CELLS)}")
-    split = data.get("rbl_split")
-    if not _is_int(split) or split not in SPLITS:
-        raise DesignError(f"rbl_split {split!r} is not one of 1, 2 or 4")
-    if data["words"] % (2 * split):
-        raise DesignError(f"words {data['words']} does not divide into "
-                          f"{split} read bit lines of whole pairs")
     if not _is_number(data.get("vdd")) or not 1.0 <= data["vdd"] <= 2.0:
         raise DesignError(f"vdd {data.get('vdd')!r} is not a 1.8 V class supply")
     for key in ("note", "generator"):
@@ -183,6 +171,20 @@ def check(data):
     # the tile module needs DesignError from here, so it is imported late
     from gosport import tile
     tile.check(data)
+
+
+def check_shape(words, bits, split):
+    """Word and bit counts and the read bit-line split of a block."""
+    for key, value in (("words", words), ("bits", bits)):
+        if not _is_int(value) or value < 1:
+            raise DesignError(f"{key} {value!r} is not a positive integer")
+    if words % 2:
+        raise DesignError(f"words {words} is odd, but pair tiles hold two words each")
+    if not _is_int(split) or split not in SPLITS:
+        raise DesignError(f"rbl_split {split!r} is not one of 1, 2 or 4")
+    if words % (2 * split):
+        raise DesignError(f"words {words} does not divide into "
+                          f"{split} read bit lines of whole pairs")
 
 
 # =============================================================================

@@ -83,23 +83,20 @@ class Limits:
 
     def row(self, name, sense):
         """The limit of a specification row by its name and sense (max or min)."""
-        for entry in self.specs:
-            if entry.get("name") == name:
-                value = entry.get(sense)
-                if isinstance(value, bool) or not isinstance(value, (int, float)):
-                    raise DesignError(f"{self.path}: row {name} has no {sense} limit")
-                return float(value)
-        raise DesignError(f"{self.path}: no row named {name}")
+        return self._limit(self.specs, "name", name, sense, f"row {name}", f"row named {name}")
 
     def goal(self, figure):
         """The max of a goal by its figure."""
-        for entry in self.goals:
-            if entry.get("figure") == figure:
-                value = entry.get("max")
+        return self._limit(self.goals, "figure", figure, "max", f"goal {figure}", f"goal {figure}")
+
+    def _limit(self, entries, key, wanted, sense, what, missing):
+        for entry in entries:
+            if entry.get(key) == wanted:
+                value = entry.get(sense)
                 if isinstance(value, bool) or not isinstance(value, (int, float)):
-                    raise DesignError(f"{self.path}: goal {figure} has no max")
+                    raise DesignError(f"{self.path}: {what} has no {sense} limit")
                 return float(value)
-        raise DesignError(f"{self.path}: no goal {figure}")
+        raise DesignError(f"{self.path}: no {missing}")
 
     @property
     def names(self):

@@ -750,19 +750,9 @@ def check_request(cell, words, bits, rbl_split, kit):
         raise DesignError("the nand cell is not drawn yet, so it can't be sized")
     if cell not in CELLS:
         raise DesignError(f"cell {cell!r} is not one of {', '.join(CELLS)}")
-    for name, value in (("words", words), ("bits", bits)):
-        if not designs._is_int(value) or value < 1:
-            raise DesignError(f"{name} {value!r} is not a positive count")
+    designs.check_shape(words, bits, rbl_split)
     if bits > MAX_BITS:
         raise DesignError(f"bits {bits} is past {MAX_BITS}, the widest word the sizer takes")
-    if not designs._is_int(rbl_split) or rbl_split not in designs.SPLITS:
-        raise DesignError(f"rbl-split {rbl_split!r} is not one of "
-                          f"{', '.join(str(split) for split in designs.SPLITS)}")
-    if words % rbl_split:
-        raise DesignError(f"rbl-split {rbl_split} does not divide {words} words")
-    if (words // rbl_split) % 2:
-        raise DesignError(f"{words // rbl_split} words a read bit line is odd, "
-                          "but pair tiles hold two words each")
     if words // rbl_split > MAX_GROUP:
         raise DesignError(f"{words // rbl_split} words a read bit line is past {MAX_GROUP}, "
                           "the word selects that the keeper's two-level enable tree takes")
@@ -907,8 +897,7 @@ def rows_table(rule_set, full, evaluator, best, points):
     by_label = {point.label: point for point in points}
     table = []
     for rule in rule_set:
-        results = {label: figures for label, figures in full.items()}
-        value, label = model.worst(results, rule.figure, "max" if rule.sense == "max" else "min")
+        value, label = model.worst(full, rule.figure, rule.sense)
         table.append({
             "row":     rule.name,
             "source":  rule.source,
@@ -991,11 +980,9 @@ def step_up(data, knob):
 
 
 def _round(figure, value):
-    if figure.endswith("_ns"):
-        return round(float(value), 4)
-    if figure.endswith("_v"):
-        return round(float(value), 4)
-    return round(float(value), 1)
+    """Times and voltages to 0.1 ps and 0.1 mV, figures in mV to 0.1 mV."""
+    digits = 1 if figure.endswith("_mv") else 4
+    return round(float(value), digits)
 
 
 def _rounded(figures):

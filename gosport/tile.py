@@ -35,8 +35,6 @@ BITS          = 16
 ANDNOR_N = ("g5", "g6", "g7", "g8")
 ANDNOR_P = ("g1", "g2", "g3", "g4")
 READ_N   = ("n1", "n2", "n3", "n4")
-STORAGE  = ("pu0", "pd0", "pu1", "pd1", "wa0", "wa0b",
-            "pu2", "pd2", "pu3", "pd3", "wa1", "wa1b")
 GROUPS   = {"andnor_n": ANDNOR_N, "andnor_p": ANDNOR_P, "read_n": READ_N,
             "p1": ("p1",)}
 

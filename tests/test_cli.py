@@ -202,7 +202,7 @@ def test_area_refuses_a_plan_the_tile_cannot_draw(tmp_path):
 SIZE_CASES = {
     "unknown cell":     (["--cell", "nor-pair"],                 "cell 'nor-pair'"),
     "nand":             (["--cell", "nand"],                     "not drawn yet"),
-    "split 3":          (["--rbl-split", "3", "--words", "16"],  "rbl-split 3"),
+    "split 3":          (["--rbl-split", "3", "--words", "16"],  "rbl_split 3"),
     "words 0":          (["--words", "0"],                       "words 0"),
     "words negative":   (["--words", "-16"],                     "words -16"),
     "words not a count": (["--words", "many"],                   "invalid int value"),
