@@ -17,7 +17,8 @@ built yet is listed under that part. The parts built so far are the pair tile
 schematic and layout with its finger plans and area model, the 16x16 bit
 array, gosport size, layout and netlist with their input validation tests, DRC, LVS and extraction of the pair tile and the array
 in CI, the characterisation, the per-cell capacitance and the sizing equations
-with their comparison against schematic-level benches ("Sizing equations").
+with their comparison against schematic-level benches ("Sizing equations"),
+and the margins bench of rows 4 and 5 on the extracted pair tile.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +79,11 @@ with their comparison against schematic-level benches ("Sizing equations").
        5, the 16x2 cut listed as a cell, release = true on the second
        rbl_contact entry, access64 at the five corners only, and -j capped by
        measured peak memory (sections 6, 9).
-     - CI runs signoff on the pair tile and the array today. The issue that
-       lands the access bench runs ``signoff run -j 2`` and replaces the budget
-       table with measured times (the access bench, not built yet).
+     - CI runs signoff on the pair tile and the array, and the margins bench
+       on the tile. Its 220 runs (20 points and 200 mismatch samples) took 98 s
+       of the whole ``signoff run -j 6`` of 2026-12-24. The issue that lands
+       the access bench runs ``signoff run -j 2`` and replaces the budget table
+       with measured times (the access bench, not built yet).
    * - DR5
      - high
      - A planted fault can be void. At minimum width the patch changes nothing,
@@ -91,9 +94,12 @@ with their comparison against schematic-level benches ("Sizing equations").
        files they patch exist, and an n2 already at minimum stays on the pending
        list with its reason (sections 4, 6.4).
      - signoff's faults check. rbl_contact is planted in the bit array and
-       caught by lvs. write_access is planted and listed as pending until the
-       margins bench exists. n2_min stays pending because n2 and n4 are at the
-       minimum width, and storage_short waits for the pattern bench.
+       caught by lvs. write_access is caught by the write margin row of the
+       margins bench (136.2 mV at fs, 125 C, 1.62 V, whole signoff run of
+       2026-12-24). A cell that the margins bench cannot write prints 0 mV, and
+       a butterfly with one crossing prints 0 mV (tests/test_margins.py).
+       n2_min stays pending because n2 and n4 are at the minimum width, and
+       storage_short waits for the pattern bench.
    * - DR6
      - high
      - Rebuilding Liberty in CI costs 50 to 100 core-minutes across five

@@ -497,3 +497,159 @@ validate`` on 2026-12-24. The equations predict 1.221 ns and the deck gives
 1.254 ns, 2.7 % slower, so the read also meets the bound of 1.35 ns on the
 bench.
 
+
+5. Margins bench
+================
+
+Rows 4 and 5 are judged by signoff on the extracted pair tile with the
+margins bench, benches/margins.sp, which ``gosport netlist`` renders from
+gosport/templates/bench/margins.sp.j2. signoff runs it at the 20 PVT points
+and for 40 fixed-seed mismatch samples at each corner's own point, and after
+each run ``gosport margins`` reads the bench's three tables and prints the
+figures. Both cells of the pair are measured in one run, so a mismatch sample
+is one tile.
+
+5.1 Measurement
+---------------
+
+The hold butterfly is taken with both write word lines low and both write
+bit lines at VDD. A source forces the two q nodes through 1 mOhm while the
+qb nodes are read, and then the two qb nodes while the q nodes are read. The
+other resistors stand at 1 POhm, so each sweep gives the transfer curve of one
+inverter of each cell with the loop broken, on a 401-point grid from 0 to
+VDD. The side of the largest square in each lobe is found by the routine of
+section 2.6, and ``hold_snm_mv`` is the least of the four lobes.
+
+The write trip is found in one transient of four slots of 1010 ns. In each
+slot the word line of one cell is raised, the cell is written at full rail to
+the state being tested, both bit lines are returned to VDD, and the bit line
+of the side holding 1 is ramped down to 0 over 1000 ns. The trip is the
+level of that bit line where the two storage nodes cross, interpolated
+between time steps. The slots write 0 and then 1 into word 0, and then the same
+into word 1, and ``write_margin_mv`` is the least of the four trips. The ramp
+lags a DC sweep because the cell slows down near the flip, so the reported
+trip is slightly low. The ramp is long enough that the lag is 1.7 mV at the
+write margin's worst point (section 5.2).
+
+The first operating point has the storage nodes set to q = 1 by a nodeset,
+because from a symmetric start ngspice finds the metastable point. A DC sweep
+of the whole sequence was tried on 2026-12-24 and refused: it converged to the
+metastable point while a written cell's bit line returned to VDD, and a second
+DC sweep in the same run flipped the cell early.
+
+A figure that cannot be measured prints as a failure, never as a pass:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - case
+     - printed
+   * - the butterfly has one crossing (a lobe does not close)
+     - 0 mV for both lobes of that cell
+   * - the cell is not written by the full-rail write
+     - 0 mV for that trip
+   * - the cell does not flip before its word line falls
+     - 0 mV for that trip
+   * - the cell flips while both bit lines are at VDD
+     - VDD for that trip
+   * - a table is missing, garbled, short or at two supplies
+     - no figure, and ``gosport margins`` exits with status 2
+
+5.2 Checks of the measurement
+-----------------------------
+
+tests/test_margins.py runs the deck outside signoff on schematic pairs with
+``margins.run_bench``, which adds the model library, the cell, the supply and
+the temperature as signoff does, and compares it with two methods of its own:
+
+- Series noise sources (``margins.noise_lobes``). Each storage inverter's
+  input is moved onto a port of its own, and two DC sources in series push a
+  cell toward the other state. The largest noise at which the cell still holds,
+  found by 24 bisection steps of the operating point, is the lobe's side.
+- A DC sweep of the bit line (``margins.dc_trips``) from each held state,
+  which is set by nodesets, in 2 mV steps.
+
+The tests use cells with pd0, pd1 or pd3 at 1.26 um at tt, 1.8 V, 27 C, so
+that the lobes differ by more than 50 mV and the smaller one moves between
+the q = 1 and q = 0 lobes and between the words. The smaller lobe is reported
+in each orientation, and the two orientations give mirrored lobes within
+3 mV. A cell with wa0 at L 0.6 um and wa1b at L 0.4 um gives four different
+trips at fs, 1.62 V, 125 C, and a cell whose four access devices are 1.5 um
+long is never written there and prints 0 mV. Each lobe lies within 20 mV of
+the noise-source figure and each trip within 20 mV of the DC sweep.
+
+The same comparisons were made on the extracted tile at the bench's worst
+points of the whole ``signoff run signoff/rf16x16.toml -j 6`` of 2026-12-24,
+by ``python3 doc/studies/margins_check.py`` on the same day. The standalone
+run of the deck gave the figures that signoff printed. The sizer's
+predictions are those of designs/rf16x16.json. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - figure
+     - point
+     - bench
+     - second method
+     - sizer
+     - sizer - bench
+   * - hold SNM, each of four lobes
+     - sf:1.62:-40
+     - 581.7 mV
+     - 581.7 mV
+     - 580.7 mV
+     - -1.0 mV
+   * - write trip, each of four writes
+     - fs:1.62:125
+     - 437.7 mV
+     - 439.4 mV
+     - 435.7 mV
+     - -2.0 mV
+
+The extracted tile is symmetric enough that the four lobes agree to 0.1 mV and
+the four trips to 0.1 mV without mismatch. The second method for the hold SNM
+is the series noise sources, and for the write trip the DC sweep. The sizer
+lies within the 60 mV that "gosport-sizer architecture", section 3.7, allows
+on margins.
+
+5.3 Signed-off figures
+----------------------
+
+The figures of the same run are listed below. The worst mismatch samples are
+at each corner's own point (sf: 1.62 V, -40 C; ss: 1.62 V, 125 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 26 14 24
+
+   * - row
+     - worst
+     - where
+     - margin
+     - least figure of the sample
+   * - hold SNM
+     - 581.7 mV
+     - sf, -40 C, 1.62 V
+     - 331.7 mV
+     - every lobe alike
+   * - hold SNM, mismatch
+     - 493.2 mV
+     - sf, sample 37
+     - 243.2 mV
+     - word 0, lobe at q = 0
+   * - write margin
+     - 437.7 mV
+     - fs, 125 C, 1.62 V
+     - 137.7 mV
+     - every write alike
+   * - write margin, mismatch
+     - 400.5 mV
+     - ss, sample 18
+     - 100.5 mV
+     - word 0, 1 written over 0 (WBLB swept)
+
+The write_access fault (tests/faults/write_access.patch, the four access
+devices at L 0.6 um) is caught by the write margin row in the same run, with
+136.2 mV at fs, 125 C, 1.62 V and 8 of the 20 points under 300 mV.

@@ -139,7 +139,7 @@ def _value(table, *keys, positive=False):
     return float(value)
 
 
-def _environment():
+def environment():
     return jinja2.Environment(
         loader=jinja2.FileSystemLoader(os.fspath(TEMPLATES)),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True, autoescape=False)
@@ -152,7 +152,7 @@ def schematic(design):
     # because cellcap names its diffusion by those devices.
     devices = {name: dict(device, fingers=1) for name, device in design["devices"].items()}
     try:
-        text = _environment().get_template("rf_pair.spice.j2").render(
+        text = environment().get_template("rf_pair.spice.j2").render(
             source="", cell=PAIR, devices=devices)
     except jinja2.TemplateError as error:
         raise DesignError(f"rf_pair.spice.j2: {error}") from None
@@ -312,7 +312,7 @@ def render(design, design_path, cellcap, case, out_dir):
 
     # Render before the first write
     try:
-        text = _environment().get_template(CASES[case].template).render(**context)
+        text = environment().get_template(CASES[case].template).render(**context)
     except jinja2.TemplateError as error:
         raise DesignError(f"{CASES[case].template}: {error}") from None
 
@@ -483,6 +483,22 @@ def run(deck, run_dir):
         raise DesignError(f"{deck}: {error}") from None
     if "$PDK_ROOT/" + LIB not in text:
         raise DesignError(f"{deck.name} does not load the models from $PDK_ROOT")
+    output = simulate(text, deck.name, run_dir, outputs=(CURVES,), what=case)
+
+    # Figures
+    figures = parse(output, case)
+    if case == "hold_snm":
+        return read_curves(Path(run_dir) / CURVES, int(figures["hold_points"]))
+    return figures
+
+
+def simulate(text, name, run_dir, outputs=(), what=None):
+    """One ngspice run of a deck's text in its own folder; returns the log.
+
+    Files named in outputs are removed first, so that an earlier run's
+    can never be read as this one's.
+    """
+    what = what or Path(name).stem
 
     # Kit and simulator
     root = os.environ.get("PDK_ROOT")
@@ -495,32 +511,26 @@ def run(deck, run_dir):
     if ngspice is None:
         raise DesignError("ngspice is not on PATH")
 
-    # Outputs of an earlier run in the same folder are removed first, so they can never be read.
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    for name in (LOG, CURVES, deck.name, ".spiceinit"):
-        (run_dir / name).unlink(missing_ok=True)
-    atomic_write(run_dir / deck.name, text.replace("$PDK_ROOT", root))
+    for stale in (LOG, name, ".spiceinit", *outputs):
+        (run_dir / stale).unlink(missing_ok=True)
+    atomic_write(run_dir / name, text.replace("$PDK_ROOT", root))
     atomic_write(run_dir / ".spiceinit", SPICEINIT)
 
     # Run
     with open(run_dir / LOG, "w", encoding="utf-8") as log:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, stdin=subprocess.DEVNULL,
+        result = subprocess.run([ngspice, "-b", name], cwd=run_dir, stdin=subprocess.DEVNULL,
                                 stdout=log, stderr=subprocess.STDOUT, check=False)
     try:
         output = (run_dir / LOG).read_text(encoding="utf-8", errors="replace")
     except FileNotFoundError:
-        raise DesignError(f"{case}: ngspice wrote no log") from None
+        raise DesignError(f"{what}: ngspice wrote no log") from None
     if result.returncode != 0:
         shown = _first_error(output)
-        raise DesignError(f"{case}: ngspice ended with status {result.returncode}"
+        raise DesignError(f"{what}: ngspice ended with status {result.returncode}"
                           + (f", {shown}" if shown else ""))
-
-    # Figures
-    figures = parse(output, case)
-    if case == "hold_snm":
-        return read_curves(run_dir / CURVES, int(figures["hold_points"]))
-    return figures
+    return output
 
 
 def _first_error(output):

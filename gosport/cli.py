@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import os
 import sys
 
 from gosport import __version__, design, layout, netlist
@@ -49,10 +50,12 @@ def parser():
 
     # netlist
     command = commands.add_parser(
-        "netlist", help="render the pair cell and array netlists")
+        "netlist", help="render the pair cell and array netlists and the margins deck")
     command.add_argument("design", metavar="DESIGN", help="design JSON file")
     command.add_argument("--out", default="cells", metavar="DIR",
                          help="output folder (default: cells)")
+    command.add_argument("--benches", default="benches", metavar="DIR",
+                         help="folder of the signoff decks (default: benches)")
     command.add_argument("--pair", metavar="NAME",
                          help="render only the pair tile, under this cell name")
 
@@ -64,6 +67,12 @@ def parser():
                          help="build folder (default: build)")
     command.add_argument("--pair", metavar="NAME",
                          help="draw only the pair tile, under this cell name")
+
+    # margins
+    command = commands.add_parser(
+        "margins", help="hold SNM and write trip of one margins bench run")
+    command.add_argument("folder", nargs="?", metavar="DIR",
+                         help="run folder (default: $SIGNOFF_DIR)")
 
     # area
     command = commands.add_parser(
@@ -146,8 +155,12 @@ def _size(arguments):
 
 def _netlist(arguments):
     data = design.load(arguments.design)
-    return netlist.render(data, arguments.design, arguments.out,
-                          _pair_name(arguments.pair))
+    written = netlist.render(data, arguments.design, arguments.out,
+                             _pair_name(arguments.pair))
+    if arguments.pair is None:
+        from gosport import margins
+        written.append(margins.render(os.path.join(arguments.benches, margins.DECK.name)))
+    return written
 
 
 def _layout(arguments):
@@ -160,6 +173,11 @@ def _pair_name(name):
     if name is not None and not design.BLOCK_NAME.fullmatch(name):
         raise design.DesignError(f"pair {name!r} is not a cell name")
     return name
+
+
+def _margins(arguments):
+    from gosport import margins
+    return margins.main(arguments.folder)
 
 
 def _area(arguments):
@@ -203,6 +221,7 @@ COMMANDS = {
     "netlist":      _netlist,
     "layout":       _layout,
     "area":         _area,
+    "margins":      _margins,
     "characterise": _characterise,
     "cellcap":      _cellcap,
     "validate":     _validate,

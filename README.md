@@ -21,6 +21,8 @@ The commands are run from the repository root.
 
 The sizing equations are compared with schematic-level benches by `python3 -m gosport validate`, which writes `designs/validation.json` and the table of `doc/sizing.rst`.
 
+`python3 -m gosport netlist DESIGN` also renders the margins bench, `benches/margins.sp`, which signoff runs on the extracted pair tile. After each run signoff calls `python3 -m gosport margins`, which reads the bench's tables in `$SIGNOFF_DIR` (or a folder given as its argument) and prints the hold SNM and write trip. The bench and its checks are described in `doc/sizing.rst`, section 5.
+
 The number of parallel signoff jobs is set from the free memory, because each whole-array ngspice run holds about 2.6 GB. It can be given as `make JOBS=N`.
 
 ## 2. Result
@@ -63,5 +65,16 @@ The drawn array is larger than the abutted tiles by 0.255 um above and below, wh
 | write time          | 0.639 ns        | 1.0 ns       | ss:1.62:-40  |
 | hold SNM            | 580.7 mV        | 250 mV       | sf:1.62:-40  |
 | write margin        | 435.7 mV        | 300 mV       | fs:1.62:125  |
+
+Rows 4 and 5 are met on the extracted pair tile, at the 20 points and in every one of 40 mismatch samples at each corner. The figures below are from the whole `signoff run signoff/rf16x16.toml -j 6` of 2026-12-24, which ends in SIGNOFF OPEN with only rows, cells and faults of `signoff/pending` open. The sizer's predictions above lie within 2 mV of the bench at its worst points (`doc/sizing.rst`, section 5.2).
+
+| Row                         | Worst     | Limit    | Where               |
+|-----------------------------|-----------|----------|---------------------|
+| hold SNM                    | 581.7 mV  | 250 mV   | sf, -40 C, 1.62 V   |
+| hold SNM, mismatch          | 493.2 mV  | 250 mV   | sf, sample 37       |
+| write margin                | 437.7 mV  | 300 mV   | fs, 125 C, 1.62 V   |
+| write margin, mismatch      | 400.5 mV  | 300 mV   | ss, sample 18       |
+
+The write_access fault is caught by the write margin row (136.2 mV at fs, 125 C, 1.62 V in the same run).
 
 The characterisation of all 20 PVT points, the pair tile's extracted capacitances and the sizing equations are built. Every kind of predicted figure agrees with a schematic-level bench within 20 % on times and capacitance and 60 mV on voltages, at the all-minimum design and at doubled read devices (`gosport validate` of 2026-12-24, tabled in `doc/sizing.rst`). The equations chose the gated keeper, which reads the all-minimum pair in at most 1.224 ns over the 20 points (`doc/studies/keeper_choice.rst`, run of 2026-12-24). Every row, cell and fault not yet met or built is listed in `signoff/pending`.
