@@ -528,11 +528,12 @@ level of that bit line where the two storage nodes cross, interpolated
 between time steps. The slots write 0 and then 1 into word 0, and then the same
 into word 1, and ``write_margin_mv`` is the least of the four trips. The ramp
 lags a DC sweep because the cell slows down near the flip, so the reported
-trip is slightly low. The ramp is long enough that the lag is 1.7 mV at the
-write margin's worst point (section 5.2).
+trip is slightly low. At the write margin's worst point the four trips lie
+1.7 to 3.4 mV below the DC sweep, whose step is 2 mV (section 5.2).
 
-The first operating point has the storage nodes set to q = 1 by a nodeset,
-because from a symmetric start ngspice finds the metastable point. A DC sweep
+The first operating point has the storage nodes set to q = 0 by a nodeset,
+because from a symmetric start ngspice finds the metastable point. The first
+slot of each word writes q = 1, so it is a real write. A DC sweep
 of the whole sequence was tried on 2026-12-24 and refused: it converged to the
 metastable point while a written cell's bit line returned to VDD, and a second
 DC sweep in the same run flipped the cell early.
@@ -547,13 +548,15 @@ A figure that cannot be measured prints as a failure, never as a pass:
      - printed
    * - the butterfly has one crossing (a lobe does not close)
      - 0 mV for both lobes of that cell
-   * - the cell is not written by the full-rail write
+   * - a transfer curve rises
+     - 0 mV for both lobes of that cell
+   * - the cell does not hold the written state when both bit lines are back
+       at VDD, at the start of the ramp
      - 0 mV for that trip
-   * - the cell does not flip before its word line falls
+   * - the cell does not flip on the ramp before its word line falls
      - 0 mV for that trip
-   * - the cell flips while both bit lines are at VDD
-     - VDD for that trip
-   * - a table is missing, garbled, short or at two supplies
+   * - a table is missing, garbled, short, on another grid or at another
+       supply
      - no figure, and ``gosport margins`` exits with status 2
 
 5.2 Checks of the measurement
@@ -576,8 +579,10 @@ the q = 1 and q = 0 lobes and between the words. The smaller lobe is reported
 in each orientation, and the two orientations give mirrored lobes within
 3 mV. A cell with wa0 at L 0.6 um and wa1b at L 0.4 um gives four different
 trips at fs, 1.62 V, 125 C, and a cell whose four access devices are 1.5 um
-long is never written there and prints 0 mV. Each lobe lies within 20 mV of
-the noise-source figure and each trip within 20 mV of the DC sweep.
+long is never written there and prints 0 mV. Each lobe of the three
+unbalanced cells lies within 20 mV of the noise-source figure, and each trip
+of the cell with unequal access devices within 20 mV of the DC sweep. The DC
+sweep checks that the cell held its state at the start of each sweep.
 
 The same comparisons were made on the extracted tile at the bench's worst
 points of the whole ``signoff run signoff/rf16x16.toml -j 6`` of 2026-12-24,
@@ -601,16 +606,18 @@ predictions are those of designs/rf16x16.json. The results are listed below.
      - 581.7 mV
      - 580.7 mV
      - -1.0 mV
-   * - write trip, each of four writes
+   * - write trip, least of four writes
      - fs:1.62:125
-     - 437.7 mV
+     - 436.0 mV
      - 439.4 mV
      - 435.7 mV
-     - -2.0 mV
+     - -0.3 mV
 
-The extracted tile is symmetric enough that the four lobes agree to 0.1 mV and
-the four trips to 0.1 mV without mismatch. The second method for the hold SNM
-is the series noise sources, and for the write trip the DC sweep. The sizer
+Without mismatch the extracted tile is symmetric enough that the four lobes
+agree to 0.1 mV and the four DC trips to 0.1 mV. The ramp gives 436.0 mV for
+the write of 0 into word 0 and 437.7 mV for the other three writes, because
+the time steps fall differently in each slot. The second method for the hold
+SNM is the series noise sources, and for the write trip the DC sweep. The sizer
 lies within the 60 mV that "gosport-sizer architecture", section 3.7, allows
 on margins.
 
@@ -640,10 +647,10 @@ at each corner's own point (sf: 1.62 V, -40 C; ss: 1.62 V, 125 C).
      - 243.2 mV
      - word 0, lobe at q = 0
    * - write margin
-     - 437.7 mV
+     - 436.0 mV
      - fs, 125 C, 1.62 V
-     - 137.7 mV
-     - every write alike
+     - 136.0 mV
+     - word 0, 0 written over 1 (WBL swept)
    * - write margin, mismatch
      - 400.5 mV
      - ss, sample 18

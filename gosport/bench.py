@@ -559,7 +559,16 @@ def parse(output, case):
     """Figures of one case from an ngspice log, or a one-line reason."""
     if case not in CASES:
         raise DesignError(f"no bench case named {case!r}")
-    allowed = MAY_FAIL.get(case, ())
+    figures = scan(output, case, FIGURES[case], MAY_FAIL.get(case, ()))
+    _check_states(case, figures)
+    return figures
+
+
+def scan(output, what, names, allowed=()):
+    """The figures named in names, each printed once, from a log with no error.
+
+    A measure named in allowed may fail without voiding the log.
+    """
 
     # Errors, less the allowed failed measures
     for line in output.splitlines():
@@ -572,9 +581,9 @@ def parse(output, case):
         if match:
             if match[1] in allowed:
                 continue
-            raise DesignError(f"{case}: measure {match[1]} failed")
+            raise DesignError(f"{what}: measure {match[1]} failed")
         if ERRORS.search(line):
-            raise DesignError(f"{case}: ngspice said {' '.join(line.split())}")
+            raise DesignError(f"{what}: ngspice said {' '.join(line.split())}")
 
     # Figure lines
     figures = {}
@@ -583,18 +592,17 @@ def parse(output, case):
         if not words:
             continue
         name = words[0]
-        if name not in FIGURES[case]:
+        if name not in names:
             continue
         match = FIGURE.match(line)
         if match is None or not NUMBER.fullmatch(match[2]):
-            raise DesignError(f"{case}: figure line does not parse: {' '.join(words)}")
+            raise DesignError(f"{what}: figure line does not parse: {' '.join(words)}")
         if name in figures:
-            raise DesignError(f"{case}: {name} is printed twice")
+            raise DesignError(f"{what}: {name} is printed twice")
         figures[name] = float(match[2])
-    for name in FIGURES[case]:
+    for name in names:
         if name not in figures:
-            raise DesignError(f"{case}: ngspice printed no {name}")
-    _check_states(case, figures)
+            raise DesignError(f"{what}: ngspice printed no {name}")
     return figures
 
 
@@ -612,25 +620,34 @@ def _check_states(case, figures):
 
 def read_curves(path, points):
     """The four transfer curves written by the hold_snm bench."""
-    try:
-        lines = Path(path).read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise DesignError(f"hold_snm: ngspice wrote no {Path(path).name}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DesignError(f"hold_snm: {error}") from None
-    names = ("vin", "q0", "qb0", "q1", "qb1")
-    if not lines or lines[0].split() != ["v-sweep", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]:
-        raise DesignError(f"hold_snm: {Path(path).name} lacks its header")
-    curves = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names) or not all(NUMBER.fullmatch(word) for word in words):
-            raise DesignError(f"hold_snm: {Path(path).name} line {number} does not parse")
-        for name, word in zip(names, words):
-            curves[name].append(float(word))
+    header = ("v-sweep", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)")
+    table = read_wrdata(path, header, "hold_snm")
+    curves = {name: list(table[column]) for name, column in zip(("vin", "q0", "qb0", "q1", "qb1"),
+                                                                header)}
     if len(curves["vin"]) != points:
         raise DesignError(f"hold_snm: {Path(path).name} holds {len(curves['vin'])} points, "
                           f"ngspice printed {points}")
     if points != HOLD_STEPS + 1:
         raise DesignError(f"hold_snm: {points} points, not {HOLD_STEPS + 1}")
     return curves
+
+
+def read_wrdata(path, header, what):
+    """Columns of a wrdata table by name, under the header it must have."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except FileNotFoundError:
+        raise DesignError(f"{what}: ngspice wrote no {path.name}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DesignError(f"{what}: {error}") from None
+    if not lines or lines[0].split() != list(header):
+        raise DesignError(f"{what}: {path.name} lacks its header {' '.join(header)}")
+    columns = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header) or not all(NUMBER.fullmatch(word) for word in words):
+            raise DesignError(f"{what}: {path.name} line {number} does not parse")
+        for name, word in zip(header, words):
+            columns[name].append(float(word))
+    return columns

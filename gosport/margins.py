@@ -2,7 +2,6 @@
 # margins.py  hold SNM and write trip of the margins bench
 # =============================================================================
 
-import math
 import os
 import re
 import sys
@@ -54,10 +53,6 @@ def _probe(node):
 
 HOLD_HEADER  = ("v-sweep", "v(vpwr)", "v(force)")
 WRITE_HEADER = ("time", "v(vpwr)", "v(wbl)", "v(wblb)") + tuple(_probe(node) for node in NODES)
-
-
-class MarginsError(DesignError):
-    """Bench output that cannot be read, with a one-line reason."""
 
 
 # =============================================================================
@@ -112,37 +107,19 @@ def _render(template, **context):
 # =============================================================================
 
 def read_table(path, header):
-    """Columns of a wrdata file by name, with the header it must have."""
-    path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise MarginsError(f"{path.name}: the bench wrote no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MarginsError(f"{path.name}: {error}") from None
-    if not lines or lines[0].split() != list(header):
-        raise MarginsError(f"{path.name} lacks the header {' '.join(header)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = None
-        if values is None or len(values) != len(header) or not all(map(math.isfinite, values)):
-            raise MarginsError(f"{path.name} line {number} does not parse")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MarginsError(f"{path.name} holds {len(rows)} rows")
-    table = np.array(rows)
-    return {name: table[:, index] for index, name in enumerate(header)}
+    """Columns of a wrdata table as arrays, with the header it must have."""
+    columns = bench.read_wrdata(path, header, "margins")
+    rows = len(columns[header[0]])
+    if rows < 2:
+        raise DesignError(f"margins: {Path(path).name} holds {rows} rows")
+    return {name: np.array(values) for name, values in columns.items()}
 
 
 def supply(table, name):
     """The one supply level of a table (V)."""
     vdd = table["v(vpwr)"]
     if vdd.min() <= 0 or vdd.max() - vdd.min() > 1e-6:
-        raise MarginsError(f"{name}: v(vpwr) is not one positive level")
+        raise DesignError(f"margins: {name}: v(vpwr) is not one positive level")
     return float(vdd[0])
 
 
@@ -154,22 +131,24 @@ def hold_lobes(hold_q, hold_qb):
     """Largest square of each lobe of each cell's butterfly, {word: (q high, q low)} (V)."""
     vdd = supply(hold_q, FILES["hold_q"])
     if abs(supply(hold_qb, FILES["hold_qb"]) - vdd) > 1e-6:
-        raise MarginsError("the two butterfly sweeps ran at different supplies")
+        raise DesignError("margins: the two butterfly sweeps ran at different supplies")
     grid, other = hold_q["v(force)"], hold_qb["v(force)"]
     if len(grid) != SWEEP_STEPS + 1 or len(other) != len(grid) \
             or not np.allclose(grid, other, atol=1e-9, rtol=0):
-        raise MarginsError(f"the butterfly sweeps do not share their grid of "
+        raise DesignError(f"margins: the butterfly sweeps do not share their grid of "
                            f"{SWEEP_STEPS + 1} points")
     if abs(grid[0]) > 1e-9 or abs(grid[-1] - vdd) > 1e-6 or np.any(np.diff(grid) <= 0):
-        raise MarginsError("the butterfly sweep does not run from 0 to the supply")
+        raise DesignError("margins: the butterfly sweep does not run from 0 to the supply")
     lobes = {}
     for word in (0, 1):
         q_of_qb = hold_qb[_probe(f"q{word}")]
         qb_of_q = hold_q[_probe(f"qb{word}")]
+
+        # A rising curve or a butterfly with no crossing cannot hold a bit
         try:
             lobes[word] = model.largest_squares(grid, q_of_qb, qb_of_q)
-        except model.ModelError as error:
-            raise MarginsError(f"word {word}: {error}") from None
+        except model.ModelError:
+            lobes[word] = (0.0, 0.0)
     return lobes
 
 
@@ -180,41 +159,38 @@ def hold_lobes(hold_q, hold_qb):
 def write_trips(write):
     """Bit-line level at which each write of the slots flips its cell (V).
 
-    A cell that was not written at full rail, or that never flips while its
-    word line is high, gives 0, which fails the row.
+    A cell that does not hold the written state once both bit lines are back
+    at VDD, or that never flips while its word line is high, gives 0, which
+    fails the row.
     """
-    vdd = supply(write, FILES["write"])
     time = write["time"]
     if np.any(np.diff(time) <= 0):
-        raise MarginsError(f"{FILES['write']}: time does not rise")
+        raise DesignError(f"margins: {FILES['write']}: time does not rise")
     if time[-1] < len(WRITES) * SLOT_NS * 1e-9 * (1 - 1e-9):
-        raise MarginsError(f"{FILES['write']} ends at {time[-1] * 1e9:.1f} ns, "
-                           f"before the last write slot")
+        raise DesignError(f"margins: {FILES['write']} ends at {time[-1] * 1e9:.1f} ns, "
+                          f"before the last write slot")
+    vdd = supply(write, FILES["write"])
     trips = {}
     for slot, (word, swept, high, low) in enumerate(WRITES):
         start = slot * SLOT_NS * 1e-9
+        ramp = start + RAMP_START * 1e-9
         held = write[_probe(high)] - write[_probe(low)]
         line = write[f"v({swept})"]
+        trips[(word, swept)] = 0.0
 
-        # Written state at the end of the full-rail write
-        written = float(np.interp(start + (INIT_RISE - EDGE_NS) * 1e-9, time, held))
-        if written < vdd / 2:
-            trips[(word, swept)] = 0.0
+        # Written state with both bit lines back at VDD
+        if np.interp(ramp, time, held) < vdd / 2:
             continue
 
-        # First flip while the word line is high
-        window = np.nonzero((time >= start + INIT_RISE * 1e-9)
-                            & (time <= start + WWL_FALL * 1e-9))[0]
+        # First flip on the ramp, while the word line is high
+        window = np.nonzero((time > ramp) & (time <= start + WWL_FALL * 1e-9))[0]
         if len(window) < 2:
-            raise MarginsError(f"{FILES['write']}: slot {slot} holds {len(window)} rows")
+            raise DesignError(f"margins: {FILES['write']}: slot {slot} holds {len(window)} rows")
         flipped = window[held[window] < 0]
         if len(flipped) == 0:
-            trips[(word, swept)] = 0.0
             continue
         after = flipped[0]
         before = after - 1
-        if held[before] < 0:
-            raise MarginsError(f"{FILES['write']}: slot {slot} has flipped at its start")
         fraction = held[before] / (held[before] - held[after])
         trips[(word, swept)] = float(line[before] + fraction * (line[after] - line[before]))
     return trips
@@ -238,6 +214,8 @@ def read(folder):
 def figures(folder):
     """Printed figures of one run (mV), the row figures first."""
     hold_q, hold_qb, write = read(folder)
+    if abs(supply(write, FILES["write"]) - supply(hold_q, FILES["hold_q"])) > 1e-6:
+        raise DesignError("margins: the butterfly and the writes ran at different supplies")
     lobes = hold_lobes(hold_q, hold_qb)
     trips = write_trips(write)
     result = {
@@ -256,7 +234,7 @@ def main(folder=None):
     """Print the figures of the run in folder, or in $SIGNOFF_DIR."""
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise MarginsError("no run folder given and SIGNOFF_DIR is not set")
+        raise DesignError("margins: no run folder given and SIGNOFF_DIR is not set")
     for name, value in figures(folder).items():
         print(f"{name} = {value:.1f}")
     sys.stdout.flush()
@@ -269,7 +247,6 @@ def main(folder=None):
 
 BISECT_STEPS = 24
 TRIP_STEP_V  = 0.002
-FIGURE_LINE  = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 DEVICE_MODEL = re.compile(r"sky130_fd_pr__[np]fet_01v8$")
 
 
@@ -280,36 +257,16 @@ def _header(point, cells):
     return "\n".join(lines) + "\n"
 
 
-def _printed(output, names, what):
-    """Figures that a deck printed, each exactly once, after an error-free run."""
-    for line in output.splitlines():
-        if not line.startswith("Circuit:") and bench.ERRORS.search(line):
-            raise MarginsError(f"{what}: ngspice said {' '.join(line.split())}")
-        if bench.MEASURE_FAILED.match(line) or bench.MEASURE_ERROR.match(line):
-            raise MarginsError(f"{what}: {' '.join(line.split())}")
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match[1] in names:
-            if match[1] in values:
-                raise MarginsError(f"{what}: {match[1]} is printed twice")
-            values[match[1]] = float(match[2])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MarginsError(f"{what}: ngspice printed no {missing[0]}")
-    return values
-
-
 def run_bench(cells, point, run_dir, deck=DECK):
     """The margins deck at one point on the given cell netlists, as signoff runs it."""
     try:
         text = Path(deck).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
-        raise MarginsError(f"{deck}: {error}") from None
+        raise DesignError(f"{deck}: {error}") from None
     title, _, body = text.partition("\n")
     text = f"{title}\n{_header(point, cells)}{body}"
     output = bench.simulate(text, "margins.sp", run_dir, outputs=FILES.values(), what="margins")
-    _printed(output, (), "margins")
+    bench.scan(output, "margins", ())
     return figures(run_dir)
 
 
@@ -328,14 +285,14 @@ def broken_loop(text, name):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             if words[1] != CELL:
-                raise MarginsError(f"{name}: subcircuit {words[1]} is not {CELL}")
+                raise DesignError(f"{name}: subcircuit {words[1]} is not {CELL}")
             inside = True
             line = " ".join([words[0], f"{CELL}_open", *words[2:], *found])
         elif words and words[0].lower() == ".ends":
             inside = False
             line = f".ends {CELL}_open"
         elif inside and words and words[0].startswith("+"):
-            raise MarginsError(f"{name}: continuation lines are not read")
+            raise DesignError(f"{name}: continuation lines are not read")
         elif inside and words and words[0][0] in "Xx" and len(words) > 5 \
                 and DEVICE_MODEL.match(words[5]):
             drain, gate, source = words[1:4]
@@ -347,7 +304,7 @@ def broken_loop(text, name):
         lines.append(line)
     for port, count in found.items():
         if count != 2:
-            raise MarginsError(f"{name}: {count} devices on the storage input {port}, not 2")
+            raise DesignError(f"{name}: {count} devices on the storage input {port}, not 2")
     return "\n".join(lines) + "\n"
 
 
@@ -357,7 +314,7 @@ def noise_lobes(cell, point, run_dir):
     try:
         text = cell.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
-        raise MarginsError(f"{cell}: {error}") from None
+        raise DesignError(f"{cell}: {error}") from None
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     atomic_write(run_dir / "pair_open.spice", broken_loop(text, cell.name))
@@ -365,7 +322,7 @@ def noise_lobes(cell, point, run_dir):
                    cell=f"{CELL}_open", vdd=f"{point.vdd:g}", half=f"{point.vdd / 2:g}",
                    steps=BISECT_STEPS)
     names = [f"lobe_word{word}_q{state}" for word in (0, 1) for state in (1, 0)]
-    values = _printed(bench.simulate(deck, "snm_noise.sp", run_dir), names, "snm_noise")
+    values = bench.scan(bench.simulate(deck, "snm_noise.sp", run_dir), "snm_noise", names)
     return {word: (values[f"lobe_word{word}_q1"], values[f"lobe_word{word}_q0"]) for word in (0, 1)}
 
 
@@ -382,6 +339,11 @@ def dc_trips(cells, point, run_dir):
         deck = _render("bench/trip_dc.sp.j2", header=_header(point, cells), cell=CELL,
                        vdd=f"{point.vdd:g}", step=f"{TRIP_STEP_V:g}", sweeps=sweeps,
                        nodeset=nodeset)
-        names = [f"trip_word{word}_{swept}" for word, swept, _, _ in sweeps]
-        values.update(_printed(bench.simulate(deck, deck_name, run_dir), names, "trip_dc"))
+        names = [f"{kind}_word{word}_{swept}" for word, swept, _, _ in sweeps
+                 for kind in ("trip", "held")]
+        values.update(bench.scan(bench.simulate(deck, deck_name, run_dir), "trip_dc", names))
+    for word, swept, high, _ in WRITES:
+        if values[f"held_word{word}_{swept}"] < point.vdd / 2:
+            raise DesignError(f"trip_dc: word {word} did not hold {high} = 1 at the start of "
+                              f"the {swept} sweep")
     return {(word, swept): values[f"trip_word{word}_{swept}"] for word, swept, _, _ in WRITES}

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import REPO, gosport
 from gosport import limits, margins
-from gosport.margins import MarginsError
+from gosport.design import DesignError
 
 VDD       = 1.8
 PAIR      = REPO / "cells" / "rf_pair.spice"
@@ -34,21 +34,19 @@ def write_table(path, header, columns):
     Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
-def butterflies(folder, thresholds, vdd=VDD):
+def butterflies(folder, thresholds, vdd=VDD, widths=(0.001, 0.001)):
     """hold_q.txt and hold_qb.txt for cells whose four inverters switch at the thresholds.
 
     thresholds[word] = (m_q, m_qb): m_q of the inverter driving q (input qb),
-    m_qb of the one driving qb (input q).
+    m_qb of the one driving qb (input q). widths[word] sets how sharply.
     """
     grid = np.linspace(0.0, vdd, margins.SWEEP_STEPS + 1)
     supply = np.full_like(grid, vdd)
     sweep = grid / vdd
-    write_table(folder / "hold_q.txt", margins.HOLD_HEADER + ("v(xdut.qb0)", "v(xdut.qb1)"),
-                [sweep, supply, grid] + [inverter(grid, thresholds[word][1], vdd=vdd)
-                                         for word in (0, 1)])
-    write_table(folder / "hold_qb.txt", margins.HOLD_HEADER + ("v(xdut.q0)", "v(xdut.q1)"),
-                [sweep, supply, grid] + [inverter(grid, thresholds[word][0], vdd=vdd)
-                                         for word in (0, 1)])
+    for name, side, nodes in (("hold_q.txt", 1, ("qb0", "qb1")), ("hold_qb.txt", 0, ("q0", "q1"))):
+        curves = [inverter(grid, thresholds[word][side], widths[word], vdd) for word in (0, 1)]
+        write_table(folder / name, margins.HOLD_HEADER + tuple(f"v(xdut.{node})" for node in nodes),
+                    [sweep, supply, grid] + curves)
 
 
 def pwl(points, vdd):
@@ -89,10 +87,11 @@ def writes(folder, trips, vdd=VDD, written=None, flip_at=None, step_ns=0.5, end_
     write_table(folder / "write.txt", margins.WRITE_HEADER, columns)
 
 
-def run_folder(tmp_path, thresholds=None, trips=(0.6, 0.6, 0.6, 0.6), **write_options):
+def run_folder(tmp_path, thresholds=None, trips=(0.6, 0.6, 0.6, 0.6), widths=(0.001, 0.001),
+               **write_options):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
-    butterflies(folder, thresholds or {0: (0.9, 0.9), 1: (0.9, 0.9)})
+    butterflies(folder, thresholds or {0: (0.9, 0.9), 1: (0.9, 0.9)}, widths=widths)
     writes(folder, list(trips), **write_options)
     return folder
 
@@ -129,9 +128,24 @@ def test_the_smaller_lobe_is_reported_in_both_orders(tmp_path, thresholds, lobe)
 
 
 def test_a_cell_with_one_state_prints_zero(tmp_path):
-    # Both inverters switch near the top, so the curves cross once
-    folder = run_folder(tmp_path, {0: (0.9, 0.9), 1: (1.79, 0.01)})
-    assert margins.figures(folder)["hold_snm_mv"] == 0.0
+    # Word 1's inverters have a gain below one, so its curves cross once
+    folder = run_folder(tmp_path, widths=(0.001, 0.5))
+    result = margins.figures(folder)
+    assert result["hold_snm_word1_q1_mv"] == result["hold_snm_word1_q0_mv"] == 0.0
+    assert result["hold_snm_mv"] == 0.0
+    assert result["hold_snm_word0_q1_mv"] == pytest.approx(900, abs=10)
+
+
+def test_a_rising_curve_prints_zero(tmp_path):
+    folder = run_folder(tmp_path)
+    table = margins.read_table(folder / "hold_qb.txt",
+                               margins.HOLD_HEADER + ("v(xdut.q0)", "v(xdut.q1)"))
+    rising = table["v(force)"].copy()
+    write_table(folder / "hold_qb.txt", margins.HOLD_HEADER + ("v(xdut.q0)", "v(xdut.q1)"),
+                [table["v-sweep"], table["v(vpwr)"], table["v(force)"], rising, table["v(xdut.q1)"]])
+    result = margins.figures(folder)
+    assert result["hold_snm_word0_q1_mv"] == result["hold_snm_word0_q0_mv"] == 0.0
+    assert result["hold_snm_mv"] == 0.0
 
 
 # =============================================================================
@@ -160,9 +174,12 @@ def test_a_flip_just_after_the_word_line_falls_prints_zero(tmp_path):
     assert after["write_margin_word1_wbl_mv"] == 0.0
 
 
-def test_a_flip_while_both_lines_are_high_is_the_supply(tmp_path):
-    result = margins.figures(run_folder(tmp_path, flip_at={1: margins.INIT_RISE + 1}))
-    assert result["write_margin_word0_wblb_mv"] == pytest.approx(1000 * VDD)
+def test_a_cell_that_flips_before_the_ramp_prints_zero(tmp_path):
+    before = margins.figures(run_folder(tmp_path, flip_at={1: margins.RAMP_START - 1}))
+    assert before["write_margin_word0_wblb_mv"] == 0.0
+    after = margins.figures(run_folder(tmp_path, flip_at={1: margins.RAMP_START + 1}))
+    assert after["write_margin_word0_wblb_mv"] == pytest.approx(
+        1000 * VDD * (1 - 1 / margins.RAMP_NS), abs=1)
 
 
 @pytest.mark.parametrize("difference, written", [(VDD / 2 + 0.001, True), (VDD / 2 - 0.001, False)])
@@ -180,7 +197,7 @@ def test_a_cell_not_written_at_full_rail_prints_zero(tmp_path, difference, writt
 def test_a_missing_file_fails(tmp_path, name):
     folder = run_folder(tmp_path)
     (folder / name).unlink()
-    with pytest.raises(MarginsError, match=name):
+    with pytest.raises(DesignError, match=name):
         margins.figures(folder)
 
 
@@ -195,6 +212,8 @@ GARBLED = {
     "nan":         ("hold_qb.txt", lambda lines: lines[:5] + [re.sub(r"\S+$", "nan", lines[5])] + lines[6:]),
     "short row":   ("write.txt", lambda lines: lines[:20] + [lines[20].rsplit(" ", 1)[0]] + lines[21:]),
     "empty":       ("hold_q.txt", lambda lines: lines[:1]),
+    "write header": ("write.txt", lambda lines: [lines[0].replace("v(wblb)", "v(wbl)")] + lines[1:]),
+    "write empty": ("write.txt", lambda lines: lines[:1]),
     "truncated":   ("write.txt", lambda lines: lines[:len(lines) // 2]),
     "grid":        ("hold_qb.txt", lambda lines: lines[:-1]),
     "time":        ("write.txt", lambda lines: lines[:50] + [lines[49]] + lines[51:]),
@@ -206,7 +225,7 @@ def test_garbled_output_fails(tmp_path, case):
     folder = run_folder(tmp_path)
     name, change = GARBLED[case]
     _edit(folder / name, change)
-    with pytest.raises(MarginsError):
+    with pytest.raises(DesignError):
         margins.figures(folder)
 
 
@@ -214,7 +233,25 @@ def test_a_supply_that_moves_fails(tmp_path):
     folder = run_folder(tmp_path)
     _edit(folder / "hold_q.txt",
           lambda lines: lines[:3] + [re.sub(r"^(\S+) \S+", r"\1 1.700000000e+00", lines[3])] + lines[4:])
-    with pytest.raises(MarginsError, match="v\\(vpwr\\)"):
+    with pytest.raises(DesignError, match="v\\(vpwr\\)"):
+        margins.figures(folder)
+
+
+def test_sweeps_on_two_grids_fail(tmp_path):
+    folder = run_folder(tmp_path)
+    _edit(folder / "hold_qb.txt",
+          lambda lines: lines[:100] + [re.sub(r"^(\S+ \S+) (\S+)", r"\1 0.4001", lines[100])]
+          + lines[101:])
+    with pytest.raises(DesignError, match="grid"):
+        margins.figures(folder)
+
+
+def test_writes_at_another_supply_fail(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    butterflies(folder, {0: (0.9, 0.9), 1: (0.9, 0.9)})
+    writes(folder, [0.6] * 4, vdd=1.62)
+    with pytest.raises(DesignError, match="different supplies"):
         margins.figures(folder)
 
 
@@ -224,7 +261,7 @@ def test_sweeps_at_two_supplies_fail(tmp_path):
     write_table(folder / "hold_qb.txt", margins.HOLD_HEADER + ("v(xdut.q0)", "v(xdut.q1)"),
                 [grid / 1.62, np.full_like(grid, 1.62), grid, inverter(grid, 0.8, vdd=1.62),
                  inverter(grid, 0.8, vdd=1.62)])
-    with pytest.raises(MarginsError, match="different supplies"):
+    with pytest.raises(DesignError, match="different supplies"):
         margins.figures(folder)
 
 
@@ -298,7 +335,7 @@ def test_broken_loop_needs_both_devices_of_each_inverter():
     assert len(re.findall(r"\bin0\b", opened)) == 3
     assert len(re.findall(r"\bin3\b", opened)) == 3
     missing = "\n".join(line for line in text.splitlines() if not line.startswith("Xpd1 "))
-    with pytest.raises(MarginsError, match="in1"):
+    with pytest.raises(DesignError, match="in1"):
         margins.broken_loop(missing, PAIR.name)
 
 
@@ -348,8 +385,9 @@ def test_both_orientations_give_mirrored_lobes(unbalanced):
     assert first["hold_snm_word0_q0_mv"] == pytest.approx(second["hold_snm_word0_q1_mv"], abs=3)
 
 
-def test_the_largest_square_agrees_with_series_noise_sources(unbalanced, tmp_path):
-    cell, result = unbalanced["pd0"]
+@pytest.mark.parametrize("device", ["pd0", "pd1", "pd3"])
+def test_the_largest_square_agrees_with_series_noise_sources(unbalanced, tmp_path, device):
+    cell, result = unbalanced[device]
     lobes = margins.noise_lobes(cell, point(TYPICAL), tmp_path)
     for word, (high, low) in lobes.items():
         assert 1000 * high == pytest.approx(result[f"hold_snm_word{word}_q1_mv"], abs=1000 * LOBE_TOL)

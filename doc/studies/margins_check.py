@@ -6,7 +6,6 @@ import csv
 import json
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 from gosport import limits, margins
@@ -15,6 +14,7 @@ REPO      = Path(__file__).resolve().parents[2]
 EXTRACTED = REPO / "build" / "extracted" / "rf_pair.spice"
 VALUES    = REPO / "build" / "signoff" / "rf16x16" / "spec" / "values.csv"
 DESIGN    = REPO / "designs" / "rf16x16.json"
+RUNS      = REPO / "build" / "margins_check"
 WHERE     = re.compile(r"(\w+) temp=(\S+) vdd=(\S+)")
 
 
@@ -36,13 +36,12 @@ def main():
                      "run signoff extract and signoff run first")
     predicted = json.loads(DESIGN.read_text(encoding="utf-8"))["sizing"]["points"]
     table = limits.load(REPO / limits.LIMITS)
-    folder = Path(tempfile.mkdtemp(prefix="margins_check."))
 
     # Hold SNM
     value, label = worst("hold_snm")
     point = table.point(label)
-    bench = margins.run_bench([EXTRACTED], point, folder / "hold", deck=REPO / margins.DECK)
-    lobes = margins.noise_lobes(EXTRACTED, point, folder / "noise")
+    bench = margins.run_bench([EXTRACTED], point, RUNS / "hold", deck=REPO / margins.DECK)
+    lobes = margins.noise_lobes(EXTRACTED, point, RUNS / "noise")
     print(f"hold SNM at {label}: signoff {value:.1f} mV, sizer {predicted[label]['hold_snm_mv']:.1f} mV")
     for word, (high, low) in lobes.items():
         for state, second in ((1, high), (0, low)):
@@ -53,8 +52,8 @@ def main():
     # Write trip
     value, label = worst("write_margin")
     point = table.point(label)
-    bench = margins.run_bench([EXTRACTED], point, folder / "write", deck=REPO / margins.DECK)
-    trips = margins.dc_trips([EXTRACTED], point, folder / "dc")
+    bench = margins.run_bench([EXTRACTED], point, RUNS / "write", deck=REPO / margins.DECK)
+    trips = margins.dc_trips([EXTRACTED], point, RUNS / "dc")
     print(f"write margin at {label}: signoff {value:.1f} mV, "
           f"sizer {predicted[label]['write_trip_mv']:.1f} mV")
     for (word, swept), trip in trips.items():

@@ -18,6 +18,8 @@ Xdut wbl wblb rbl wwl0 wwl1 rwl rwl vpwr 0 {{ cell }}
 * word {{ word }}, {{ high }} holding 1, {{ swept }} swept down
 alter vwwl{{ word }} dc = {{ vdd }}
 dc v{{ swept }} {{ vdd }} 0 -{{ step }}
+let held_word{{ word }}_{{ swept }} = v(xdut.{{ high }})[0] - v(xdut.{{ low }})[0]
+print held_word{{ word }}_{{ swept }}
 meas dc trip_word{{ word }}_{{ swept }} when v(xdut.{{ high }})=v(xdut.{{ low }}) fall=1
 alter vwwl{{ word }} dc = 0
 {%- endfor %}

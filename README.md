@@ -72,7 +72,7 @@ Rows 4 and 5 are met on the extracted pair tile, at the 20 points and in every o
 |-----------------------------|-----------|----------|---------------------|
 | hold SNM                    | 581.7 mV  | 250 mV   | sf, -40 C, 1.62 V   |
 | hold SNM, mismatch          | 493.2 mV  | 250 mV   | sf, sample 37       |
-| write margin                | 437.7 mV  | 300 mV   | fs, 125 C, 1.62 V   |
+| write margin                | 436.0 mV  | 300 mV   | fs, 125 C, 1.62 V   |
 | write margin, mismatch      | 400.5 mV  | 300 mV   | ss, sample 18       |
 
 The write_access fault is caught by the write margin row (136.2 mV at fs, 125 C, 1.62 V in the same run).
