@@ -127,11 +127,8 @@ def supply(table, name):
 # Hold SNM
 # =============================================================================
 
-def hold_lobes(hold_q, hold_qb):
+def hold_lobes(hold_q, hold_qb, vdd):
     """Largest square of each lobe of each cell's butterfly, {word: (q high, q low)} (V)."""
-    vdd = supply(hold_q, FILES["hold_q"])
-    if abs(supply(hold_qb, FILES["hold_qb"]) - vdd) > 1e-6:
-        raise DesignError("margins: the two butterfly sweeps ran at different supplies")
     grid, other = hold_q["v(force)"], hold_qb["v(force)"]
     if len(grid) != SWEEP_STEPS + 1 or len(other) != len(grid) \
             or not np.allclose(grid, other, atol=1e-9, rtol=0):
@@ -156,7 +153,7 @@ def hold_lobes(hold_q, hold_qb):
 # Write trip
 # =============================================================================
 
-def write_trips(write):
+def write_trips(write, vdd):
     """Bit-line level at which each write of the slots flips its cell (V).
 
     A cell that does not hold the written state once both bit lines are back
@@ -169,7 +166,6 @@ def write_trips(write):
     if time[-1] < len(WRITES) * SLOT_NS * 1e-9 * (1 - 1e-9):
         raise DesignError(f"margins: {FILES['write']} ends at {time[-1] * 1e9:.1f} ns, "
                           f"before the last write slot")
-    vdd = supply(write, FILES["write"])
     trips = {}
     for slot, (word, swept, high, low) in enumerate(WRITES):
         start = slot * SLOT_NS * 1e-9
@@ -213,11 +209,12 @@ def read(folder):
 
 def figures(folder):
     """Printed figures of one run (mV), the row figures first."""
-    hold_q, hold_qb, write = read(folder)
-    if abs(supply(write, FILES["write"]) - supply(hold_q, FILES["hold_q"])) > 1e-6:
-        raise DesignError("margins: the butterfly and the writes ran at different supplies")
-    lobes = hold_lobes(hold_q, hold_qb)
-    trips = write_trips(write)
+    tables = dict(zip(("hold_q", "hold_qb", "write"), read(folder)))
+    levels = [supply(table, FILES[name]) for name, table in tables.items()]
+    if max(levels) - min(levels) > 1e-6:
+        raise DesignError("margins: the butterfly sweeps and the writes ran at different supplies")
+    lobes = hold_lobes(tables["hold_q"], tables["hold_qb"], levels[0])
+    trips = write_trips(tables["write"], levels[0])
     result = {
         "hold_snm_mv": 1000.0 * min(min(pair) for pair in lobes.values()),
         "write_margin_mv": 1000.0 * min(trips.values()),
