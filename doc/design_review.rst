@@ -295,3 +295,138 @@ open stays in this table until the part that carries its rule is built.
        access64 bench adds a deselect after a read of 1.
      - None. The case follows from section 1.4 of "gosport-sizer
        architecture" (section 5 of the study).
+
+3. Review of the sized design
+=============================
+
+A review of the sized design tried the commands as a new user would, read the
+sizer and the validation for claims they do not back, and held the figures
+against benches of its own on the extracted array. Its findings are listed
+below, with the repairs of the tool that followed from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - DR18
+     - high
+     - ``gosport size --words 64 --rbl-split 4`` wrote a design file claiming
+       every row with exactly the 16x16 figures. The split only shortened the
+       bit line in the equations, and the array puts every pair on one RBL.
+     - The design-file check and the sizer refuse rbl-split 2 and 4 until the
+       combine gate, the parking of idle sub-lines and the data latch are
+       modelled (section 1.4), so ``size``, ``netlist`` and ``layout`` end
+       with exit status 2 and write nothing.
+     - tests/test_cli.py (split 2 and 4 for size at 16, 32 and 64 words, for
+       netlist and for layout), tests/test_sizer.py and tests/test_design.py.
+       Pending row gosport:tool:size_split until the sweep models the split.
+   * - DR19
+     - high
+     - Validation agreed whenever bench and model both printed their no-event
+       value (4.0 against 4.0 ns), ``gosport validate`` exited 0 with a row
+       out of tolerance, and the folded design's parasitics were scaled by
+       the same code on both sides, counting a shared RBL drain twice.
+     - A figure at the no-event value on either side fails its comparison,
+       a row out of tolerance ends the command with exit status 1, and the
+       scaled parasitics of the reference point are compared net by net with
+       the extraction of rf_pair_wide (section 3.1).
+     - tests/test_validate.py (no-event cases on either side, exit status 1
+       and 0, the wide tile's nets RBL, x, RWL0, RWL1 and WBL within 10 %),
+       with the table in "Sizing validation".
+   * - DR20
+     - medium
+     - On the extracted array RBL couples 3.75 fF to the next column's WBL,
+       which the tile extracted alone held at zero, so an interior column
+       read 4 to 6 % slower than the sizer's model.
+     - designs/cellcap.json is the middle tile of a three by three block
+       (section 3.1). The sizer was re-run on it and chose the same design,
+       so the extraction settled at the first pass. The predicted worst read
+       moved from 1.221 ns to 1.2865 ns at ss, 1.62 V, -40 C.
+     - tests/test_cellcap.py (RBL to the next column's WBL above zero, the
+       middle tile against a fresh extraction, misplaced and split blocks).
+       The per-tile RBL to WBL coupling times 8 is 3.7464 fF against
+       3.7463 fF on a flat extraction of the drawn array ("Sizing equations",
+       section 1.2). The access bench against the prediction at 20 points
+       waits for the access bench.
+   * - DR21
+     - medium
+     - The kit's original model set gives delays about 15 % apart from
+       signoff's set, more than the guard bands at the limiting points of
+       rows 2 and 5.
+     - Characterisation and benches stay on libs.tech/combined. Each row's
+       bench is run once at its limiting point on the original set outside
+       CI, beside the signoff figure (section 4).
+     - Pending row gosport:run:model_sets until that run is made.
+   * - DR22
+     - high
+     - The CI budget priced an access run at 0.7 min where a whole-array run
+       takes about 2 min, n2_min re-ran an identical netlist, and the set-up
+       and hold bisection had no runs.
+     - The budget is stated for the 8-core, 23 GB machine with jobs from free
+       memory. n2_min is not run while n2 is at the minimum, and the
+       bisection and the model-set runs are made outside CI (section 9).
+       ``gosport characterise`` takes ``-j`` with a default from the free
+       memory at 1.1 GB a run.
+     - tests/test_characterise.py (job count from a MemAvailable text, just
+       past each step). The access issue records the wall time of each
+       check and of the whole run. Pending row gosport:fault:n2_min.
+   * - DR23
+     - medium
+     - D set-up and hold measured on the 16x2 cut understate what the block
+       needs, because the cut's word lines fall sooner.
+     - Set-up and hold are measured at the far column of the extracted top by
+       a single-write bisection at release, and the pattern bench launches D
+       with them plus a margin (section 1.3).
+     - The release's Liberty run, with pending rows gosport:view:liberty and
+       gosport:view:datasheet until then.
+   * - DR24
+     - low
+     - The column end needs more than the tile's width for its data drivers
+       and own devices, and the enable corner more row than the space below
+       the driver column, so the block takes about 17 um² per bit.
+     - rf_colend is two sc_hd rows tall, the corner is placed beyond the
+       driver column, and both enter the block's area model (section 1.3).
+     - The block's drawn area against the model within 1 %, with the top
+       block (pending rows gosport:cell:top and
+       rf16x16:goals:block_area_per_bit_um2).
+   * - DR25
+     - low
+     - The stretch row access64 has no cell to run on, because the split is
+       refused and no step drew the split column.
+     - Step 7 draws the split-4 64-word column with its combine gate,
+       parking and latch, and its access64 bench (sections 5 and 11).
+     - Pending row gosport:cell:split4_column.
+
+The same review showed the faults below in the tool, each repaired with a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - repair
+     - test that covers it
+   * - A gated keeper's level check weighs the disabled keeper's leakage
+       against the driving device, so it names no limiting device where every
+       step ties.
+     - tests/test_sizer.py (ties, tie edges, the larger gain in both orders,
+       and the committed design's keeper row).
+   * - The write rows take both words and both sides, and each word's WWL
+       carries its own access devices.
+     - tests/test_model.py (a weak word 0 or word 1, a weak side, each in
+       both orders).
+   * - A pair tile extraction with a missing entry, a negative capacitance or
+       geometry, or a tile of no width is refused with one line naming the
+       file and the entry.
+     - tests/test_cli.py and tests/test_sizer.py.
+   * - A characterisation file with a zero or negative capacitance, delay,
+       slew, resistance or on current, and a limits copy with an infinite
+       limit or a row given twice, are refused.
+     - tests/test_characterise.py and tests/test_limits.py.
+   * - An output marked read-only is refused, even where the process could
+       replace it.
+     - tests/test_cli.py.

@@ -65,8 +65,7 @@ linearly in width, and the current of a long device is interpolated in 1/L.
 A device that is both wider and longer than the base size takes the product of
 the two ratios. Between source levels the tables are read at the same
 gate-source and drain-source voltage, so the interpolation carries only the
-body effect. Read at node voltages instead, it overestimated a stack's current
-by up to 16 %.
+body effect.
 
 The kit's models leave the gate edge out of the junction sidewall (permod 1)
 and count it in the drain overlap, so the equations take the gate edge off
@@ -75,18 +74,65 @@ the extracted perimeter.
 1.2 Per-cell capacitance
 ------------------------
 
-``gosport cellcap`` draws the pair tile from a design file, extracts it with
-Magic and writes designs/cellcap.json. The file holds the wiring capacitance of
-every net (every coupling capacitor counted in full on both of its nets) and,
-for every net, the drain and source area, perimeter and width of the devices of
-each type on it. Magic's sky130 extraction leaves junction capacitance to the
-device models, so the equations add it from the characterised coefficients.
-For widths other than the extracted ones the area is scaled with the width,
-and the perimeter grows by twice the added width. The committed file is
-extracted from the design of one finger a device. A folded design can't be
-extracted by ``gosport cellcap`` yet, because its parallel fingers map onto
-the schematic in more than one way, so its junctions are scaled from the
-one-finger tile.
+``gosport cellcap`` draws the pair tile from a design file, places it in
+blocks of three by three, three by two, two by three and two by two tiles
+through the array generator, extracts them with Magic and writes
+designs/cellcap.json for the middle tile of the three by three block. In the
+array RBL couples to the next column's WBL, which a tile extracted alone never
+sees, so every interior column would read slower than the sizer predicts.
+
+The tile's own nets (q0, x and the other inner nodes) and the crossings of
+its lines are taken from the middle tile. A line that runs through the tile
+(a bit line along the column, a word line across the row, the rails) is
+shared with its neighbours, so its share of one tile is the three-tile block
+less the two-tile block along that line, which cancels the ends. Couplings to
+other signals of neighbouring tiles are listed by side (for example east.WBL,
+the next column's WBL) and counted in the net's wiring. The extraction refuses
+a block whose tiles are misplaced, a line that is split, and a share below
+zero.
+
+The file holds the wiring capacitance of every net (every coupling capacitor
+counted in full on both of its nets, and every neighbour coupling on the
+tile's own net) and, for every net, the drain and source area, perimeter and
+width of the devices of each type on it. Magic's sky130 extraction leaves
+junction capacitance to the device models, so the equations add it from the
+characterised coefficients. For widths other than the extracted ones the area
+is scaled with the width, and the perimeter grows by twice the added width.
+The committed file is extracted from the design of one finger a device. A
+folded design can't be extracted by ``gosport cellcap`` yet, because its
+parallel fingers map onto the schematic in more than one way, so its
+junctions are scaled from the one-finger tile.
+
+The sizer reads the file only when every net has its wiring, coupling,
+neighbour and diffusion entries, every capacitance and geometry is zero or
+more, the tile's width and height are positive and each wiring total is the
+sum of its entries. A missing entry is never read as zero.
+
+The per-tile figures were compared with a flat Magic extraction of the drawn
+16x16 array (2026-12-24). The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - quantity
+     - array
+     - middle tile
+   * - RBL to the next column's WBL, a column of 8 tiles
+     - 3.7463 fF
+     - 8 x 0.4683 fF
+   * - RBL wiring a tile, column 7
+     - 1.3956 fF
+     - 1.3933 fF
+   * - WWL0 wiring a tile, row 3
+     - 1.9446 fF
+     - 1.9435 fF
+   * - x wiring, tile at row 3, column 7
+     - 2.3523 fF
+     - 2.3529 fF
+
+The edge column carries 1.118 fF of RBL wiring a tile, close to the 1.135 fF
+of the tile extracted alone.
 
 2. Equations
 ============
@@ -119,10 +165,9 @@ section 3.
        and a device held on by a steady gate adds half its channel
        capacitance to each of its source and drain
 
-Before the last of these the AND-NOR output X fell about 50 ps early, and the
-RBL dip of the DR16 probe was predicted 122 mV high. All figures of the
-all-minimum design took 0.75 to 1.18 s of processor time at each of the four
-ss points (one timing run on 2026-12-24, with other runs on the machine).
+All figures of the all-minimum design took 0.75 to 1.18 s of processor time
+at each of the four ss points (one timing run on 2026-12-24, with other runs
+on the machine).
 
 2.1 Read bit line
 -----------------
@@ -183,7 +228,10 @@ mismatch allowance the keeper is made stronger and the driving device weaker
 by three times the characterised sigma of their saturation currents, scaled
 by 1/sqrt(WL). The level must pass the data-out trip point by at least 20 %
 of VDD. A gated keeper is off during every read, so its check takes the
-driving device against the keeper's disabled enable devices. Its enable runs
+driving device against the leakage of the keeper's disabled enables, with no
+mismatch allowance. That level sits at a rail whatever p1, n1 to n4 or the
+keeper are, so the check cannot limit a gated design, and the sizer names no
+limiting device for it. Its enable runs
 from RSEL through a first-level or4_1 to the keeper's or4 (pfet enable) and
 nor4 (nfet enable) across 16 columns, and enters the read cases as timed
 edges.
@@ -196,9 +244,15 @@ VDD, WBLB at VDD and WBL swept. The trip is the bit-line voltage at which the
 lobe holding q = 1 closes. The qb curve does not depend on WBL, so it is built
 once, and the q curve is solved for 65 bit-line levels at a time. A second row
 of 65 levels spans the step in which the lobe closed, which puts the trip
-within 0.25 mV. The write time runs from WWL at
-50 % at its driver's output to the crossing of q and qb while a 0 is written
-over a 1. The write driver's output resistance lifts WBL by the cell's current.
+within 0.25 mV. The write time runs from WWL at 50 % at its driver's output to
+the crossing of q and qb while a 0 is written over a 1. The write driver's
+output resistance lifts WBL by the cell's current, and each word's WWL carries
+the gates of its own access devices.
+
+Word 1 is drawn mirrored with its own wiring and devices, and a cell can be
+unbalanced by its sizes. Both figures are therefore taken for both words and
+for both sides (a 1 on q pulled down through WBL, and a 1 on qb through WBLB),
+and the write rows take the least trip and the longest time of the four.
 
 2.6 Hold SNM
 ------------
@@ -232,14 +286,17 @@ point. The sized design of section 4 (designs/rf16x16.json) is compared for
 its limiting read, the read of 1 after a read of 0 from another pair at ss,
 -40 C, 1.62 V.
 
-Both designs share designs/cellcap.json, so the scaling of the extracted
-junctions to other widths is not tested here. The RBL capacitance study
-("gosport-sizer architecture", section 7.1) will test it against supply power.
+Both designs share designs/cellcap.json, so the benches alone would test the
+scaling of the extracted junctions against itself. The scaled parasitics of
+the reference-point tile are therefore compared net by net with its own
+extraction (rf_pair_wide), in section 3.1 of the included table. The
+junctions agree exactly, and the wiring of x, RWL0 and RWL1, which is not
+scaled for a folded tile, is listed there as a miss.
 
-The comparisons below were made by ``gosport validate -j 6`` on 2026-12-24,
+The comparisons below were made by ``gosport validate -j 4`` on 2026-12-24,
 with the characterisation of that day and designs/cellcap.json of the tile in
-"Pair tile plan". Every comparison lies within its tolerance. The reads are
-predicted 0.8 to 8.7 % fast, which the sizer's 10 % guard band on times
+"Pair tile plan" (the middle tile of a three by three block). Every bench comparison lies within its tolerance. The reads are
+predicted 0.9 to 8.5 % fast, which the sizer's 10 % guard band on times
 covers.
 
 .. include:: sizing_validation.rst
@@ -288,11 +345,10 @@ The bounds are listed in the following table.
      - above the trip point
      - 50 mV above it
 
-The sizer composes the gated keeper only, which is off during every read, so
-the keeper level is that of the driving device alone and carries no mismatch
-allowance. The mismatch rows of hold SNM and write margin are not predicted.
-Until the margins bench measures them, only the 50 mV guard band stands for
-them.
+The sizer composes the gated keeper only, so the keeper level is the driving
+device against the disabled keeper's leakage (section 2.4). The mismatch rows
+of hold SNM and write margin are not predicted. The margins bench of section 5
+measures them, and the 50 mV guard band stands for them in the search.
 
 4.1 Grid
 --------
@@ -378,7 +434,11 @@ read periphery, and read access is not monotone in the pair devices (a third
 p1 finger over two read stacks slows the read of 0 after a read of 1 in the
 same pair, tests/test_sizer.py). These rows are therefore left to the
 search. When read access is out of reach on the whole grid, the search judges
-about 260,000 read checks, which takes hours.
+about 260,000 read checks (161 read plans within the area goal times 1,620
+read peripheries, counted from the grid of ``gosport.sizer`` on 2026-12-24). A
+refused check took 0.07 s of processor time on average over five refused
+peripheries of one pair in a timing run of the same day, so such a search
+takes about five hours.
 
 A part that fails the screen ends the run with exit status 1, and no design
 file is written. When the whole grid is searched without a design passing,
@@ -391,7 +451,11 @@ passed others.
 For each row the report names the limiting device, which is the knob whose
 next step most improves the row's figure at its worst point. A step is one
 more finger of a fold group or of a storage device, the next drive of a kit
-cell, or a data-out inverter at twice its width.
+cell, or a data-out inverter at twice its width. Only a step that the tile can
+draw is tried, so p1 in two fingers over one read stack a word is never named.
+No device is named when no step gains more than half the printed step of the
+figure (0.05 mV or 0.05 ps), or when two knobs tie at the best gain, since a
+tie broken by name would point at the wrong device.
 
 The sizer takes at most 64 bits, the widest word it is meant for, and at
 most 16 words a read bit line, because the gated keeper's enable tree has two
@@ -403,9 +467,14 @@ levels of 4-input gates.
 designs/rf16x16.json is written by ``make size``, which runs ``gosport size
 --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125``.
 It holds the characterisation digests and the designs/cellcap.json that were
-used, and a test fails when a fresh run differs from it. A second extraction
-of the sized tile (``gosport cellcap`` of 2026-12-24) gave a
-designs/cellcap.json identical to the one the sizer read, so the two passes of size, layout and extraction settle at the first.
+used, and a test fails when a fresh run differs from it. designs/cellcap.json
+is the middle-tile extraction of this design (``gosport cellcap`` of
+2026-12-24), and ``gosport size`` on it (``make size``, 2026-12-24) chose the
+same devices and periphery, so size, layout and extraction settle at the first
+pass. On the middle tile the predicted worst read access moved from 1.221 ns
+to 1.2865 ns (ss:1.62:-40) and the worst write time from 0.6395 ns to
+0.6608 ns against the tile extracted alone, with the sizing equations of this
+release at the 20 points.
 
 Every row is met with every pair device at the logic minimum, in rows of
 0.42 um. Speed is bought in the periphery alone. The sized devices are listed
@@ -449,14 +518,14 @@ is measured to the limit, not to the bound.
      - limiting device
      - bound met
    * - read access
-     - 1.221 ns
-     - 0.279 ns
+     - 1.2865 ns
+     - 0.2135 ns
      - ss:1.62:-40
      - g5 to g8
      - yes
    * - write time
-     - 0.639 ns
-     - 0.361 ns
+     - 0.6608 ns
+     - 0.3392 ns
      - ss:1.62:-40
      - write word-line driver
      - yes
@@ -476,25 +545,26 @@ is measured to the limit, not to the bound.
      - 290.3 mV
      - 290.3 mV
      - sf:1.62:-40
-     - p1
+     - none (no step gains)
      - yes
    * - RBL dip
-     - 529.3 mV
-     - 529.3 mV
+     - 542.7 mV
+     - 542.7 mV
      - fs:1.62:125
-     - p1
+     - none (no drawable step gains)
      - yes
 
 The array takes 14.483 um² per bit by the area model, and the block about
 16.06 um² per bit with the estimated periphery. One run of ``gosport size``
-with the options of ``make size`` took 34.9 s (35.2 s of processor time on
-one core) on 2026-12-24 and wrote a file identical to the committed one. The search judged 25
+with the options of ``make size`` took 76 s (75.5 s of processor time on
+one core, with other runs on the machine) on 2026-12-24 and wrote the
+committed file. The search judged 25
 pairs of the least array area, with one storage, 11 write and 150 read
 checks, and the screen did not run.
 
 The limiting read was compared with its schematic-level deck by ``gosport
-validate`` on 2026-12-24. The equations predict 1.221 ns and the deck gives
-1.254 ns, 2.7 % slower, so the read also meets the bound of 1.35 ns on the
+validate`` on 2026-12-24. The equations predict 1.2865 ns and the deck gives
+1.3194 ns, 2.5 % slower, so the read also meets the bound of 1.35 ns on the
 bench.
 
 

@@ -12,11 +12,11 @@ from pathlib import Path
 
 import jinja2
 
-from gosport import limits
-from gosport.cellcap import SCHEMATIC_KEYS, parse_netlist
+from gosport import limits, parasitics
+from gosport.cellcap import SCHEMATIC_KEYS, SIDES, parse_netlist
 from gosport.design import DesignError, atomic_write
+from gosport.model import ENABLE_WIRE, LOAD_Q_FF, WINDOW_NS
 from gosport.netlist import PAIR, REPO, TEMPLATES, source_name
-from gosport.parasitics import M3_SHEET_OHM, M3_WIDTH_UM
 
 ESTIMATE     = "rf_pair_est"
 FOLDER       = Path("benches") / "validation"
@@ -33,10 +33,7 @@ EDGE_NS      = 0.5
 RAMP_NS      = 0.1
 STOP_NS      = 4.5
 STEP_PS      = 2
-WINDOW_NS    = 4.0
-LOAD_Q_FF    = 10.0
 OTHER_RBL_FF = 20.0
-ENABLE_WIRE  = "RWL0"
 HOLD_STEPS   = 144
 TRIP_STEP_V  = 0.001
 RAMP_START   = 0.2
@@ -101,6 +98,9 @@ FIGURES = {
     "c_rbl":        ("c_rbl_ff",),
 }
 
+# What a figure is when its event never comes, in the benches and the equations
+NO_EVENT = {"read_ns": WINDOW_NS, "write_ns": WINDOW_NS, "trip_mv": 0.0, "snm_mv": 0.0}
+
 # Measures whose event may never come
 MAY_FAIL = {
     **{name: ("q_edge",) for name in READS if name != "dip"},
@@ -160,18 +160,18 @@ def schematic(design):
 
 
 def pair_devices(design, cellcap, netlist):
-    """Schematic devices with the extracted diffusion scaled to the design's widths."""
-    devices = []
+    """Schematic devices with the extracted diffusion scaled to the design's sizes."""
+    sides = {}
     for device in netlist.devices:
         name = device.name[1:]
         extracted = _lookup(cellcap, "devices", name)
         if not isinstance(extracted, dict):
             raise DesignError(f"cellcap devices {name} is not an object")
-        drawn = _value(cellcap, "devices", name, "w", positive=True)
-        width = design["devices"][name]["w"]
+        for key in ("w", "ad", "as", "pd", "ps"):
+            _value(cellcap, "devices", name, key, positive=key == "w")
 
         # Terminal sides by net
-        sides = {}
+        found = {}
         for terminal, net in (("d", device.drain), ("s", device.source)):
             if net == extracted.get("d"):
                 side = "d"
@@ -179,27 +179,34 @@ def pair_devices(design, cellcap, netlist):
                 side = "s"
             else:
                 raise DesignError(f"cellcap device {name} has no terminal on net {net}")
-            sides[terminal] = side
-        if sides["d"] == sides["s"]:
+            found[terminal] = side
+        if found["d"] == found["s"]:
             raise DesignError(f"cellcap device {name} has both terminals on one net")
+        sides[name] = found
 
-        # Diffusion scaled to width
+    # Diffusion scaled as the equations scale it
+    scaled = parasitics.terminals(design, cellcap)
+    devices = []
+    for device in netlist.devices:
+        name = device.name[1:]
         geometry = {}
-        for terminal, side in sides.items():
-            area = _value(cellcap, "devices", name, f"a{side}")
-            perimeter = _value(cellcap, "devices", name, f"p{side}")
-            geometry[f"a{terminal}"] = _number(area * width / drawn)
-            geometry[f"p{terminal}"] = _number(perimeter + 2 * (width - drawn))
-
+        for terminal, side in sides[name].items():
+            _, area, perimeter = scaled[name][side]
+            geometry[f"a{terminal}"] = _number(area)
+            geometry[f"p{terminal}"] = _number(perimeter)
         devices.append({"name": name, "kind": device.kind, "d": device.drain,
                         "g": device.gate, "s": device.source, "b": device.body,
-                        "w": _number(width), "l": _number(design["devices"][name]["l"]),
-                        **geometry})
+                        "w": _number(design["devices"][name]["w"]),
+                        "l": _number(design["devices"][name]["l"]), **geometry})
     return devices
 
 
 def pair_capacitors(cellcap, nets):
-    """Every extracted wiring capacitor once, in the order first listed."""
+    """Every extracted wiring capacitor once, in the order first listed.
+
+    A coupling to a net of a neighbouring tile becomes a capacitor to
+    ground, because the neighbours are quiet in every bench.
+    """
     table = _lookup(cellcap, "coupling_ff")
     if not isinstance(table, dict):
         raise DesignError("cellcap coupling_ff is not an object")
@@ -225,6 +232,27 @@ def pair_capacitors(cellcap, nets):
             ends = ["0" if net == "VGND" else net for net in (first, second)]
             capacitors.append({"name": str(len(capacitors) + 1), "first": ends[0],
                                "second": ends[1], "ff": _number(value)})
+
+    # Neighbours' nets, VGND's own already on ground
+    neighbours = cellcap.get("neighbour_ff", {})
+    if not isinstance(neighbours, dict):
+        raise DesignError("cellcap neighbour_ff is not an object")
+    sides = set(SIDES.values())
+    for net, row in neighbours.items():
+        if net not in nets:
+            raise DesignError(f"cellcap neighbour_ff net {net} is not in the pair schematic")
+        if not isinstance(row, dict):
+            raise DesignError(f"cellcap neighbour_ff {net} is not an object")
+        for key in row:
+            side, _, other = key.partition(".")
+            if side not in sides or other not in nets:
+                raise DesignError(f"cellcap neighbour_ff {net} {key!r} is no net of a "
+                                  "neighbouring tile")
+            value = _value(cellcap, "neighbour_ff", net, key)
+            if value == 0 or net == "VGND":
+                continue
+            capacitors.append({"name": str(len(capacitors) + 1), "first": net,
+                               "second": "0", "ff": _number(value)})
     return capacitors
 
 
@@ -299,7 +327,7 @@ def render(design, design_path, cellcap, case, out_dir):
         "columns": design["bits"],
         "active": design["bits"] - 1,
         "pair_rows": pair_rows,
-        "wire_ohm": _number(M3_SHEET_OHM * tile_width / M3_WIDTH_UM),
+        "wire_ohm": _number(parasitics.rwl_resistance(tile_width)),
         "enable_wire_ff": _number(design["bits"] * _value(cellcap, "wire_ff", ENABLE_WIRE)),
         "other_rbl_ff": _number(OTHER_RBL_FF),
         "load_q_ff": _number(LOAD_Q_FF),
@@ -307,6 +335,7 @@ def render(design, design_path, cellcap, case, out_dir):
         "step_ps": STEP_PS,
         "stop_ns": _number(STOP_NS),
         "window_ns": _number(WINDOW_NS),
+        "no_trip_mv": _number(NO_EVENT["trip_mv"]),
     }
     context.update(SCENARIOS[CASES[case].template](case, point.vdd, context))
 

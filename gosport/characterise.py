@@ -2,6 +2,7 @@
 # characterise.py  device and cell data at every PVT point
 # =============================================================================
 
+import collections
 import concurrent.futures
 import json
 import math
@@ -9,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import jinja2
@@ -85,6 +87,11 @@ PROBLEM = re.compile(
     r"|unknown model|no such vector|\bmeas\w*\b.*\bfailed",
     re.IGNORECASE)
 
+# Default job count. The largest ngspice run peaks at about 1.1 GB resident,
+# so the count is MemAvailable over that, capped at the core count.
+MEMINFO       = Path("/proc/meminfo")
+RUN_MEMORY_KB = 1_100_000
+
 # One ngspice process per phase and corner. Every device of a circuit is
 # solved at every sweep point, so the cells and mismatch samples would slow
 # the table sweeps many times over. A second circuit in the same process
@@ -93,8 +100,17 @@ PROBLEM = re.compile(
 PHASES = ("tran", "dc", "mismatch")
 
 
-def run(limits_path, corners=None, out_dir="build/char", points=None):
-    """Characterise corners at the rows' points, or at the given points of one corner."""
+def run(limits_path, corners=None, out_dir="build/char", points=None, jobs=None,
+        progress=None):
+    """Characterise corners at the rows' points, or at the given points of one corner.
+
+    jobs is the count of ngspice runs at once (default from free memory), and
+    progress, when given, is called with each corner's name and seconds as it ends.
+    """
+    workers = default_jobs() if jobs is None else jobs
+    if not _is_int(workers) or workers < 1:
+        raise DesignError(f"jobs {jobs!r} is not a positive count")
+
     limits = limits_file.load(limits_path)
     names = list(dict.fromkeys(corners or limits.names))
     chosen = [limits.corner(name) for name in names]
@@ -108,7 +124,7 @@ def run(limits_path, corners=None, out_dir="build/char", points=None):
              for corner in chosen}
 
     # Longest phase first over every corner, to keep the cores busy
-    jobs = []
+    tasks = []
     for phase in PHASES:
         for corner in chosen:
             folder = Path(out_dir, corner.name, phase)
@@ -116,11 +132,23 @@ def run(limits_path, corners=None, out_dir="build/char", points=None):
             atomic_write(folder / ".spiceinit", SPICEINIT)
             for name, text in decks[corner.name][phase].items():
                 atomic_write(folder / name, text)
-            jobs.append((corner.name, phase, folder))
-    _run_all(ngspice, jobs)
+            tasks.append((corner.name, phase, folder))
 
-    results = {corner.name: _collect(plans[corner.name], Path(out_dir, corner.name))
-               for corner in chosen}
+    # Results are read as each corner ends, and written once every corner has
+    start = time.monotonic()
+    results = {}
+
+    def finished(name):
+        data = _collect(plans[name], Path(out_dir, name))
+        try:
+            check(data)
+        except DesignError as error:
+            raise DesignError(f"{name}: {error}") from None
+        results[name] = data
+        if progress is not None:
+            progress(name, time.monotonic() - start)
+
+    _run_all(ngspice, tasks, workers, finished)
 
     written = []
     for corner in chosen:
@@ -130,6 +158,30 @@ def run(limits_path, corners=None, out_dir="build/char", points=None):
         atomic_write(path, text + "\n")
         written.append(path)
     return written
+
+
+def memory_jobs(text, cores):
+    """Runs at once that the MemAvailable line of a meminfo text allows, 1 to cores."""
+    found = re.search(r"^MemAvailable:\s*(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    if found is None:
+        raise DesignError("no MemAvailable line in kB")
+    number, unit = found.groups()
+    if unit != "kB" or not number.isdigit():
+        raise DesignError(f"MemAvailable {number} {unit} is not a count of kB")
+    return max(1, min(cores, int(number) // RUN_MEMORY_KB))
+
+
+def default_jobs(path=MEMINFO):
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file, so give -j") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: {error}, so give -j") from None
+    try:
+        return memory_jobs(text, len(os.sched_getaffinity(0)))
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}, so give -j") from None
 
 
 # =============================================================================
@@ -482,17 +534,31 @@ def _render(plan, library, cell_library):
 # ngspice runs
 # =============================================================================
 
-def _run_all(ngspice, jobs):
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+def _run_all(ngspice, jobs, workers=1, finished=None):
+    """Run (corner, phase, folder) jobs, workers at once, and call finished(corner)
+    in this thread as the last job of each corner ends."""
+    left = collections.Counter(corner for corner, _, _ in jobs)
+    workers = max(1, min(len(jobs), workers))
     failures = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(_run_one, ngspice, folder): index
                    for index, (_, _, folder) in enumerate(jobs)}
         for future in concurrent.futures.as_completed(futures):
+            if future.cancelled():
+                continue
+            index = futures[future]
+            corner = jobs[index][0]
             error = future.exception()
+            if error is None and not failures:
+                left[corner] -= 1
+                if left[corner] == 0 and finished is not None:
+                    try:
+                        finished(corner)
+                    except DesignError as reason:
+                        error = reason
             if error is None:
                 continue
-            failures[futures[future]] = error
+            failures[index] = error
 
             # Jobs not yet started are dropped once any has failed
             for other in futures:
@@ -899,11 +965,18 @@ def check(data):
 
 def _check_point(point, where):
     _keys(point, POINT_KEYS, where)
-    for key in ("temp", "vdd"):
-        _number_at(point[key], f"{where}.{key}")
+    _number_at(point["temp"], f"{where}.temp")
+    _positive(point["vdd"], f"{where}.vdd")
     size = STEPS + 1
     _table(point["v"], (size,), f"{where}.v")
     _table(point["vs"], (len(SOURCES),), f"{where}.vs")
+    for key in ("v", "vs"):
+        _levels(point[key], f"{where}.{key}")
+
+    # Values are rounded to five digits
+    if not math.isclose(point["v"][-1], point["vdd"], rel_tol=1e-4):
+        raise DesignError(f"{where}.v ends at {point['v'][-1]:g}, "
+                          f"not at vdd {point['vdd']:g}")
 
     for group in ("fets", "stacks", "mismatch"):
         _keys(point[group], TYPES, f"{where}.{group}")
@@ -915,6 +988,7 @@ def _check_point(point, where):
             _keys(fet, ("w", "l", "id_ua"), f"{here}[{index}]")
             _size(fet, f"{here}[{index}]")
             _table(fet["id_ua"], (len(SOURCES), size, size), f"{here}[{index}].id_ua")
+            _on_current(fet["id_ua"][0], f"{here}[{index}].id_ua")
 
         here = f"{where}.stacks.{kind}"
         for index, stack in enumerate(_entries(point["stacks"][kind], here)):
@@ -922,11 +996,19 @@ def _check_point(point, where):
             _size(stack, f"{here}[{index}]")
             for key in ("top_on_ua", "bottom_on_ua"):
                 _table(stack[key], (size, size), f"{here}[{index}].{key}")
+                _on_current(stack[key], f"{here}[{index}].{key}")
 
         here = f"{where}.caps.{kind}"
         _keys(point["caps"][kind], CAP_KEYS, here)
+        caps = point["caps"][kind]
         for key in CAP_KEYS:
-            _number_at(point["caps"][kind][key], f"{here}.{key}")
+            _positive(caps[key], f"{here}.{key}")
+
+        # The reader takes the upper half of the swing as twice the full less the lower
+        for key in CAP_KEYS[:len(CAP_KEYS) // 2]:
+            if 2 * caps[key] - caps[f"{key}_lower"] <= 0:
+                raise DesignError(f"{here}.{key}_lower is twice {key} or more, "
+                                  "so the upper half is not positive")
 
         here = f"{where}.mismatch.{kind}"
         for index, entry in enumerate(_entries(point["mismatch"][kind], here)):
@@ -936,7 +1018,7 @@ def _check_point(point, where):
             if not _is_int(entry["samples"]) or entry["samples"] < 2:
                 raise DesignError(f"{here}[{index}].samples is not a count of two or more")
             for key in ("sigma_id_pct", "sigma_vt_mv"):
-                _number_at(entry[key], f"{here}[{index}].{key}")
+                _positive(entry[key], f"{here}[{index}].{key}")
 
     here = f"{where}.vtc"
     for index, curve in enumerate(_entries(point["vtc"], here)):
@@ -954,13 +1036,19 @@ def _check_point(point, where):
         label = f"{here}.{_short(cell)}"
         _keys(entry, CELL_KEYS, label)
         _table(entry["loads_ff"], (len(LOADS_FF),), f"{label}.loads_ff")
+        _positive_list(entry["loads_ff"], f"{label}.loads_ff")
+        _rising(entry["loads_ff"], f"{label}.loads_ff")
         for key in ("input_slew_ns", "input_ff", "r_low_ohm", "r_high_ohm"):
-            _number_at(entry[key], f"{label}.{key}")
+            _positive(entry[key], f"{label}.{key}")
+
+        # Every delay is taken 50 % to 50 % behind a buf_1 edge into at least
+        # 5 fF, so one at or below zero is a sign or crossing error
         for edge_name in ("rise", "fall"):
             _keys(entry[edge_name], ("delay_ns", "slew_ns"), f"{label}.{edge_name}")
             for key in ("delay_ns", "slew_ns"):
                 _table(entry[edge_name][key], (len(LOADS_FF),),
                        f"{label}.{edge_name}.{key}")
+                _positive_list(entry[edge_name][key], f"{label}.{edge_name}.{key}")
 
 
 def _keys(entry, keys, where):
@@ -1004,6 +1092,40 @@ def _number_at(value, where):
     if (isinstance(value, bool) or not isinstance(value, (int, float))
             or not math.isfinite(value)):
         raise DesignError(f"{where} is not a number")
+
+
+def _positive(value, where):
+    _number_at(value, where)
+    if value <= 0:
+        raise DesignError(f"{where} is {value:g}, not positive")
+
+
+def _positive_list(values, where):
+    for index, value in enumerate(values):
+        _positive(value, f"{where}[{index}]")
+
+
+def _rising(values, where):
+    if any(after <= before for before, after in zip(values, values[1:])):
+        raise DesignError(f"{where} does not rise")
+
+
+def _levels(values, where):
+    """Voltages above the device's own rail, from 0 upward."""
+    for index, value in enumerate(values):
+        if value < 0:
+            raise DesignError(f"{where}[{index}] is {value:g}, below zero")
+    if values[0] != 0:
+        raise DesignError(f"{where} does not start at 0")
+    _rising(values, where)
+
+
+def _on_current(plane, where):
+    # Signs elsewhere in a table follow the bias, but with the source at the
+    # rail and gate and drain at vdd the current must pull toward the rail
+    current = plane[-1][-1]
+    if current <= 0:
+        raise DesignError(f"{where}: on current is {current:g} uA, not positive")
 
 
 def _is_int(value):

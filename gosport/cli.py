@@ -35,7 +35,8 @@ def parser():
     command.add_argument("--bits", type=int, default=16, metavar="N",
                          help="bits a word (default: 16)")
     command.add_argument("--rbl-split", type=int, default=1, metavar="N",
-                         help="read bit lines a column: 1, 2 or 4 (default: 1)")
+                         help="read bit lines a column (default: 1); 2 and 4 are refused "
+                              "until the split's combine gate, parking and latch are modelled")
     command.add_argument("--corner", action="append", default=[], metavar="C:VDD:TEMP",
                          help="a point to add and report first, e.g. ss:1.62:125")
     command.add_argument("--kit", default="sky130", help="process kit (default: sky130)")
@@ -88,6 +89,9 @@ def parser():
                          help="output folder (default: build/char)")
     command.add_argument("--limits", default="signoff/rf16x16.limits.toml",
                          metavar="FILE", help="limits copy")
+    command.add_argument("-j", "--jobs", type=int, metavar="N",
+                         help="ngspice runs at once (default: free memory over 1.1 GB, "
+                              "at most the core count)")
 
     # cellcap
     command = commands.add_parser(
@@ -136,11 +140,7 @@ def _size(arguments):
     import time
     from gosport import sizer
     out = arguments.out or f"rf{arguments.words}x{arguments.bits}.json"
-    folder = os.path.dirname(os.path.abspath(out))
-    if not os.path.isdir(folder):
-        raise design.DesignError(f"-o {out}: no folder {folder}")
-    if os.path.isdir(out):
-        raise design.DesignError(f"-o {out} is a folder, not a file")
+    design.check_output(out)
     start = time.process_time()
     data = sizer.size(words=arguments.words, bits=arguments.bits,
                       rbl_split=arguments.rbl_split, cell=arguments.cell,
@@ -199,7 +199,12 @@ def _area(arguments):
 
 def _characterise(arguments):
     from gosport import characterise
-    return characterise.run(arguments.limits, arguments.corner, arguments.out)
+
+    def progress(corner, seconds):
+        print(f"corner {corner} done after {seconds:.0f} s", file=sys.stderr, flush=True)
+
+    return characterise.run(arguments.limits, arguments.corner, arguments.out,
+                            jobs=arguments.jobs, progress=progress)
 
 
 def _cellcap(arguments):

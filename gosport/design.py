@@ -9,6 +9,9 @@ import os
 import re
 import tempfile
 
+from gosport import tile
+from gosport.errors import DesignError
+
 FORMAT      = 3
 KIT         = "sky130"
 MIN_WIDTH   = 0.42
@@ -29,6 +32,7 @@ DEVICE_KEYS = {"type", "w", "l", "fingers"}
 ROWS        = {"nfet": "nfet_row", "pfet": "pfet_row"}
 CELLS       = ("andnor-pair",)
 SPLITS      = (1, 2, 4)
+MODELLED    = (1,)
 BUFFERS     = tuple(f"sky130_fd_sc_hd__buf_{drive}" for drive in (1, 2, 4, 8, 16))
 ENABLE_OR   = tuple(f"sky130_fd_sc_hd__or4_{drive}" for drive in (1, 2, 4))
 ENABLE_NOR  = tuple(f"sky130_fd_sc_hd__nor4_{drive}" for drive in (1, 2, 4))
@@ -53,10 +57,6 @@ FOLDS   = (("g5", "g6", "g7", "g8"),
            ("g1", "g2", "g3", "g4"))
 
 BLOCK_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
-
-
-class DesignError(Exception):
-    """A design file that cannot be used, with a one-line reason."""
 
 
 # =============================================================================
@@ -168,8 +168,6 @@ def check(data):
 
     _check_periphery(data.get("periphery"))
 
-    # the tile module needs DesignError from here, so it is imported late
-    from gosport import tile
     tile.check(data)
 
 
@@ -185,6 +183,13 @@ def check_shape(words, bits, split):
     if words % (2 * split):
         raise DesignError(f"words {words} does not divide into "
                           f"{split} read bit lines of whole pairs")
+
+    # A split that only shortens the bit line would claim a circuit that
+    # does not exist, so it is refused until its model is written
+    if split not in MODELLED:
+        raise DesignError(f"rbl_split {split} is not modelled yet: the equations, the area "
+                          "and the array have no combine gate, no parking of idle sub-lines "
+                          "and no data latch, so only rbl_split 1 can be sized or drawn")
 
 
 # =============================================================================
@@ -369,8 +374,24 @@ def _is_number(value):
 # Output files
 # =============================================================================
 
+def check_output(path, option="-o"):
+    """Refuse an output that can't be a file or that is marked read-only."""
+    path = os.fspath(path)
+    folder = os.path.dirname(os.path.abspath(path))
+    if not os.path.isdir(folder):
+        raise DesignError(f"{option} {path}: no folder {folder}")
+    if os.path.isdir(path):
+        raise DesignError(f"{option} {path} is a folder, not a file")
+
+    # Replacing by rename would pass over a file marked read-only, and root
+    # passes every permission check, so the mode bits are read directly
+    if os.path.lexists(path) and not os.stat(path).st_mode & 0o222:
+        raise DesignError(f"{option} {path} has no write permission")
+
+
 def atomic_write(path, text):
     path = os.fspath(path)
+    check_output(path, "output")
     folder = os.path.dirname(os.path.abspath(path))
     handle, temporary = tempfile.mkstemp(
         dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp")

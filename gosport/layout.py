@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import tempfile
+from collections import namedtuple
 from pathlib import Path
 
 from gosport import tile
@@ -18,23 +19,25 @@ MAGICRC     = Path("sky130A", "libs.tech", "magic", "sky130A.magicrc")
 DONE        = "gosport-layout: done"
 FOLDERS     = {"mag": ".mag", "gds": ".gds"}
 
+Block = namedtuple("Block", "name words bits")
 
-def expected_cells(design, pair=None):
+
+def expected_cells(design, pair=None, blocks=()):
     if pair is not None:
-        return [pair]
-    return [PAIR, array_name(design)]
+        return [pair] + [block.name for block in blocks]
+    return [PAIR, array_name(design)] + [block.name for block in blocks]
 
 
-def run(design, design_path, build="build", pair=None):
-    """Draw the pair tile and array, or with pair the tile alone under that name."""
+def run(design, design_path, build="build", pair=None, blocks=()):
+    """Draw the pair tile and array, or with pair the tile alone under that name, and any blocks."""
     magic, magicrc = tools()
-    cells = expected_cells(design, pair)
+    cells = expected_cells(design, pair, blocks)
 
     created = not os.path.isdir(build)
     os.makedirs(build, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build)).resolve()
     try:
-        _write_scripts(design, work, pair)
+        _write_scripts(design, work, pair, blocks)
         _run_magic(magic, magicrc, work, cells)
         _collect(work, build)
     except BaseException:
@@ -72,7 +75,7 @@ def tools():
 # Scripts
 # =============================================================================
 
-def _write_scripts(design, work, pair=None):
+def _write_scripts(design, work, pair=None, blocks=()):
     lines = [
         f"set design(pair) {pair or PAIR}",
         f"set design(tile_only) {int(pair is not None)}",
@@ -85,6 +88,9 @@ def _write_scripts(design, work, pair=None):
         lines.append(f"set design(w,{name}) {device['w']}")
         lines.append(f"set design(l,{name}) {device['l']}")
         lines.append(f"set design(fingers,{name}) {device.get('fingers', 1)}")
+    if blocks:
+        entries = " ".join(f"{block.name} {block.words} {block.bits}" for block in blocks)
+        lines.append(f"set design(blocks) {{{entries}}}")
     lines += tile.tcl(design)
     atomic_write(work / "params.tcl", "\n".join(lines) + "\n")
 

@@ -123,37 +123,78 @@ def load(path=LIMITS):
         raise DesignError(f"{path}: kit {data.get('kit')!r} is not {KIT}")
 
     corners = []
-    for entry in data.get("corner", []):
+    for entry in _tables(path, data, "corner"):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise DesignError(f"{path}: a corner has no name")
         try:
-            corner = Corner(str(entry["name"]), str(entry["process"]),
-                            float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise DesignError(f"{path}: a corner lacks name, process, vdd or temp") from None
+            corner = Corner(name, str(entry["process"]),
+                            _finite(path, f"corner {name}", entry, "vdd"),
+                            _finite(path, f"corner {name}", entry, "temp"))
+        except KeyError:
+            raise DesignError(f"{path}: corner {name} lacks process, vdd or temp") from None
         if corner.process not in PROCESSES:
             raise DesignError(f"{path}: corner {corner.name}: process "
                               f"{corner.process!r} is not one of {', '.join(PROCESSES)}")
+        if corner.name in [other.name for other in corners]:
+            raise DesignError(f"{path}: corner {corner.name} appears twice")
         corners.append(corner)
     if not corners:
         raise DesignError(f"{path}: no corner is listed")
-    if len({corner.name for corner in corners}) != len(corners):
-        raise DesignError(f"{path}: a corner name appears twice")
+
+    # Rows and goals
+    specs = _rows(path, data, "spec", "name", "row", "a row has no name")
+    goals = _rows(path, data, "goal", "figure", "goal", "a goal has no figure")
 
     temps, vdds = set(), set()
-    for row in data.get("spec", []):
+    for row in specs:
         ranges = row.get("at", {})
+        if not isinstance(ranges, dict):
+            raise DesignError(f"{path}: row {row['name']}: at is not a table")
         temps.update(_numbers(path, row, ranges.get("temp", [])))
         vdds.update(_numbers(path, row, ranges.get("vdd", [])))
     if not temps or not vdds:
         raise DesignError(f"{path}: no row gives temperature and supply ranges")
-    specs = tuple(row for row in data.get("spec", []) if isinstance(row, dict))
-    goals = tuple(row for row in data.get("goal", []) if isinstance(row, dict))
     return Limits(path, tuple(corners), tuple(sorted(temps)), tuple(sorted(vdds)), specs, goals)
+
+
+def _tables(path, data, key):
+    entries = data.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise DesignError(f"{path}: {key} is not an array of tables")
+    return entries
+
+
+def _rows(path, data, key, label, what, unnamed):
+    """Rows of one kind, each named once, with finite limits where given."""
+    rows = []
+    for row in _tables(path, data, key):
+        name = row.get(label)
+        if not isinstance(name, str) or not name:
+            raise DesignError(f"{path}: {unnamed}")
+        if name in [other[label] for other in rows]:
+            raise DesignError(f"{path}: {what} {name} appears twice")
+        for sense in ("max", "min"):
+            if sense in row:
+                _finite(path, f"{what} {name}", row, sense)
+        rows.append(row)
+    return tuple(rows)
+
+
+def _finite(path, where, entry, key):
+    # TOML reads inf and nan as floats, and a limit of either is never crossed
+    value = entry[key]
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value)):
+        raise DesignError(f"{path}: {where}: {key} {value!r} is not a finite number")
+    return float(value)
 
 
 def _numbers(path, row, value):
     values = value if isinstance(value, list) else [value]
     for item in values:
-        if isinstance(item, bool) or not isinstance(item, (int, float)):
+        if (isinstance(item, bool) or not isinstance(item, (int, float))
+                or not math.isfinite(item)):
             raise DesignError(f"{path}: row {row.get('name')}: range value "
                               f"{item!r} is not a number")
     return [float(item) for item in values]

@@ -29,6 +29,13 @@ TRIP_PASSES    = 2
 VTC_STEPS      = 24
 ENABLE_WIRE    = "RWL0"
 
+WRITES = ((0, "q"), (0, "qb"), (1, "q"), (1, "qb"))
+OTHER  = {"q": "qb", "qb": "q"}
+
+# Pull-up, pull-down and access device of each storage node, by (word, side)
+NODE_DEVICES = {(0, "q"): ("pu0", "pd0", "wa0"), (0, "qb"): ("pu1", "pd1", "wa0b"),
+                (1, "q"): ("pu2", "pd2", "wa1"), (1, "qb"): ("pu3", "pd3", "wa1b")}
+
 READS = ("read1_idle", "read0_idle", "read0_after1_same", "read0_after1_other",
          "read1_after0_same", "read1_after0_other")
 
@@ -345,8 +352,8 @@ class Circuit:
     def c_rwl(self):
         return self.design["bits"] * self.tile.net(self.point, "RWL0")
 
-    def c_wwl(self):
-        return self.design["bits"] * self.tile.net(self.point, "WWL0")
+    def c_wwl(self, word=0):
+        return self.design["bits"] * self.tile.net(self.point, f"WWL{word}")
 
     def c_enable(self, kind):
         """One enable line of the gated keeper across every column."""
@@ -646,8 +653,10 @@ class Circuit:
     def keeper_margin(self):
         """Worst distance past the 20 % rule of the level in a read (mV).
 
-        A gated keeper is off during every read, so its level is that of the
-        driving device alone.
+        A gated keeper is off during every read, so its level is the driving
+        device against the leakage of the keeper's disabled enables, with no
+        mismatch allowance. It sits at a rail whatever p1, n1 to n4 or the
+        keeper are, so this check cannot limit a gated design.
         """
         vdd, trip = self.vdd, self.trip()
         if self.gated:
@@ -675,53 +684,57 @@ class Circuit:
 
     def storage_current(self, word, side, vin, vout, wwl, bit_line):
         """Current into one storage node from its inverter and access device."""
-        names = {(0, "q"): ("pu0", "pd0", "wa0"), (0, "qb"): ("pu1", "pd1", "wa0b"),
-                 (1, "q"): ("pu2", "pd2", "wa1"), (1, "qb"): ("pu3", "pd3", "wa1b")}
-        pull_up, pull_down, access = (self.fets[name] for name in names[(word, side)])
+        pull_up, pull_down, access = (self.fets[name] for name in NODE_DEVICES[(word, side)])
         inverter = self.pfet(pull_up, vin, vout) - self.nfet(pull_down, vin, vout)
         return inverter - self.nfet(access, wwl, vout, bit_line)
 
-    def write_time(self, word=0):
-        """WWL 50 % at its driver to the flip of q and qb, writing 0 over 1 (ns)."""
+    def write_time(self, word=0, side="q"):
+        """WWL 50 % at its driver to the flip of q and qb (ns).
+
+        side names the storage node that holds 1 and is pulled low through
+        its access device, so side "q" writes 0 over 1 and side "qb" 1 over 0.
+        """
         point, vdd = self.point, self.vdd
         driver = self.periphery["wwl_driver"]
-        load = self.c_wwl()
+        load = self.c_wwl(word)
         _, slew = point.cell(driver, "rise", load)
         wire = 0.5 * self.tile.rwl_resistance() * self.design["bits"] * load * 1e-6
         wwl = Ramp(0.0, vdd, wire, slew)
         writer = self.periphery["write_driver"]
         low_ohm = point.cell_resistance(writer, "low")
         high_ohm = point.cell_resistance(writer, "high")
-        q, qb = ("q0", "qb0") if word == 0 else ("q1", "qb1")
-        caps = [self.split(lambda side: self.tile.net(point, q, side)),
-                self.split(lambda side: self.tile.net(point, qb, side))]
-        state = {"wbl": 0.0, "wblb": vdd}
+        high, low = (side, OTHER[side])
+        nodes = {name: f"{name}{word}" for name in ("q", "qb")}
+        access = {name: self.fets[NODE_DEVICES[(word, name)][2]] for name in ("q", "qb")}
+        caps = [self.split(lambda half, node=nodes[high]: self.tile.net(point, node, half)),
+                self.split(lambda half, node=nodes[low]: self.tile.net(point, node, half))]
+        lines = {"low": 0.0, "high": vdd}
 
         def flow(t, values, step):
-            vq, vqb = values
+            v_high, v_low = values
             gate = wwl(t)
-            into_q = self.storage_current(word, "q", vqb, vq, gate, state["wbl"])
-            into_qb = self.storage_current(word, "qb", vq, vqb, gate, state["wblb"])
+            into_high = self.storage_current(word, high, v_low, v_high, gate, lines["low"])
+            into_low = self.storage_current(word, low, v_high, v_low, gate, lines["high"])
 
-            # The write driver's output resistance lifts WBL by the cell current
-            access = self.fets["wa0" if word == 0 else "wa1"]
-            state["wbl"] = self.nfet(access, gate, vq, state["wbl"]) * low_ohm * 1e-6
-            access = self.fets["wa0b" if word == 0 else "wa1b"]
-            state["wblb"] = vdd - self.nfet(access, gate, state["wblb"], vqb) * high_ohm * 1e-6
-            return [into_q, into_qb]
+            # The write driver's output resistance lifts the low bit line by the cell current
+            lines["low"] = self.nfet(access[high], gate, v_high, lines["low"]) * low_ohm * 1e-6
+            lines["high"] = vdd - self.nfet(access[low], gate, lines["high"], v_low) * high_ohm * 1e-6
+            return [into_high, into_low]
 
         first, _ = _span([wwl])
-        vq, vqb = integrate([vdd, 0.0], caps, flow, first, WINDOW_NS, vdd,
-                            until=lambda t, values: values[0] < values[1] - 0.2)
-        difference = Trace(vq.times, [a - b for a, b in zip(vq.values, vqb.values)])
+        v_high, v_low = integrate([vdd, 0.0], caps, flow, first, WINDOW_NS, vdd,
+                                  until=lambda t, values: values[0] < values[1] - 0.2)
+        difference = Trace(v_high.times, [a - b for a, b in zip(v_high.values, v_low.values)])
         crossing = difference.crossing(0.0, False)
         return WINDOW_NS if crossing is None else crossing
 
+    def write_times(self):
+        """Write time of both words in both directions (ns), by (word, side)."""
+        return {case: self.write_time(*case) for case in WRITES}
+
     def transfer(self, word, side, wwl, bit_line, vin):
         """DC output of one storage inverter with its access device (vectorised)."""
-        names = {(0, "q"): ("pu0", "pd0", "wa0"), (0, "qb"): ("pu1", "pd1", "wa0b"),
-                 (1, "q"): ("pu2", "pd2", "wa1"), (1, "qb"): ("pu3", "pd3", "wa1b")}
-        pull_up, pull_down, access = (self.fets[name] for name in names[(word, side)])
+        pull_up, pull_down, access = (self.fets[name] for name in NODE_DEVICES[(word, side)])
         vdd = self.vdd
         vin = np.asarray(vin, float)
         bit_line = np.asarray(bit_line, float)
@@ -751,20 +764,22 @@ class Circuit:
         vdd = self.vdd
         return min(min(self.lobes(word, 0.0, vdd, vdd)) for word in (0, 1))
 
-    def write_trip(self, word=0):
-        """Bit-line voltage at which a stored 1 flips with WWL high (V).
+    def write_trip(self, word=0, side="q"):
+        """Bit-line voltage at which a stored 1 on side flips with WWL high (V).
 
-        The qb side does not see WBL, so its curve is taken once, and the q
-        side is solved for a row of bit-line levels at a time, each pass
-        narrowing the bracket of the flip to one step of the row before.
+        The other node does not see the falling bit line, so its curve is
+        taken once, and the pulled side is solved for a row of bit-line levels
+        at a time, each pass narrowing the bracket of the flip to one step of
+        the row before.
         """
         vdd = self.vdd
         grid = np.linspace(0.0, vdd, VTC_POINTS)
-        qb_curve = self.transfer(word, "qb", vdd, vdd, grid)
+        other_curve = self.transfer(word, OTHER[side], vdd, vdd, grid)
 
+        # holds_one is symmetric in its two curves, so the pulled side takes q's place
         def holds(levels):
-            q_curves = self.transfer(word, "q", vdd, np.asarray(levels)[:, None], grid)
-            return [holds_one(grid, curve, qb_curve) for curve in q_curves]
+            curves = self.transfer(word, side, vdd, np.asarray(levels)[:, None], grid)
+            return [holds_one(grid, curve, other_curve) for curve in curves]
 
         if holds([0.0])[0]:
             return 0.0
@@ -777,6 +792,10 @@ class Circuit:
             first = held.index(True)
             low, high = levels[max(first - 1, 0)], levels[first]
         return float(low + high) / 2.0
+
+    def write_trips(self):
+        """Write trip of both words in both directions (V), by (word, side)."""
+        return {case: self.write_trip(*case) for case in WRITES}
 
 
 def _span(waves):
@@ -924,8 +943,8 @@ FIGURES = {
     "fight_level1_v":  lambda circuit: circuit.fight_levels()[0],
     "fight_level0_v":  lambda circuit: circuit.fight_levels()[1],
     "keeper_margin_mv": lambda circuit: circuit.keeper_margin(),
-    "write_time_ns":   lambda circuit: circuit.write_time(),
-    "write_trip_mv":   lambda circuit: 1000.0 * circuit.write_trip(),
+    "write_time_ns":   lambda circuit: max(circuit.write_times().values()),
+    "write_trip_mv":   lambda circuit: 1000.0 * min(circuit.write_trips().values()),
     "hold_snm_mv":     lambda circuit: 1000.0 * circuit.hold_snm(),
     "c_rbl_ff":        lambda circuit: circuit.c_rbl(),
 }

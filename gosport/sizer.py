@@ -106,6 +106,12 @@ class Rule:
         return -value if self.sense == "max" else value
 
 
+# The sizer composes the gated keeper only. It is off in every read, so its
+# level check weighs the disabled keeper's leakage against p1 or n1/n2 and
+# carries no mismatch allowance.
+KEEPER_SOURCE = "keeper-level rule, disabled gated keeper's leakage against the driving device"
+
+
 def rules(limits_data):
     """The binding rows with their guard bands, and the project's read rules."""
     read = limits_data.row("read_access", "max")
@@ -117,7 +123,7 @@ def rules(limits_data):
         Rule("write_margin", "write_trip_mv", "min", trip, trip + GUARD_MV, "mV", "row 5"),
         Rule("write_time", "write_time_ns", "max", write, write * (1 - GUARD_TIME), "ns",
              "row 3"),
-        Rule("keeper_level", "keeper_margin_mv", "min", 0.0, 0.0, "mV", "keeper-level rule"),
+        Rule("keeper_level", "keeper_margin_mv", "min", 0.0, 0.0, "mV", KEEPER_SOURCE),
         Rule("read_access", "read_access_ns", "max", read, read * (1 - GUARD_TIME), "ns",
              "row 2"),
         Rule("read_dip", "dip_margin_mv", "min", 0.0, GUARD_MV, "mV", "read-after-read dip"),
@@ -463,7 +469,7 @@ class Evaluator:
                     return figures, failure
             return figures, None
         if part == "write":
-            return figures, judge("write_time_ns", circuit.write_time())
+            return figures, judge("write_time_ns", model.FIGURES["write_time_ns"](circuit))
         if part in ("read", "keeper"):
             failure = judge("keeper_margin_mv", circuit.keeper_margin())
             if failure or part == "keeper":
@@ -759,7 +765,12 @@ def check_request(cell, words, bits, rbl_split, kit):
 
 
 def read_cellcap(path):
-    """The pair tile's extraction, with every section the equations read."""
+    """The pair tile's extraction, with every entry the equations read.
+
+    A missing entry is refused rather than read as zero, and every
+    capacitance and geometry must be zero or more, so a damaged file never
+    reaches the integrator.
+    """
     data = designs.read_json(path)
     if not isinstance(data, dict):
         raise DesignError(f"{path}: top level is not an object")
@@ -767,41 +778,70 @@ def read_cellcap(path):
     def refuse(where, what):
         raise DesignError(f"{path}: {where} {what}")
 
-    def numbers(where, entry):
+    def numbers(where, entry, positive=False):
         if not isinstance(entry, dict):
             refuse(where, "is not an object, so this is no pair tile extraction")
         for key, value in entry.items():
             if not designs._is_number(value):
                 refuse(f"{where}.{key}", "is not a number")
+            if positive and value <= 0:
+                refuse(f"{where}.{key}", f"{value} is not positive")
+            if value < 0:
+                refuse(f"{where}.{key}", f"{value} is negative")
 
-    numbers("tile_um", data.get("tile_um"))
+    # Tile and devices
+    numbers("tile_um", data.get("tile_um"), positive=True)
     for key in ("width", "height"):
         if key not in data["tile_um"]:
             refuse("tile_um", f"has no {key}")
-    numbers("wire_ff", data.get("wire_ff"))
-    if model.ENABLE_WIRE not in data["wire_ff"]:
-        refuse("wire_ff", f"has no {model.ENABLE_WIRE}")
-    if not isinstance(data.get("coupling_ff"), dict):
-        refuse("coupling_ff", "is not an object")
-    for net, entry in data["coupling_ff"].items():
-        numbers(f"coupling_ff.{net}", entry)
-
     devices = data.get("devices")
     if not isinstance(devices, dict):
         refuse("devices", "is not an object")
+    nets, terminals = [], []
     for name in designs.DEVICES:
         entry = devices.get(name)
         if not isinstance(entry, dict):
             refuse("devices", f"has no {name}")
-        for key in ("type", "d", "s"):
+        for key in ("type", "d", "g", "s"):
             if not isinstance(entry.get(key), str):
                 refuse(f"devices.{name}", f"has no {key}")
         if entry["type"] not in ("nfet", "pfet"):
             refuse(f"devices.{name}", f"type {entry['type']!r} is not nfet or pfet")
+        for key in ("d", "g", "s"):
+            if entry[key] not in nets:
+                nets.append(entry[key])
+        terminals += [entry["d"], entry["s"]]
 
+    # Wiring of every net
+    numbers("wire_ff", data.get("wire_ff"))
+    sections = {"coupling_ff": data.get("coupling_ff"), "neighbour_ff": data.get("neighbour_ff", {})}
+    for section, table in sections.items():
+        if not isinstance(table, dict):
+            refuse(section, "is not an object")
+        for net, entry in table.items():
+            if net not in nets:
+                refuse(f"{section}.{net}", "is no net of the pair tile")
+            numbers(f"{section}.{net}", entry)
+    for net in nets:
+        if net not in data["wire_ff"]:
+            refuse("wire_ff", f"has no {net}")
+        if net not in sections["coupling_ff"]:
+            refuse("coupling_ff", f"has no {net}")
+        for other in sections["coupling_ff"][net]:
+            if other not in nets:
+                refuse(f"coupling_ff.{net}.{other}", "is no net of the pair tile")
+
+    # Diffusion of every drain and source
     diffusion = data.get("diffusion")
-    if not isinstance(diffusion, dict) or "nfet" not in diffusion.get("RBL", {}):
-        refuse("diffusion", "has no nfet drain on RBL")
+    if not isinstance(diffusion, dict):
+        refuse("diffusion", "is not an object")
+    for net in terminals:
+        kinds = diffusion.get(net)
+        if not isinstance(kinds, dict):
+            refuse("diffusion", f"has no {net}")
+        for kind in ("nfet", "pfet"):
+            if kind not in kinds:
+                refuse(f"diffusion.{net}", f"has no {kind}")
     for net, kinds in diffusion.items():
         if not isinstance(kinds, dict):
             refuse(f"diffusion.{net}", "is not an object")
@@ -812,6 +852,10 @@ def read_cellcap(path):
                     refuse(f"diffusion.{net}.{kind}", f"has no {key}")
     if diffusion["RBL"]["nfet"]["width_um"] <= 0:
         refuse("diffusion.RBL.nfet.width_um", "is not positive")
+
+    # Format, neighbour section and wire sums, as the extraction writes them
+    from gosport import cellcap
+    cellcap.check(data, path)
     return data
 
 
@@ -932,20 +976,41 @@ KNOBS = {
 
 
 def limiting_device(evaluator, best, rule, point):
-    """The knob whose next step up most improves the row's figure at its worst point."""
+    """The knob whose next step up most improves the row's figure at its worst point.
+
+    None when no knob can step to a plan the tile draws, when no step gains
+    more than the figure's printed resolution, or when the best gain is shared by two knobs
+    or more within the figure's printed resolution, since a tie names no device.
+    """
     data = compose(evaluator.words, evaluator.bits, evaluator.rbl_split,
                    best.pair, best.read, best.write)
     base = _figure(evaluator, data, rule, point)
     gains = []
     for knob in KNOBS[rule.name]:
         stepped = step_up(data, knob)
-        if stepped is None:
+        if stepped is None or not drawable(stepped):
             continue
         value = _figure(evaluator, stepped, rule, point)
         gains.append((rule.closeness(value) - rule.closeness(base), knob))
     if not gains:
         return None
-    return max(gains)[1]
+    top = max(gain for gain, _ in gains)
+    if top <= TIE[rule.unit]:
+        return None
+    leaders = [knob for gain, knob in gains if top - gain <= TIE[rule.unit]]
+    return leaders[0] if len(leaders) == 1 else None
+
+
+def drawable(data):
+    try:
+        tile.check(data)
+    except DesignError:
+        return False
+    return True
+
+
+# Gains closer than half the printed step of a figure are ties
+TIE = {"mV": 0.05, "ns": 0.00005}
 
 
 def _figure(evaluator, data, rule, point):

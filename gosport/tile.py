@@ -4,7 +4,7 @@
 
 import math
 
-from gosport.design import DesignError
+from gosport.errors import DesignError
 
 # -----------------------------------------------------------------------------
 # Rules (nm)

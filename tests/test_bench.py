@@ -7,6 +7,7 @@ import json
 import os
 import re
 import stat
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -110,25 +111,58 @@ def test_estimate_diffusion_scaled_to_width(tmp_path, write_design):
     # The estimate draws each device once at its total width, whatever its fingers
     assert sorted(estimate) == sorted(load(path)["devices"])
 
-    # p1 drains onto RBL (0.3213 um2, 2.37 um) and sources from VPWR (0.0693 um2, 0.75 um)
+    # Both p1 fingers sit in word 0's row and share one drain, which runs from
+    # the first finger over the two n1/n3 columns to the second: 1.29 um by
+    # 0.42 um. The sources are the drain shared with g2 (half of 0.33 um by
+    # 0.42 um) and the diffusion end (0.285 um by 0.42 um).
     assert terminals[0] == "RBL"
     assert sizes["w"] == 0.84
-    assert sizes["ad"] == pytest.approx(2 * 0.3213)
-    assert sizes["pd"] == pytest.approx(2.37 + 0.84)
-    assert sizes["as"] == pytest.approx(2 * 0.0693)
-    assert sizes["ps"] == pytest.approx(0.75 + 0.84)
+    assert sizes["ad"] == pytest.approx(1.29 * 0.42)
+    assert sizes["pd"] == pytest.approx(2 * (1.29 + 0.42))
+    assert sizes["as"] == pytest.approx(0.33 * 0.42 / 2 + 0.285 * 0.42)
+    assert sizes["ps"] == pytest.approx((0.33 + 0.42) + 2 * (0.285 + 0.42))
+
+    # n1's two fingers share their RBL drain, 0.33 um long
+    terminals, _, sizes = estimate["n1"]
+    assert terminals[0] == "RBL"
+    assert sizes["ad"] == pytest.approx(0.33 * 0.42)
+    assert sizes["pd"] == pytest.approx(2 * (0.33 + 0.42))
+
+
+def test_estimate_of_the_reference_tile(tmp_path):
+    # rf_pair_wide as its extraction holds it: p1's drains of 1.29 um in
+    # word 0's row (two fingers) and 0.79 um in word 1's row (one finger),
+    # and one RBL drain for each pair of n1 or n3 fingers
+    path = REPO / "designs" / "rf_pair_wide.json"
+    estimate = devices(render(tmp_path, "read1_idle", path))
+    assert estimate["p1"][2]["ad"] == pytest.approx((1.29 + 0.79) * 0.42)
+    assert estimate["p1"][2]["pd"] == pytest.approx(2 * (1.29 + 0.42) + 2 * (0.79 + 0.42))
+    for name in ("n1", "n3"):
+        assert estimate[name][2]["ad"] == pytest.approx(0.33 * 0.42), name
+        assert estimate[name][2]["pd"] == pytest.approx(2 * (0.33 + 0.42)), name
+
+    # The AND-NOR n devices share x the same way
+    for name in ("g5", "g7"):
+        terminals, _, sizes = estimate[name]
+        side = "ad" if terminals[0] == "x" else "as"
+        assert sizes[side] == pytest.approx(0.33 * 0.42), name
 
 
 def test_every_coupling_capacitor_once(tmp_path, cellcap):
-    expected = {}
+    expected = []
     for first, row in cellcap["coupling_ff"].items():
         for second, value in row.items():
-            if value:
-                ends = frozenset("0" if net == "VGND" else net for net in (first, second))
-                expected[ends] = value
+            ends = frozenset("0" if net == "VGND" else net for net in (first, second))
+            if value and first < second:
+                expected.append((ends, value))
+
+    # Couplings to the neighbours' nets go to ground
+    for net, row in cellcap.get("neighbour_ff", {}).items():
+        for value in row.values():
+            if value and net != "VGND":
+                expected.append((frozenset((net, "0")), value))
     found = capacitors(render(tmp_path, "read1_idle"))
-    assert len(found) == len(expected)
-    assert dict(found) == expected
+    assert Counter(found) == Counter(expected)
 
 
 def test_no_multiplier_and_no_machine_path(tmp_path):
@@ -219,6 +253,93 @@ def test_garbled_cellcap_refused(tmp_path, cellcap, change):
 
 
 # =============================================================================
+# Neighbouring tiles
+# =============================================================================
+
+NEIGHBOURS = REPO / "tests" / "cases" / "cellcap_neighbours.json"
+CASE_NETS  = {"RBL", "x", "WBL", "WBLB", "VGND"}
+
+
+@pytest.fixture
+def neighbours():
+    return json.loads(NEIGHBOURS.read_text(encoding="utf-8"))
+
+
+def test_neighbour_couplings_go_to_ground(neighbours):
+    found = [(capacitor["first"], capacitor["second"], capacitor["ff"])
+             for capacitor in bench.pair_capacitors(neighbours, CASE_NETS)]
+
+    # One capacitor for each entry that is not zero; VGND's own lies on ground already
+    assert found == [("RBL", "x", "0.2344"), ("RBL", "0", "0.4762"),
+                     ("RBL", "0", "0.0321"), ("RBL", "0", "0.0104"), ("WBL", "0", "0.0321")]
+    names = [capacitor["name"] for capacitor in bench.pair_capacitors(neighbours, CASE_NETS)]
+    assert len(set(names)) == len(names)
+
+
+def test_cellcap_without_neighbours(neighbours):
+    del neighbours["neighbour_ff"]
+    assert len(bench.pair_capacitors(neighbours, CASE_NETS)) == 2
+
+
+def side_unknown(data):
+    data["neighbour_ff"]["RBL"]["above.WBL"] = 0.01
+
+
+def no_side(data):
+    data["neighbour_ff"]["RBL"]["WBL"] = 0.01
+
+
+def net_unknown(data):
+    data["neighbour_ff"]["RBL"]["east.zz"] = 0.01
+
+
+def tile_net_unknown(data):
+    data["neighbour_ff"]["zz"] = {"east.WBL": 0.01}
+
+
+def value_as_text(data):
+    data["neighbour_ff"]["RBL"]["east.WBL"] = "0.0321"
+
+
+def value_negative(data):
+    data["neighbour_ff"]["RBL"]["east.WBL"] = -0.0321
+
+
+def value_missing(data):
+    data["neighbour_ff"]["RBL"]["east.WBL"] = None
+
+
+def row_not_object(data):
+    data["neighbour_ff"]["x"] = [0.01]
+
+
+def section_not_object(data):
+    data["neighbour_ff"] = []
+
+
+@pytest.mark.parametrize("change", [side_unknown, no_side, net_unknown, tile_net_unknown,
+                                    value_as_text, value_negative, value_missing,
+                                    row_not_object, section_not_object])
+def test_garbled_neighbour_entry_refused(neighbours, change):
+    change(neighbours)
+    with pytest.raises(DesignError, match="cellcap neighbour_ff"):
+        bench.pair_capacitors(neighbours, CASE_NETS)
+
+
+def test_neighbours_in_a_rendered_deck(tmp_path, cellcap):
+    data = copy.deepcopy(cellcap)
+    data["neighbour_ff"] = {"RBL": {"east.WBL": 0.0321, "west.WBLB": 0.0104}}
+    found = capacitors(render(tmp_path, "read1_idle", cellcap_data=data))
+    grounded = sorted(value for ends, value in found if ends == frozenset(("RBL", "0")))
+    assert grounded == sorted([cellcap["coupling_ff"]["RBL"]["VGND"], 0.0321, 0.0104])
+
+    data["neighbour_ff"]["RBL"]["east.WBL"] = "0.0321"
+    with pytest.raises(DesignError, match="cellcap neighbour_ff"):
+        render(tmp_path, "read1_idle", cellcap_data=data, folder="garbled")
+    assert not (tmp_path / "garbled").exists()
+
+
+# =============================================================================
 # Array context
 # =============================================================================
 
@@ -263,7 +384,7 @@ def test_periphery_drains(tmp_path):
     assert float(sizes["ps"]) == pytest.approx(2 * (0.285 + 1.68))
 
 
-def test_gated_keeper_and_its_loads(tmp_path):
+def test_gated_keeper_and_its_loads(tmp_path, cellcap):
     text = render(tmp_path, "read1_idle")
     lines = logical_lines(text)
     keeper = {line.split()[0]: line.split()[1:4] for line in lines if re.match(r"Xk(p|pe|ne|n) ", line)}
@@ -271,7 +392,8 @@ def test_gated_keeper_and_its_loads(tmp_path):
                       "Xkne": ["rbl", "anyb", "knm"], "Xkn": ["knm", "rblb", "0"]}
     assert sum(line.startswith("Xanyload") for line in lines) == 15
     assert sum(line.startswith("Xanybload") for line in lines) == 15
-    assert "Cany any 0 29.3232f" in lines
+    # RWL0's wiring in each of the 16 columns
+    assert f"Cany any 0 {16 * cellcap['wire_ff']['RWL0']:.6g}f" in lines
 
 
 def test_static_keeper_is_an_inverter(tmp_path, write_design):

@@ -237,6 +237,131 @@ def test_runner_passes_clean_jobs(tmp_path):
     characterise._run_all(os.fspath(program), jobs)
 
 
+def test_runner_drops_waiting_jobs_after_a_failure(tmp_path):
+    program, jobs = fake_jobs(tmp_path, ["first", "second", "third", "fourth"], {"first"})
+    with pytest.raises(DesignError, match="planted failure in first"):
+        characterise._run_all(os.fspath(program), jobs, 1)
+    assert not (tmp_path / "fourth" / characterise.LOG).exists()
+
+
+TIMED_NGSPICE = """#!{python}
+import os, sys, time
+with open({log!r}, "a") as stream:
+    stream.write("start\\n")
+time.sleep(0.3)
+open("ran", "w").close()
+with open({log!r}, "a") as stream:
+    stream.write("end\\n")
+"""
+
+
+def timed_jobs(tmp_path, corners):
+    log = tmp_path / "runs.log"
+    program = tmp_path / "ngspice"
+    program.write_text(TIMED_NGSPICE.format(python=sys.executable, log=os.fspath(log)))
+    program.chmod(0o755)
+    jobs = []
+    for phase in ("tran", "dc"):
+        for corner in corners:
+            folder = tmp_path / corner / phase
+            folder.mkdir(parents=True)
+            jobs.append((corner, phase, folder))
+    return os.fspath(program), jobs, log
+
+
+def most_at_once(log):
+    running = most = 0
+    for line in log.read_text().split():
+        running += 1 if line == "start" else -1
+        most = max(most, running)
+    return most
+
+
+@pytest.mark.parametrize("workers", [1, 2, 3])
+def test_runner_holds_to_the_job_count(tmp_path, workers):
+    program, jobs, log = timed_jobs(tmp_path, ["tt", "ss", "ff"])
+    characterise._run_all(program, jobs, workers)
+    assert most_at_once(log) == workers
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss"], ["ss", "tt"]])
+def test_runner_reports_each_corner_once_when_done(tmp_path, corners):
+    program, jobs, _ = timed_jobs(tmp_path, corners)
+    done = []
+
+    def finished(corner):
+        assert (tmp_path / corner / "tran" / "ran").exists()
+        assert (tmp_path / corner / "dc" / "ran").exists()
+        done.append(corner)
+
+    characterise._run_all(program, jobs, 2, finished)
+    assert sorted(done) == ["ss", "tt"]
+
+
+def test_runner_passes_on_a_failed_corner(tmp_path):
+    program, jobs, _ = timed_jobs(tmp_path, ["tt", "ss"])
+
+    def finished(corner):
+        if corner == "ss":
+            raise DesignError("planted failure in ss")
+
+    with pytest.raises(DesignError, match="planted failure in ss"):
+        characterise._run_all(program, jobs, 2, finished)
+
+
+# =============================================================================
+# Default job count
+# =============================================================================
+
+MEMINFO = "MemTotal:       24000000 kB\nMemFree:         1000000 kB\nMemAvailable:   {} kB\n"
+
+
+@pytest.mark.parametrize("available, cores, jobs", [
+    (0,        8, 1),
+    (1099999,  8, 1),
+    (1100000,  8, 1),
+    (2199999,  8, 1),
+    (2200000,  8, 2),
+    (8799999,  8, 7),
+    (8800000,  8, 8),
+    (23000000, 8, 8),
+    (23000000, 9, 9),
+    (2200000,  1, 1),
+])
+def test_memory_jobs(available, cores, jobs):
+    assert characterise.memory_jobs(MEMINFO.format(available), cores) == jobs
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "MemTotal:       24000000 kB\nMemFree:         1000000 kB\n",
+    MEMINFO.format("lots"),
+    MEMINFO.format("-1"),
+    MEMINFO.replace("{} kB", "{} MB").format(2200),
+], ids=["empty", "no line", "garbled", "negative", "unit"])
+def test_memory_jobs_refuses(text):
+    with pytest.raises(DesignError, match="MemAvailable"):
+        characterise.memory_jobs(text, 8)
+
+
+def test_default_jobs_of_this_machine():
+    jobs = characterise.default_jobs()
+    assert 1 <= jobs <= len(os.sched_getaffinity(0))
+
+
+def test_default_jobs_without_meminfo(tmp_path):
+    with pytest.raises(DesignError, match="no such file"):
+        characterise.default_jobs(tmp_path / "meminfo")
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
+def test_run_refuses_job_count(tmp_path, jobs):
+    out = tmp_path / "out"
+    with pytest.raises(DesignError, match="positive count"):
+        characterise.run(LIMITS, ["tt"], out, jobs=jobs)
+    assert not out.exists()
+
+
 # =============================================================================
 # Corner file reader
 # =============================================================================
@@ -256,7 +381,8 @@ def document():
             "r_low_ohm": 2000.0, "r_high_ohm": 6000.0}
     caps = {key: 1.0 for key in characterise.CAP_KEYS}
     point = {
-        "temp": -40.0, "vdd": 1.62, "v": table(size), "vs": list(characterise.SOURCES),
+        "temp": -40.0, "vdd": 1.62, "v": characterise.grid(1.62),
+        "vs": list(characterise.SOURCES),
         "fets": {kind: [{"w": 0.42, "l": 0.15, "id_ua": table(5, size, size)}]
                  for kind in ("nfet", "pfet")},
         "stacks": {kind: [{"w": 0.42, "l": 0.15, "top_on_ua": table(size, size),
@@ -360,6 +486,235 @@ def test_load_missing(tmp_path):
 
 
 # =============================================================================
+# Signed quantities of a real corner file
+# =============================================================================
+
+POINT_CASE = REPO / "tests" / "cases" / "char_tt_point.json"
+BUFFER     = "sky130_fd_sc_hd__buf_1"
+SMALLEST   = math.ulp(0.0)
+
+
+@pytest.fixture(scope="module")
+def real_file():
+    return json.loads(POINT_CASE.read_text())
+
+
+def entry_at(point, keys):
+    """The list or object that holds the last key, and that key."""
+    for key in keys[:-1]:
+        point = point[key]
+    return point, keys[-1]
+
+
+def negate(value):
+    return -value
+
+
+def zero(_):
+    return 0.0
+
+
+def smallest(_):
+    return SMALLEST
+
+
+def write_changed(tmp_path, data, keys, change):
+    data = copy.deepcopy(data)
+    holder, key = entry_at(data["points"][0], keys)
+    holder[key] = change(holder[key])
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_real_file_passes(real_file, tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(real_file))
+    characterise.load(path)
+
+
+CAP      = ("caps", "nfet", "gate_area_ff_um2")
+CAP_LOW  = ("caps", "pfet", "junction_perimeter_ff_um_lower")
+DELAY    = ("cells", BUFFER, "rise", "delay_ns", 0)
+FALL     = ("cells", "sky130_fd_sc_hd__nor4_1", "fall", "delay_ns", 6)
+SLEW     = ("cells", BUFFER, "fall", "slew_ns", 3)
+IN_SLEW  = ("cells", BUFFER, "input_slew_ns")
+IN_CAP   = ("cells", "sky130_fd_sc_hd__inv_1", "input_ff")
+R_LOW    = ("cells", BUFFER, "r_low_ohm")
+R_HIGH   = ("cells", BUFFER, "r_high_ohm")
+LOAD     = ("cells", BUFFER, "loads_ff", 0)
+SIGMA_ID = ("mismatch", "nfet", 0, "sigma_id_pct")
+SIGMA_VT = ("mismatch", "pfet", 0, "sigma_vt_mv")
+VDD      = ("vdd",)
+GRID     = ("v", 5)
+SOURCE   = ("vs", 0)
+ON       = ("fets", "nfet", 0, "id_ua", 0, -1, -1)
+STACK_ON = ("stacks", "pfet", 0, "bottom_on_ua", -1, -1)
+
+
+@pytest.mark.parametrize("keys, change, word", [
+    (CAP,      negate, "points[0].caps.nfet.gate_area_ff_um2 is -5.6678, not positive"),
+    (CAP,      zero,   "points[0].caps.nfet.gate_area_ff_um2 is 0, not positive"),
+    (CAP_LOW,  negate, "points[0].caps.pfet.junction_perimeter_ff_um_lower is -0.089031"),
+    (DELAY,    negate, "points[0].cells.buf_1.rise.delay_ns[0] is -0.12772, not positive"),
+    (FALL,     zero,   "points[0].cells.nor4_1.fall.delay_ns[6] is 0, not positive"),
+    (SLEW,     negate, "points[0].cells.buf_1.fall.slew_ns[3] is -"),
+    (IN_SLEW,  negate, "points[0].cells.buf_1.input_slew_ns is -0.0457, not positive"),
+    (IN_CAP,   zero,   "points[0].cells.inv_1.input_ff is 0, not positive"),
+    (R_LOW,    negate, "points[0].cells.buf_1.r_low_ohm is -1965, not positive"),
+    (R_HIGH,   zero,   "points[0].cells.buf_1.r_high_ohm is 0, not positive"),
+    (LOAD,     negate, "points[0].cells.buf_1.loads_ff[0] is -5, not positive"),
+    (SIGMA_ID, negate, "points[0].mismatch.nfet[0].sigma_id_pct is -"),
+    (SIGMA_VT, zero,   "points[0].mismatch.pfet[0].sigma_vt_mv is 0, not positive"),
+    (VDD,      negate, "points[0].vdd is -1.62, not positive"),
+    (GRID,     negate, "points[0].v[5] is -0.225, below zero"),
+    (SOURCE,   lambda _: -SMALLEST, "points[0].vs[0] is -4.94066e-324, below zero"),
+    (ON,       negate, "points[0].fets.nfet[0].id_ua: on current is -"),
+    (ON,       zero,   "points[0].fets.nfet[0].id_ua: on current is 0 uA, not positive"),
+    (STACK_ON, negate, "points[0].stacks.pfet[0].bottom_on_ua: on current is -"),
+], ids=["cap", "cap zero", "cap lower half", "delay", "delay zero", "slew", "input slew",
+        "input cap zero", "r_low", "r_high zero", "load", "sigma id", "sigma vt zero",
+        "vdd", "grid", "source level", "on current", "on current zero", "stack on current"])
+def test_signed_quantity_refused(tmp_path, real_file, keys, change, word):
+    path = write_changed(tmp_path, real_file, keys, change)
+    with pytest.raises(DesignError) as caught:
+        characterise.load(path)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert word in str(caught.value)
+
+
+@pytest.mark.parametrize("keys", [CAP, CAP_LOW, DELAY, FALL, SLEW, IN_SLEW, IN_CAP, R_LOW,
+                                  R_HIGH, SIGMA_ID, SIGMA_VT, ON, STACK_ON],
+                         ids=["cap", "cap lower half", "delay", "fall delay", "slew",
+                              "input slew", "input cap", "r_low", "r_high", "sigma id",
+                              "sigma vt", "on current", "stack on current"])
+def test_smallest_positive_passes(tmp_path, real_file, keys):
+    path = write_changed(tmp_path, real_file, keys, smallest)
+    if keys == CAP:
+        # The upper half is twice the full swing less the lower half
+        data = json.loads(path.read_text())
+        data["points"][0]["caps"]["nfet"]["gate_area_ff_um2_lower"] = SMALLEST
+        path.write_text(json.dumps(data))
+    characterise.load(path)
+
+
+def test_whole_table_negated_refused(tmp_path, real_file):
+    def flip(table):
+        return [[[-value for value in row] for row in plane] for plane in table]
+
+    path = write_changed(tmp_path, real_file, ("fets", "pfet", 0, "id_ua"), flip)
+    with pytest.raises(DesignError, match=re.escape("fets.pfet[0].id_ua: on current")):
+        characterise.load(path)
+
+
+def test_reverse_currents_pass(tmp_path, real_file):
+    # Drain below a raised source drives the current the other way
+    path = write_changed(tmp_path, real_file, ("fets", "nfet", 0, "id_ua", 4, 0, 0),
+                         lambda value: -abs(value) - 100.0)
+    characterise.load(path)
+
+
+@pytest.mark.parametrize("lower, passes", [(2.0, False), (2.0 - 1e-9, True)])
+def test_upper_half_limit(tmp_path, real_file, lower, passes):
+    full = real_file["points"][0]["caps"]["nfet"]["gate_width_ff_um"]
+    path = write_changed(tmp_path, real_file, ("caps", "nfet", "gate_width_ff_um_lower"),
+                         lambda _: lower * full)
+    if passes:
+        characterise.load(path)
+        return
+    with pytest.raises(DesignError, match=re.escape(
+            "points[0].caps.nfet.gate_width_ff_um_lower is twice gate_width_ff_um or "
+            "more, so the upper half is not positive")):
+        characterise.load(path)
+
+
+@pytest.mark.parametrize("keys, step, word", [
+    (("cells", BUFFER, "loads_ff", 1), 0.0,   "points[0].cells.buf_1.loads_ff does not rise"),
+    (("cells", BUFFER, "loads_ff", 1), 1e-9,  None),
+    (("v", 1),                         0.0,   "points[0].v does not rise"),
+    (("v", 1),                         1e-12, None),
+    (("vs", 1),                        0.0,   "points[0].vs does not rise"),
+    (("vs", 1),                        1e-12, None),
+], ids=["loads equal", "loads rising", "grid equal", "grid rising", "sources equal",
+        "sources rising"])
+def test_rising_limit(tmp_path, real_file, keys, step, word):
+    holder, key = entry_at(real_file["points"][0], keys)
+    before = holder[key - 1]
+    path = write_changed(tmp_path, real_file, keys, lambda _: before + step)
+    if word is None:
+        characterise.load(path)
+        return
+    with pytest.raises(DesignError, match=re.escape(word)):
+        characterise.load(path)
+
+
+@pytest.mark.parametrize("keys, value, word", [
+    (("v", 0),  1e-9, "points[0].v does not start at 0"),
+    (("v", -1), 1.63, "points[0].v ends at 1.63, not at vdd 1.62"),
+], ids=["start", "end"])
+def test_grid_ends(tmp_path, real_file, keys, value, word):
+    path = write_changed(tmp_path, real_file, keys, lambda _: value)
+    with pytest.raises(DesignError, match=re.escape(word)):
+        characterise.load(path)
+
+
+def test_grid_end_within_rounding_passes(tmp_path, real_file):
+    characterise.load(write_changed(tmp_path, real_file, ("v", -1), lambda _: 1.62001))
+
+
+def test_run_writes_no_refused_corner(tmp_path, monkeypatch):
+    program = tmp_path / "ngspice"
+    program.write_text(f"#!{sys.executable}\n")
+    program.chmod(0o755)
+    monkeypatch.setattr(characterise, "_tools",
+                        lambda: (os.fspath(program), "models.lib", "cells.spice"))
+
+    def collect(plan, folder):
+        data = document()
+        data["points"][0]["cells"][BUFFER]["fall"]["delay_ns"][4] = -0.2
+        return data
+
+    monkeypatch.setattr(characterise, "_collect", collect)
+    done = []
+    out = tmp_path / "out"
+    with pytest.raises(DesignError, match=re.escape(
+            "tt: points[0].cells.buf_1.fall.delay_ns[4] is -0.2, not positive")):
+        characterise.run(LIMITS, ["tt"], out, jobs=1,
+                         progress=lambda *arguments: done.append(arguments))
+    assert list(out.glob("*.json")) == []
+    assert done == []
+
+
+@pytest.fixture
+def char_folder(tmp_path):
+    """A characterisation folder of the built corners, with tt open to change."""
+    folder = tmp_path / "char"
+    folder.mkdir()
+    for name in ("ss", "ff", "sf", "fs"):
+        if not (BUILT / f"{name}.json").is_file():
+            pytest.fail(f"{BUILT / name}.json is missing, run `make char` first")
+        (folder / f"{name}.json").symlink_to(BUILT / f"{name}.json")
+    return folder
+
+
+@pytest.mark.parametrize("keys, word", [
+    (("caps", "nfet", "gate_area_ff_um2"),    "caps.nfet.gate_area_ff_um2 is -"),
+    (("cells", BUFFER, "rise", "delay_ns", 2), "cells.buf_1.rise.delay_ns[2] is -"),
+], ids=["cap", "delay"])
+def test_sizer_refuses_negated_entry(char_folder, keys, word):
+    data = json.loads((BUILT / "tt.json").read_text())
+    for point in data["points"]:
+        holder, key = entry_at(point, keys)
+        holder[key] = -holder[key]
+    (char_folder / "tt.json").write_text(json.dumps(data))
+    out = char_folder.parent / "design.json"
+    result = gosport(["size", "--char", str(char_folder), "-o", str(out)])
+    refused(result, word)
+    assert str(char_folder / "tt.json") in result.stderr
+    assert not out.exists()
+
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -445,6 +800,45 @@ def test_cli_garbled_limits(tmp_path):
     out = tmp_path / "out"
     result = run_cli(["--limits", str(limits), "--out", str(out)])
     assert_refused(result, "not valid TOML", out)
+
+
+@pytest.mark.parametrize("option, word", [
+    (["-j", "0"],       "jobs 0 is not a positive count"),
+    (["--jobs", "-1"],  "jobs -1 is not a positive count"),
+    (["-j", "two"],     "invalid int value: 'two'"),
+    (["--jobs", "1.5"], "invalid int value: '1.5'"),
+    (["-j"],            "expected one argument"),
+], ids=["zero", "negative", "text", "fraction", "missing"])
+def test_cli_refuses_job_count(tmp_path, option, word):
+    out = tmp_path / "out"
+    assert_refused(run_cli(["--corner", "tt", *option, "--out", str(out)]), word, out)
+
+
+def test_cli_one_job_is_a_count(tmp_path):
+    body = "print('Error: planted failure')\nraise SystemExit(1)\n"
+    out = tmp_path / "out"
+    result = run_cli(["--corner", "tt", "-j", "1", "--out", str(out)],
+                     fake_path(tmp_path, body))
+    assert result.returncode == 2
+    assert "Error: planted failure" in result.stderr
+
+
+@pytest.mark.parametrize("option, jobs", [([], None), (["-j", "3"], 3), (["--jobs", "1"], 1)])
+def test_cli_passes_jobs_and_reports_corners(tmp_path, monkeypatch, capsys, option, jobs):
+    from gosport import cli
+    seen = {}
+
+    def fake_run(limits_path, corners, out_dir, jobs=None, progress=None):
+        seen["jobs"] = jobs
+        progress("tt", 12.4)
+        progress("ss", 130.6)
+        return []
+
+    monkeypatch.setattr(characterise, "run", fake_run)
+    assert cli.main(["characterise", *option, "--out", str(tmp_path)]) == 0
+    assert seen["jobs"] == jobs
+    assert capsys.readouterr().err.splitlines() == ["corner tt done after 12 s",
+                                                    "corner ss done after 131 s"]
 
 
 # =============================================================================

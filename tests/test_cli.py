@@ -65,6 +65,12 @@ def width_06(data):
     data["devices"]["n2"]["w"] = 0.6
 
 
+def split(count):
+    def change(data):
+        data["rbl_split"] = count
+    return change
+
+
 CASES = {
     "missing":    (missing,            "no such file"),
     "unparsable": (unparsable,         "not valid JSON"),
@@ -74,6 +80,8 @@ CASES = {
     "width 0.41": (changed(width_041), "device g2: width 0.41"),
     "no tile":    (changed(no_tile),   "tile is not an object"),
     "width 0.6":  (changed(width_06),  "device n2: width 0.6 um is no finger plan in a 0.42 um row"),
+    "split 2":    (changed(split(2)),  "rbl_split 2 is not modelled yet"),
+    "split 4":    (changed(split(4)),  "rbl_split 4 is not modelled yet"),
 }
 
 
@@ -203,6 +211,10 @@ SIZE_CASES = {
     "unknown cell":     (["--cell", "nor-pair"],                 "cell 'nor-pair'"),
     "nand":             (["--cell", "nand"],                     "not drawn yet"),
     "split 3":          (["--rbl-split", "3", "--words", "16"],  "rbl_split 3"),
+    "split 2":          (["--rbl-split", "2"],                   "rbl_split 2 is not modelled yet"),
+    "split 2, 32":      (["--rbl-split", "2", "--words", "32"],  "rbl_split 2 is not modelled yet"),
+    "split 4":          (["--rbl-split", "4"],                   "rbl_split 4 is not modelled yet"),
+    "split 4, 64":      (["--rbl-split", "4", "--words", "64"],  "rbl_split 4 is not modelled yet"),
     "words 0":          (["--words", "0"],                       "words 0"),
     "words negative":   (["--words", "-16"],                     "words -16"),
     "words not a count": (["--words", "many"],                   "invalid int value"),
@@ -250,3 +262,76 @@ def test_size_unreachable_row_exits_1(tmp_path):
     assert len(lines) == 1 and "hold_snm at" in lines[0]
     assert "hold_snm" in result.stdout
     assert not out.exists()
+
+
+# =============================================================================
+# Bad data files: nothing missing becomes zero
+# =============================================================================
+
+def cellcap_change(change):
+    def make(tmp_path):
+        data = json.loads((REPO / "designs" / "cellcap.json").read_text())
+        change(data)
+        path = tmp_path / "cellcap.json"
+        path.write_text(json.dumps(data))
+        return path
+    return make
+
+
+def _drop(*keys):
+    def change(data):
+        entry = data
+        for key in keys[:-1]:
+            entry = entry[key]
+        del entry[keys[-1]]
+    return change
+
+
+def _set(value, *keys):
+    def change(data):
+        entry = data
+        for key in keys[:-1]:
+            entry = entry[key]
+        entry[keys[-1]] = value
+    return change
+
+
+CELLCAP_CASES = {
+    "no wire_ff.RBL":     (_drop("wire_ff", "RBL"),               "wire_ff has no RBL"),
+    "no wire_ff.x":       (_drop("wire_ff", "x"),                 "wire_ff has no x"),
+    "no diffusion.x":     (_drop("diffusion", "x"),               "diffusion has no x"),
+    "no diffusion.x.pfet": (_drop("diffusion", "x", "pfet"),      "diffusion.x has no pfet"),
+    "no coupling_ff.RBL": (_drop("coupling_ff", "RBL"),           "coupling_ff has no RBL"),
+    "negative width":     (_set(-5.26, "tile_um", "width"),       "tile_um.width -5.26 is not positive"),
+    "zero width":         (_set(0, "tile_um", "width"),           "tile_um.width 0 is not positive"),
+    "RBL wire -1000 fF":  (_set(-1000.0, "wire_ff", "RBL"),       "wire_ff.RBL -1000.0 is negative"),
+    "negative coupling":  (_set(-0.1, "coupling_ff", "RBL", "x"), "coupling_ff.RBL.x -0.1 is negative"),
+    "negative area":      (_set(-0.2, "diffusion", "RBL", "nfet", "area_um2"),
+                           "diffusion.RBL.nfet.area_um2 -0.2 is negative"),
+    "coupling to no net": (_set(0.1, "coupling_ff", "RBL", "WBL2"),
+                           "coupling_ff.RBL.WBL2 is no net of the pair tile"),
+}
+
+
+@pytest.mark.parametrize("case", list(CELLCAP_CASES))
+def test_size_refuses_a_bad_cellcap(tmp_path, case):
+    change, word = CELLCAP_CASES[case]
+    cellcap = cellcap_change(change)(tmp_path)
+    out = tmp_path / "rf16x16.json"
+    result = run(["size", "--cellcap", str(cellcap), "-o", str(out)])
+    assert_refused(result, word)
+    assert str(cellcap) in result.stderr
+    assert not out.exists()
+
+
+def test_cellcap_with_a_zero_coupling_is_read(tmp_path):
+    # Zero is a possible capacitance, so only the side past it is refused
+    from gosport import sizer
+
+    def change(data):
+        value = data["coupling_ff"]["RBL"]["rd0"]
+        data["coupling_ff"]["RBL"]["rd0"] = data["coupling_ff"]["rd0"]["RBL"] = 0.0
+        for net in ("RBL", "rd0"):
+            data["wire_ff"][net] = round(data["wire_ff"][net] - value, 4)
+    path = cellcap_change(change)(tmp_path)
+    assert sizer.read_cellcap(path)["coupling_ff"]["RBL"]["rd0"] == 0.0

@@ -3,10 +3,13 @@
 # =============================================================================
 
 import re
+import subprocess
+import sys
 
 import pytest
 
-from gosport import tile
+from conftest import REPO
+from gosport import design, tile
 from gosport.design import DesignError, load
 
 READ   = ("n1", "n2", "n3", "n4")
@@ -140,15 +143,20 @@ def test_static_keeper_takes_no_enable(write_design):
         load(write_design(change))
 
 
-@pytest.mark.parametrize("split, words, accepted", [(1, 16, True), (4, 16, True),
-                                                    (3, 16, False), (4, 12, False)])
-def test_split_divides_words(write_design, split, words, accepted):
+@pytest.mark.parametrize("split, words, refusal", [
+    (1, 16, None),
+    (3, 16, "rbl_split 3 is not one of"),
+    (4, 12, "does not divide"),
+    (2, 16, "rbl_split 2 is not modelled yet"),
+    (4, 16, "rbl_split 4 is not modelled yet"),
+])
+def test_split_divides_words(write_design, split, words, refusal):
     def change(data):
         data["rbl_split"], data["words"] = split, words
-    if accepted:
+    if refusal is None:
         assert load(write_design(change))["rbl_split"] == split
     else:
-        with pytest.raises(DesignError, match=r"rbl_split|does not divide"):
+        with pytest.raises(DesignError, match=refusal):
             load(write_design(change))
 
 
@@ -391,3 +399,19 @@ def test_tile_refusal_reaches_the_loader(write_design):
         set_plan(["p1"], 0.84, 2)(data)
         set_plan(READ, 0.84, 2)(data)
     assert load(write_design(p1_over_two_stacks))["devices"]["p1"]["fingers"] == 2
+
+
+# =============================================================================
+# Modules
+# =============================================================================
+
+def test_tile_imports_without_the_design_module():
+    probe = "import sys, gosport.tile; sys.exit('gosport.design' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", probe], cwd=REPO, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def test_one_error_class():
+    from gosport import errors
+    assert design.DesignError is errors.DesignError
+    assert tile.DesignError is errors.DesignError

@@ -240,3 +240,65 @@ def test_integration_waits_for_a_charging_stack(design, cellcap):
     old_x = traces["x"][0]
     assert old_x.values[-1] > 0.9 * circuit.vdd
     assert circuit.read_time("read0_after1_other") < model.WINDOW_NS
+
+
+# =============================================================================
+# Write rows of both words
+# =============================================================================
+
+def longer(design, names, length=0.25):
+    data = copy.deepcopy(design)
+    for name in names:
+        data["devices"][name]["l"] = length
+    return data
+
+
+@pytest.mark.parametrize("weak, strong", [(1, 0), (0, 1)])
+def test_write_trip_takes_the_weaker_word(design, cellcap, typical, weak, strong):
+    data = longer(design, (f"wa{weak}", f"wa{weak}b"))
+    circuit = model.Circuit(data, cellcap, typical)
+    trips = circuit.write_trips()
+    assert trips[(weak, "q")] < trips[(strong, "q")] - 0.1
+    figure = model.figures(data, cellcap, typical, ["write_trip_mv"])["write_trip_mv"]
+    assert figure == pytest.approx(1000.0 * trips[(weak, "q")])
+
+
+@pytest.mark.parametrize("weak, strong", [(1, 0), (0, 1)])
+def test_write_time_takes_the_slower_word(design, cellcap, typical, weak, strong):
+    data = longer(design, (f"wa{weak}", f"wa{weak}b"))
+    circuit = model.Circuit(data, cellcap, typical)
+    times = circuit.write_times()
+    assert times[(weak, "q")] > times[(strong, "q")] + 0.02
+    figure = model.figures(data, cellcap, typical, ["write_time_ns"])["write_time_ns"]
+    assert figure == max(times.values())
+    assert figure == times[(weak, "q")]
+
+
+@pytest.mark.parametrize("weak, strong", [("wa0b", "q"), ("wa0", "qb")])
+def test_write_trip_takes_the_weaker_side(design, cellcap, typical, weak, strong):
+    # A longer access device on one side makes that side the harder write
+    data = longer(design, (weak,))
+    trips = model.Circuit(data, cellcap, typical).write_trips()
+    side = "qb" if weak == "wa0b" else "q"
+    assert trips[(0, side)] < trips[(0, strong)] - 0.03
+    figure = model.figures(data, cellcap, typical, ["write_trip_mv"])["write_trip_mv"]
+    assert figure == pytest.approx(1000.0 * trips[(0, side)])
+
+
+def test_word_line_load_of_each_word(design, cellcap, typical):
+    data = longer(design, ("wa1", "wa1b"))
+    circuit = model.Circuit(data, cellcap, typical)
+    assert circuit.c_wwl(1) > circuit.c_wwl(0) * 1.2
+
+
+@pytest.mark.parametrize("weak", [1, 0])
+def test_write_figures_of_a_design_file_with_a_weak_word(design, cellcap, typical, weak):
+    from gosport.design import check
+    data = longer(design, (f"wa{weak}", f"wa{weak}b"))
+    check(data)
+    circuit = model.Circuit(data, cellcap, typical)
+    figures = model.figures(data, cellcap, typical, ["write_trip_mv", "write_time_ns"])
+    assert figures["write_trip_mv"] == pytest.approx(1000.0 * circuit.write_trip(weak))
+    assert figures["write_trip_mv"] < 1000.0 * circuit.write_trip(1 - weak) - 100.0
+    assert figures["write_time_ns"] >= circuit.write_time(weak)
+    assert figures["write_time_ns"] > circuit.write_time(1 - weak)

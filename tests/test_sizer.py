@@ -61,7 +61,7 @@ def test_limits_copy_with_a_garbled_limit_fails(tmp_path):
     text = LIMITS.read_text().replace("max    = 1.5", 'max    = "fast"', 1)
     path = tmp_path / "limits.toml"
     path.write_text(text)
-    with pytest.raises(DesignError, match="row read_access has no max limit"):
+    with pytest.raises(DesignError, match="row read_access: max 'fast' is not a finite number"):
         sizer.rules(limits.load(path))
 
 
@@ -334,6 +334,9 @@ def test_step_up_knobs():
     (dict(bits=65), "bits 65 is past 64"),
     (dict(words=32), "32 words a read bit line is past 16"),
     (dict(rbl_split=True), "rbl_split True"),
+    (dict(rbl_split=2), "rbl_split 2 is not modelled yet"),
+    (dict(words=32, rbl_split=2), "rbl_split 2 is not modelled yet"),
+    (dict(words=64, rbl_split=4), "rbl_split 4 is not modelled yet"),
     (dict(corners=["ss:1.62"]), "not written as corner:vdd:temp"),
     (dict(corners=["xx:1.8:27"]), "xx is not a corner"),
     (dict(corners=["ss:1.62:hot"]), "must be numbers"),
@@ -385,7 +388,7 @@ def cellcap_odd_type(data):
     (cellcap_without_n4, "devices has no n4"),
     (cellcap_g1_without_drain, "devices.g1 has no d"),
     (cellcap_width_as_text, "tile_um.width is not a number"),
-    (cellcap_without_diffusion, "no nfet drain on RBL"),
+    (cellcap_without_diffusion, "diffusion has no "),
     (cellcap_coupling_garbled, "coupling_ff.RBL.x is not a number"),
 ])
 def test_cellcap_garbled(tmp_path, change, words):
@@ -735,3 +738,69 @@ def test_read_access_is_not_monotone_in_p1():
 def tile_check(data):
     from gosport import tile
     tile.check(data)
+
+
+# =============================================================================
+# Limiting device
+# =============================================================================
+
+def limiting(monkeypatch, name, base, values, undrawn=()):
+    """limiting_device with each knob's stepped figure given by values."""
+    from types import SimpleNamespace
+    monkeypatch.setattr(sizer, "compose", lambda *arguments: {"knob": None})
+    monkeypatch.setattr(sizer, "drawable", lambda data: data["knob"] not in undrawn)
+    monkeypatch.setattr(sizer, "step_up",
+                        lambda data, knob: {"knob": knob} if knob in values else None)
+    monkeypatch.setattr(sizer, "_figure",
+                        lambda evaluator, data, item, point: values.get(data["knob"], base))
+    evaluator = SimpleNamespace(words=16, bits=16, rbl_split=1)
+    best = SimpleNamespace(pair=None, read=None, write=None)
+    return sizer.limiting_device(evaluator, best, rule(name), None)
+
+
+@pytest.mark.parametrize("p1, stack, expected", [(1.20, 1.10, "n1-n4"), (1.10, 1.20, "p1")])
+def test_limiting_device_is_the_larger_gain(monkeypatch, p1, stack, expected):
+    assert limiting(monkeypatch, "read_access", 1.3, {"p1": p1, "n1-n4": stack}) == expected
+
+
+@pytest.mark.parametrize("p1, stack, expected", [(400.0, 300.0, "p1"), (300.0, 400.0, "n1-n4")])
+def test_limiting_device_of_a_margin_row(monkeypatch, p1, stack, expected):
+    assert limiting(monkeypatch, "keeper_level", 290.0, {"p1": p1, "n1-n4": stack}) == expected
+
+
+def test_no_limiting_device_when_every_knob_ties(monkeypatch):
+    assert limiting(monkeypatch, "keeper_level", 290.3, {"p1": 290.3, "n1-n4": 290.3}) is None
+
+
+@pytest.mark.parametrize("gap, expected", [(0.00004, None), (0.0001, "p1")])
+def test_limiting_device_tie_edge(monkeypatch, gap, expected):
+    values = {"p1": 1.2 - gap, "n1-n4": 1.2, "g5-g8": 1.25}
+    assert limiting(monkeypatch, "read_access", 1.3, values) == expected
+
+
+def test_a_step_the_tile_cannot_draw_is_no_limiting_device(monkeypatch):
+    values = {"p1": 600.0, "n1-n4": 550.0}
+    assert limiting(monkeypatch, "read_dip", 500.0, values, undrawn=("p1",)) == "n1-n4"
+    assert limiting(monkeypatch, "read_dip", 500.0, values) == "p1"
+
+
+def test_drawable_steps_of_the_committed_design():
+    data = json.loads(DESIGN.read_text())
+    assert sizer.drawable(data)
+    assert not sizer.drawable(sizer.step_up(data, "p1"))
+    assert sizer.drawable(sizer.step_up(data, "n1-n4"))
+
+
+def test_no_limiting_device_when_the_only_step_gains_nothing(monkeypatch):
+    assert limiting(monkeypatch, "keeper_level", 290.3, {"n1-n4": 290.3}) is None
+    assert limiting(monkeypatch, "keeper_level", 290.3, {"n1-n4": 290.4}) == "n1-n4"
+
+
+def test_no_limiting_device_when_nothing_steps(monkeypatch):
+    assert limiting(monkeypatch, "read_dip", 500.0, {}) is None
+
+
+def test_gated_keeper_level_names_no_device():
+    rows = {row["row"]: row for row in json.loads(DESIGN.read_text())["sizing"]["rows"]}
+    assert rows["keeper_level"]["device"] is None
+    assert "leakage" in rows["keeper_level"]["source"]

@@ -16,9 +16,12 @@ specification.
 ``python3 doc/studies/keeper_choice.py`` was run on 2026-12-24 with the
 characterisation of that day (build/char, all five corners) and
 designs/cellcap.json of the tile in "Pair tile plan". It evaluates
-read access, the keeper margin (distance past the 20 % rule with the 3 sigma
-allowance) and the RBL dip margin at every point and prints the worst of each
-with its point.
+read access, the keeper margin (distance past the 20 % rule) and the RBL dip
+margin at every point and prints the worst of each with its point. A static
+keeper's margin is taken with the 3 sigma mismatch allowance on the keeper and
+the driving device. A gated keeper is off during a read, so its margin is the
+level of the driving device against the leakage of the disabled enables, with
+no mismatch allowance.
 
 2. Results
 ==========
@@ -80,8 +83,11 @@ it holds RBL on the wrong side of the trip point, and from 4 um it passes the
 keeper rule but its gate load puts the access at 1.76 to 1.86 ns, against the
 1.5 ns limit. This repeats finding DR11 of "Design review of the
 architecture" in the equations. The gated keeper of minimum devices reads in
-1.224 ns at its worst point and passes the keeper rule with 344 mV, the level
-of p1 or the n1/n2 stack alone against the disabled keeper.
+1.224 ns at its worst point and passes the keeper rule with 344 mV. That
+figure is the level of p1 or the n1/n2 stack against the leakage of the
+disabled keeper, which sits at a rail whatever the pair devices or the keeper
+are, so it carries no mismatch allowance and cannot limit the design. The
+gated keeper's hazards are its enable timing and its return after the read.
 
 rf16x16 therefore uses the gated keeper. The enable edges are placed against
 the rising RWL at its driver's output by the equations' timing. With nor4_1

@@ -29,4 +29,10 @@ if {!$design(tile_only)} {
     bit_array $design(array) $design(pair) $design(words) $design(bits) $extent
     write_cell $design(array)
 }
+if {[info exists design(blocks)]} {
+    foreach {name words bits} $design(blocks) {
+        bit_array $name $design(pair) $words $bits $extent
+        write_cell $name
+    }
+}
 puts "gosport-layout: done"

@@ -22,7 +22,7 @@ print held_v
 let flip_wbl = -1
 meas dc flip_wbl when v(x1.q0)=v(x1.qb0) fall=1
 if flip_wbl < 0
-  let trip_mv = 0
+  let trip_mv = {{ no_trip_mv }}
 else
   let trip_mv = flip_wbl * 1000
 end

@@ -15,7 +15,7 @@ The commands are run from the repository root.
 | `make cellcap` | extracts the pair tile's wiring and diffusion into `designs/cellcap.json`                   |
 | `make clean` | removes `build/`                                                                              |
 
-`python3 -m gosport size --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125 -o FILE` writes the design of least array area, then least block area, whose predicted figures meet every binding row at each of the 20 PVT points with a guard band of 10 % on times and 50 mV on margins. It prints each row's worst figure, margin, limiting device and point, and exits with status 1 without writing a file when no size of its grid meets every row, naming the rows that refused candidates. From Python, `from gosport import size; data = size(words=16, bits=16, rbl_split=1)` returns the same data. The search is described in `doc/sizing.rst`, section 4.
+`python3 -m gosport size --cell andnor-pair --words 16 --bits 16 --rbl-split 1 --corner ss:1.62:125 -o FILE` writes the design of least array area, then least block area, whose predicted figures meet every binding row at each of the 20 PVT points with a guard band of 10 % on times and 50 mV on margins. It prints each row's worst figure, margin, limiting device and point, and exits with status 1 without writing a file when no size of its grid meets every row, naming the rows that refused candidates. From Python, `from gosport import size; data = size(words=16, bits=16, rbl_split=1, corners=["ss:1.62:125"])` returns the same data as the committed file, because `make size` adds that corner. The design file equals the Python result only when the same `corners` are given, since an added point is reported first. Only `--rbl-split 1` is sized: `size`, `netlist` and `layout` refuse 2 and 4 with exit status 2 and write nothing, because the combine gate, the parking of idle sub-lines and the data latch of a split read bit line are not modelled yet. The search is described in `doc/sizing.rst`, section 4.
 
 `python3 -m gosport area DESIGN` prints the pair tile's size, the array's area per bit and the area that one more finger of each folded group adds, from the area model of `doc/tile.rst`, without drawing anything.
 
@@ -23,11 +23,13 @@ The sizing equations are compared with schematic-level benches by `python3 -m go
 
 `python3 -m gosport netlist DESIGN` also renders the margins bench, `benches/margins.sp`, which signoff runs on the extracted pair tile. After each run signoff calls `python3 -m gosport margins`, which reads the bench's tables in `$SIGNOFF_DIR` (or a folder given as its argument) and prints the hold SNM and write trip. The bench and its checks are described in `doc/sizing.rst`, section 5.
 
+`python3 -m gosport characterise [--corner NAME] [--out DIR] [-j N]` runs ngspice for every corner of the limits copy and writes `DIR/CORNER.json` (default `build/char`). By default the number of ngspice runs at once is the free memory (MemAvailable) over 1.1 GB, the peak of the largest run, limited to the core count; `-j N` sets it. A line is printed on stderr as each corner ends. On this machine (8 cores, 23 GB) the default chose 8 and all five corners took 1 min 53 s (run of 2026-12-24). A corner file with a zero or negative capacitance, delay, slew, input capacitance, resistance, mismatch sigma or on current is refused when it is read, and so is a limits copy with an infinite limit or a row given twice.
+
 The number of parallel signoff jobs is set from the free memory, because each whole-array ngspice run holds about 2.6 GB. It can be given as `make JOBS=N`.
 
 ## 2. Result
 
-A run is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that the block is not signed off yet, but every failure is on the pending list in `signoff/pending`.
+The checks are made by `signoff`, a separate sign-off command installed on the machine. gosport does not contain, wrap or repeat them. A run is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that the block is not signed off yet, but every failure is on the pending list in `signoff/pending`.
 
 ## 3. Requirements
 
@@ -40,7 +42,7 @@ The following tools must be installed and on `PATH`.
 | Netgen      | signoff checks                                 |
 | ngspice     | signoff checks                                 |
 | KLayout     | signoff checks                                 |
-| `signoff`   | runs the signoff checks and reports the result |
+| `signoff`   | runs the signoff checks and reports the result; a separate command installed on the machine, not part of gosport |
 
 The SKY130 PDK must be installed under `$PDK_ROOT` (as `$PDK_ROOT/sky130A`).
 
@@ -57,12 +59,12 @@ The pair tile, the 16x16 bit array and the pair tile at the reference point of t
 
 The drawn array is larger than the abutted tiles by 0.255 um above and below, where the substrate taps centred on the outer edges and their implant stick out, and by 0.045 um at the right, where the n-well encloses the last p diffusion.
 
-`designs/rf16x16.json` is the output of `gosport size` (`make size`, run of 2026-12-24). Every row is predicted to be met with every pair device at the logic minimum, so speed is bought in the periphery alone (buf_2 read word-line drivers). The predicted worst figures over the 20 points are listed below, from that run.
+`designs/rf16x16.json` is the output of `gosport size` (`make size`, run of 2026-12-24) on the pair tile extracted as the middle tile of a three by three block, so the interior columns' coupling of RBL to the next column's WBL is included. Every row is predicted to be met with every pair device at the logic minimum, so speed is bought in the periphery alone (buf_2 read word-line drivers). The predicted worst figures over the 20 points are listed below, from that run.
 
 | Row                 | Worst predicted | Limit        | Point        |
 |---------------------|-----------------|--------------|--------------|
-| read access         | 1.221 ns        | 1.5 ns       | ss:1.62:-40  |
-| write time          | 0.639 ns        | 1.0 ns       | ss:1.62:-40  |
+| read access         | 1.287 ns        | 1.5 ns       | ss:1.62:-40  |
+| write time          | 0.661 ns        | 1.0 ns       | ss:1.62:-40  |
 | hold SNM            | 580.7 mV        | 250 mV       | sf:1.62:-40  |
 | write margin        | 435.7 mV        | 300 mV       | fs:1.62:125  |
 
