@@ -9,7 +9,7 @@ import tempfile
 from collections import namedtuple
 from pathlib import Path
 
-from gosport import tile
+from gosport import colend, enable, tile, wldrv
 from gosport.design import DesignError, atomic_write
 from gosport.netlist import PAIR, array_name
 
@@ -21,11 +21,15 @@ FOLDERS     = {"mag": ".mag", "gds": ".gds"}
 
 Block = namedtuple("Block", "name words bits")
 
+# The periphery leaves of a block's design, drawn after its array
+LEAVES = (wldrv, colend, enable)
+
 
 def expected_cells(design, pair=None, blocks=()):
     if pair is not None:
         return [pair] + [block.name for block in blocks]
-    return [PAIR, array_name(design)] + [block.name for block in blocks]
+    return ([PAIR, array_name(design)] + [leaf.NAME for leaf in LEAVES]
+            + [block.name for block in blocks])
 
 
 def run(design, design_path, build="build", pair=None, blocks=()):
@@ -92,6 +96,12 @@ def _write_scripts(design, work, pair=None, blocks=()):
         entries = " ".join(f"{block.name} {block.words} {block.bits}" for block in blocks)
         lines.append(f"set design(blocks) {{{entries}}}")
     lines += tile.tcl(design)
+    if pair is None:
+        entries = []
+        for leaf in LEAVES:
+            lines += leaf.tcl(design)
+            entries.append(f"{leaf.TCL} {leaf.PROC} {leaf.NAME}")
+        lines.append(f"set design(leaves) {{{' '.join(entries)}}}")
     atomic_write(work / "params.tcl", "\n".join(lines) + "\n")
 
     # Magic stays at its prompt after a script, so quit explicitly

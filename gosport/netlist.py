@@ -7,12 +7,14 @@ from pathlib import Path
 
 import jinja2
 
+from gosport import colend, enable, wldrv
 from gosport.design import DesignError, atomic_write
 
 PACKAGE   = Path(__file__).resolve().parent
 REPO      = PACKAGE.parent
 TEMPLATES = PACKAGE / "templates"
 PAIR      = "rf_pair"
+LEAVES    = (wldrv, colend, enable)
 
 
 def array_name(design):
@@ -50,6 +52,9 @@ def render(design, design_path, out_dir="cells", pair=None):
             ("rf_array.spice.j2", f"{array_name(design)}.spice",
              {"source": source, "cell": array_name(design), "pair": PAIR,
               "words": design["words"], "bits": design["bits"]}))
+        for leaf in LEAVES:
+            jobs.append((leaf.TEMPLATE, f"{leaf.NAME}.spice",
+                         {"source": source, "cell": leaf.NAME, **leaf.variables(design)}))
     rendered = []
     for template, name, variables in jobs:
         try:

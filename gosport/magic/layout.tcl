@@ -28,6 +28,11 @@ write_cell $design(pair)
 if {!$design(tile_only)} {
     bit_array $design(array) $design(pair) $design(words) $design(bits) $extent
     write_cell $design(array)
+    foreach {script draw name} $design(leaves) {
+        source [file join $here $script]
+        $draw $name
+        write_cell $name
+    }
 }
 if {[info exists design(blocks)]} {
     foreach {name words bits} $design(blocks) {

@@ -1,0 +1,269 @@
+# =============================================================================
+# periphery.py  sizes and places of the periphery leaves, and the block area
+# =============================================================================
+#
+# The block is the bit array with three kinds of leaf around it (gosport-sizer
+# architecture, section 1.3):
+#
+#   rf_wldrv   the read and write word-line drivers, a column at the array's
+#              left edge, two sc_hd rows a pair row
+#   rf_colend  one a column below the array, one tile wide and two sc_hd rows
+#              tall: the data drivers in the lower row, the data-out
+#              inverters and the gated keeper in the upper row
+#   rf_enable  the enable corner below the driver column, left of the first
+#              column end, two sc_hd rows tall
+#
+# Each leaf has a module (gosport/wldrv.py, colend.py, enable.py) with its
+# drawing plan, a Magic generator under gosport/magic and a schematic
+# template.  This module gives what they share: kit cell sizes, the rows,
+# and the area model that the sizer searches over and that the drawn leaves
+# are held to.
+
+import math
+import os
+import re
+from collections import namedtuple
+from pathlib import Path
+
+from gosport.errors import DesignError
+
+LEF      = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+KIT      = "sky130_fd_sc_hd__"
+ROW      = 2.72     # one sc_hd row (um)
+TAP      = KIT + "tapvpwrvgnd_1"
+FIRST_OR = KIT + "or4_1"
+
+# What a kit cell draws past its abutment box: n-well at the sides, and the
+# metal-1 rails centred on the row's edges (um)
+WELL_SIDE = 0.19
+RAIL_HALF = 0.24
+
+# The inverting cell of the same drive as each write driver, for WBLB
+INVERSE = {f"{KIT}buf_{drive}": f"{KIT}inv_{drive}" for drive in (1, 2, 4, 8, 16)}
+
+Box = namedtuple("Box", "x0 y0 x1 y1")
+
+
+def width(box):
+    return box.x1 - box.x0
+
+
+def height(box):
+    return box.y1 - box.y0
+
+
+def box_area(box):
+    return width(box) * height(box)
+
+
+def moved(box, dx, dy):
+    return Box(box.x0 + dx, box.y0 + dy, box.x1 + dx, box.y1 + dy)
+
+
+def union(boxes):
+    boxes = list(boxes)
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+               max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+
+def r(value):
+    """A length rounded to the 5 nm grid (um)."""
+    return round(round(value * 200.0) / 200.0, 3)
+
+
+# =============================================================================
+# Kit cells
+# =============================================================================
+
+def kit_lef():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set")
+    return Path(root) / LEF
+
+
+_SIZES = {}
+
+
+def kit_sizes(path=None):
+    """Width and height of the kit's standard cells by name (um), from its LEF."""
+    path = Path(path) if path is not None else kit_lef()
+    key = os.fspath(path)
+    if key in _SIZES:
+        return _SIZES[key]
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"missing {path}") from None
+    sizes = {}
+    for match in re.finditer(r"MACRO (\S+)(.*?)END \1", text, re.S):
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(2))
+        if size:
+            sizes[match.group(1)] = (float(size.group(1)), float(size.group(2)))
+    if not sizes:
+        raise DesignError(f"{path}: no cell sizes")
+    _SIZES[key] = sizes
+    return sizes
+
+
+def cell_width(name, sizes=None):
+    sizes = kit_sizes() if sizes is None else sizes
+    try:
+        return sizes[name][0]
+    except KeyError:
+        raise DesignError(f"{name} is not in the kit's LEF") from None
+
+
+def inverse(driver):
+    """The inverting sc_hd cell of the write driver's drive, for WBLB."""
+    try:
+        return INVERSE[driver]
+    except KeyError:
+        raise DesignError(f"write driver {driver!r} has no inverting cell of equal drive") from None
+
+
+def row_extent(row_width, rows):
+    """Drawn extent of a leaf of kit-cell rows that start and end with a kit cell."""
+    return Box(-WELL_SIDE, -RAIL_HALF, r(row_width + WELL_SIDE), r(rows * ROW + RAIL_HALF))
+
+
+# =============================================================================
+# Leaves
+# =============================================================================
+
+def _periphery(design):
+    periphery = design.get("periphery")
+    if not isinstance(periphery, dict):
+        raise DesignError("the design has no periphery section")
+    return periphery
+
+
+def wldrv_rows(design, sizes=None):
+    """Cells of one word's row of the driver column, left to right, with x (um)."""
+    periphery = _periphery(design)
+    row, x = [], 0.0
+    for role, cell in (("rwl", periphery["rwl_driver"]), ("wwl", periphery["wwl_driver"]),
+                       ("tap", TAP)):
+        row.append((role, cell, r(x)))
+        x += cell_width(cell, sizes)
+    return row, r(x)
+
+
+def colend_lower(design, sizes=None):
+    """Cells of the column end's lower row, left to right, with x (um)."""
+    periphery = _periphery(design)
+    writer = periphery["write_driver"]
+    row, x = [], 0.0
+    for role, cell in (("wbl", writer), ("wblb", inverse(writer)), ("tap", TAP)):
+        row.append((role, cell, r(x)))
+        x += cell_width(cell, sizes)
+    return row, r(x)
+
+
+def enable_cells(design):
+    """The corner's cells with their roles: first-level ORs, then the two enables."""
+    keeper = _periphery(design)["keeper"]
+    if keeper.get("kind") != "gated":
+        raise DesignError("only a gated keeper has an enable corner")
+    first = math.ceil(design["words"] / max(1, design.get("rbl_split", 1)) / 4)
+    cells = [(f"first{index}", FIRST_OR) for index in range(first)]
+    return cells + [("enable_or", keeper["enable_or"]), ("enable_nor", keeper["enable_nor"])]
+
+
+def enable_rows(design, sizes=None):
+    """The corner's two rows, lower first, each as (role, cell, x) left to right.
+
+    The cells go in order into the lower row until it holds half of their
+    width or more, the rest into the upper row; each row ends with a tap.
+    """
+    cells = enable_cells(design)
+    total = sum(cell_width(cell, sizes) for _, cell in cells)
+    rows, placed = [[], []], 0.0
+    for role, cell in cells:
+        which = 0 if placed < total / 2.0 - 1e-9 else 1
+        rows[which].append((role, cell))
+        placed += cell_width(cell, sizes)
+    placed_rows = []
+    for row in rows:
+        x, entries = 0.0, []
+        for role, cell in row + [("tap", TAP)]:
+            entries.append((role, cell, r(x)))
+            x += cell_width(cell, sizes)
+        placed_rows.append((entries, r(x)))
+    return placed_rows
+
+
+# =============================================================================
+# Area model
+# =============================================================================
+
+Leaves = namedtuple("Leaves", "wldrv colend enable")
+
+
+def leaf_boxes(design, tile_width, sizes=None):
+    """Abutment width and height of each leaf, and its drawn extent (um)."""
+    from gosport import colend
+    words = design["words"]
+    _, wl_width = wldrv_rows(design, sizes)
+    wldrv = (wl_width, r(words // 2 * 2 * ROW), row_extent(wl_width, words))
+
+    colend.check(design, tile_width)
+    _, lower = colend_lower(design, sizes)
+    if lower > tile_width + 1e-9:
+        raise DesignError(f"the column end's data drivers need {lower:.2f} um, "
+                          f"more than the tile's {tile_width:.2f} um")
+    end = (tile_width, r(2 * ROW), row_extent(tile_width, 2))
+
+    rows = enable_rows(design, sizes)
+    en_width = max(row_width for _, row_width in rows)
+    enable = (en_width, r(2 * ROW), row_extent(en_width, 2))
+    return Leaves(wldrv, end, enable)
+
+
+def places(design, tile_width, sizes=None):
+    """Lower-left corner of each leaf in the block, the array at the origin (um).
+
+    The driver column stands left of the array with its right edge on the
+    array's left edge; the column ends sit below the array, one under each
+    column; the enable corner sits below the driver column, left of the first
+    column end, its right edge on the same line.
+    """
+    leaves = leaf_boxes(design, tile_width, sizes)
+    ends = [(r(column * tile_width), r(-2 * ROW)) for column in range(design["bits"])]
+    return {"wldrv": (r(-leaves.wldrv[0]), 0.0),
+            "colend": ends,
+            "enable": (r(-leaves.enable[0]), r(-2 * ROW))}
+
+
+def block(design, array_box, tile_width, sizes=None):
+    """Drawn extent of the block from the array's extent and the leaves' (um)."""
+    leaves = leaf_boxes(design, tile_width, sizes)
+    where = places(design, tile_width, sizes)
+    boxes = [array_box, moved(leaves.wldrv[2], *where["wldrv"]),
+             moved(leaves.enable[2], *where["enable"])]
+    boxes += [moved(leaves.colend[2], *place) for place in where["colend"]]
+    return union(boxes)
+
+
+def areas(design, sizes=None):
+    """Each leaf's drawn area, and the block's extent, area and area per bit."""
+    from gosport import tile
+    array = tile.area(design, design["words"], design["bits"])
+    tile_width = array["tile_width_um"]
+    leaves = leaf_boxes(design, tile_width, sizes)
+
+    # The array's extent: tap strips past the outer rows, n-well at the right
+    overhang = (array["array_height_um"] - design["words"] // 2 * array["tile_height_um"]) / 2
+    array_box = Box(0.0, -overhang, array["array_width_um"],
+                    array["array_height_um"] - overhang)
+    whole = block(design, array_box, tile_width, sizes)
+    bits = design["words"] * design["bits"]
+    return {
+        "leaves": {name: {"width_um": leaf[0], "height_um": leaf[1],
+                          "extent_um": list(leaf[2]), "area_um2": box_area(leaf[2])}
+                   for name, leaf in zip(Leaves._fields, leaves)},
+        "array_um2": array["array_um2"],
+        "block_extent_um": list(whole),
+        "block_um2": box_area(whole),
+        "block_per_bit_um2": box_area(whole) / bits,
+    }
