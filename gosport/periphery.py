@@ -38,6 +38,12 @@ FIRST_OR = KIT + "or4_1"
 WELL_SIDE = 0.19
 RAIL_HALF = 0.24
 
+# Keeper enable straps across the column ends and out of the enable corner,
+# metal-3 centre lines in the leaves' own coordinates (um)
+STRAP_LAYER = "m3"
+STRAP_Y     = {"ANY": 3.45, "ANYB": 4.45}
+STRAP_HALF  = 0.15
+
 # The inverting cell of the same drive as each write driver, for WBLB
 INVERSE = {f"{KIT}buf_{drive}": f"{KIT}inv_{drive}" for drive in (1, 2, 4, 8, 16)}
 
