@@ -390,12 +390,16 @@ wide as its row. The grid is given in the following table.
 The grid holds 16,000 pairs. Of these, 1,100 can be drawn by the tile within
 the limit of 20 um² per bit, and they are judged with 1,620 read and 25 write
 peripheries. The array area comes from the area model of "Pair tile plan".
-The block area adds the kit cells' areas from the kit's LEF (16 read and 16
-write word-line drivers, 32 write drivers, four first-level or4_1 and the two
-enable cells) and 16 data-out leaves. The leaf is not drawn yet, so its area
-is estimated as one sc_hd row (2.72 um) by 0.46 um for its end and 0.46 um for
-each gate column, where a column holds an nfet finger of up to 0.65 um and a
-pfet finger of up to 1.0 um, and the keeper takes two columns at its length.
+The block area is the extent of the drawn block as "Periphery leaves"
+places it: the array, the word-line driver column at its left edge, one
+column end under each column and the enable corner under the driver column,
+each with what its cells draw past their abutment boxes. The widths of the
+kit cells come from the kit's LEF. A periphery that the column end can't
+draw is not taken, which leaves out buf_4 and stronger write drivers, whose
+pair with the inverse and a tap is wider than the 5.26 um tile. The corner
+is wider than the driver column, so read drivers up to buf_8 leave the block
+area as it is. Among peripheries of equal block area the one with less kit
+cell area and own gate area is kept.
 
 4.2 Search
 ----------

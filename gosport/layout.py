@@ -9,7 +9,7 @@ import tempfile
 from collections import namedtuple
 from pathlib import Path
 
-from gosport import colend, enable, tile, wldrv
+from gosport import colend, enable, geometry, tile, wldrv
 from gosport.design import DesignError, atomic_write
 from gosport.netlist import PAIR, array_name
 
@@ -43,6 +43,8 @@ def run(design, design_path, build="build", pair=None, blocks=()):
     try:
         _write_scripts(design, work, pair, blocks)
         _run_magic(magic, magicrc, work, cells)
+        if pair is None:
+            geometry.check(work / "gds", design)
         _collect(work, build)
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)

@@ -241,28 +241,35 @@ def places(design, tile_width, sizes=None):
             "enable": (r(-leaves.enable[0]), r(-2 * ROW))}
 
 
-def block(design, array_box, tile_width, sizes=None):
-    """Drawn extent of the block from the array's extent and the leaves' (um)."""
+def outline(array_box, tile_width, words, bits, wldrv_width, enable_width):
+    """Drawn extent of the block from the array's extent and the leaves' widths (um)."""
+    wldrv = moved(row_extent(wldrv_width, words), -wldrv_width, 0.0)
+    enable = moved(row_extent(enable_width, 2), -enable_width, -2 * ROW)
+    ends = Box(-WELL_SIDE, -2 * ROW - RAIL_HALF,
+               r(bits * tile_width + WELL_SIDE), RAIL_HALF)
+    return union([array_box, wldrv, enable, ends])
+
+
+def array_box(array, words):
+    """The array's drawn extent from tile.area: tap strips past the outer rows."""
+    overhang = (array["array_height_um"] - words // 2 * array["tile_height_um"]) / 2
+    return Box(0.0, -overhang, array["array_width_um"], array["array_height_um"] - overhang)
+
+
+def block(design, array, sizes=None):
+    """Drawn extent of the block (um), from tile.area's array figures."""
+    tile_width = array["tile_width_um"]
     leaves = leaf_boxes(design, tile_width, sizes)
-    where = places(design, tile_width, sizes)
-    boxes = [array_box, moved(leaves.wldrv[2], *where["wldrv"]),
-             moved(leaves.enable[2], *where["enable"])]
-    boxes += [moved(leaves.colend[2], *place) for place in where["colend"]]
-    return union(boxes)
+    return outline(array_box(array, design["words"]), tile_width, design["words"],
+                   design["bits"], leaves.wldrv[0], leaves.enable[0])
 
 
 def areas(design, sizes=None):
     """Each leaf's drawn area, and the block's extent, area and area per bit."""
     from gosport import tile
     array = tile.area(design, design["words"], design["bits"])
-    tile_width = array["tile_width_um"]
-    leaves = leaf_boxes(design, tile_width, sizes)
-
-    # The array's extent: tap strips past the outer rows, n-well at the right
-    overhang = (array["array_height_um"] - design["words"] // 2 * array["tile_height_um"]) / 2
-    array_box = Box(0.0, -overhang, array["array_width_um"],
-                    array["array_height_um"] - overhang)
-    whole = block(design, array_box, tile_width, sizes)
+    leaves = leaf_boxes(design, array["tile_width_um"], sizes)
+    whole = block(design, array, sizes)
     bits = design["words"] * design["bits"]
     return {
         "leaves": {name: {"width_um": leaf[0], "height_um": leaf[1],

@@ -15,14 +15,13 @@ from pathlib import Path
 
 from gosport import design as designs
 from gosport import limits as limits_file
-from gosport import model, tile
+from gosport import colend, model, periphery, tile
 from gosport.design import DesignError, MIN_LENGTH, MIN_WIDTH
 
 CHAR      = "build/char"
 CELLCAP   = "designs/cellcap.json"
 GENERATOR = "gosport size"
 CELLS     = ("andnor-pair", "nand")
-LEF       = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 
 # Guard band on every predicted figure
 GUARD_TIME = 0.10          # of the limit
@@ -44,12 +43,6 @@ KEEPER_LENGTHS = (0.15, 0.25, 0.5, 1.0)
 INV1           = tuple((n, p) for n in (0.42, 0.64, 0.84) for p in (0.42, 0.84, 1.26))
 INV2           = ((0.42, 0.84), (0.84, 1.68), (1.26, 2.52))
 ENABLE_FIRST   = "sky130_fd_sc_hd__or4_1"
-
-# Data-out leaf estimate: one sc_hd row, a gate column a finger
-LEAF_HEIGHT     = 2.72
-LEAF_PITCH      = 0.46     # contacted gate pitch at 0.15 um
-LEAF_END        = 0.46
-LEAF_MAX_FINGER = {"nfet": 0.65, "pfet": 1.0}
 
 # Devices moved as one
 PULL_UPS   = ("pu0", "pu1", "pu2", "pu3")
@@ -242,7 +235,6 @@ def write_peripheries():
 
 def compose(words, bits, rbl_split, pair, read, write):
     """A design file's data from a pair and its periphery."""
-    fet = lambda w, l: {"w": w, "l": l}
     nrow, prow = pair.rows
     return {
         "format":    designs.FORMAT,
@@ -255,22 +247,7 @@ def compose(words, bits, rbl_split, pair, read, write):
         "vdd":       1.8,
         "tile":      {"nfet_row": nrow, "pfet_row": prow},
         "devices":   pair.devices(),
-        "periphery": {
-            "rwl_driver":   read.rwl_driver,
-            "wwl_driver":   write.wwl_driver,
-            "write_driver": write.write_driver,
-            "keeper": {
-                "kind":       "gated",
-                "enable_or":  read.enable[0],
-                "enable_nor": read.enable[1],
-                "nfet":       fet(KEEPER_WIDTH, read.keeper_length),
-                "pfet":       fet(KEEPER_WIDTH, read.keeper_length),
-            },
-            "dataout": {
-                "inv1": {"nfet": fet(read.inv1[0], MIN_LENGTH), "pfet": fet(read.inv1[1], MIN_LENGTH)},
-                "inv2": {"nfet": fet(read.inv2[0], MIN_LENGTH), "pfet": fet(read.inv2[1], MIN_LENGTH)},
-            },
-        },
+        "periphery": periphery_data(read, write),
     }
 
 
@@ -284,12 +261,20 @@ PLACEHOLDER_WRITE = WritePeriphery(DRIVERS[0], DRIVERS[0])
 # =============================================================================
 
 class Areas:
-    """Array area from the tile's area model, periphery from kit cell sizes."""
+    """Array area from the tile's area model, block area from the drawn leaves.
 
-    def __init__(self, words, bits, cells, rbl_split=1):
+    The block's area is the extent of the array with its driver column, column
+    ends and enable corner (gosport/periphery.py), so a periphery cell that
+    leaves the extent as it is costs nothing there. Peripheries of the same
+    block area are taken in order of their own silicon, the kit cells' area
+    and the own devices' gate area, so the smaller one of a tie is kept.
+    """
+
+    def __init__(self, words, bits, sizes, rbl_split=1):
         self.words, self.bits, self.groups = words, bits, rbl_split
-        self.cells = cells
+        self.sizes = sizes
         self.cache = {}
+        self.ranked = {}
 
     def array(self, pair):
         """Area per bit of the array, or None when the tile can't draw the plan."""
@@ -305,57 +290,90 @@ class Areas:
 
     def cell(self, name):
         try:
-            return self.cells[name]
+            width, height = self.sizes[name]
         except KeyError:
             raise DesignError(f"{name} is not in the kit's LEF") from None
+        return width * height
 
-    def read(self, read):
-        # An enable tree and a data-out leaf a column for each read bit-line group
-        enable_first = math.ceil(self.words / self.groups / 4)
-        enables = (enable_first * self.cell(ENABLE_FIRST)
-                   + self.cell(read.enable[0]) + self.cell(read.enable[1]))
-        return (self.words * self.cell(read.rwl_driver)
-                + self.groups * (enables + self.bits * leaf_area(read)))
+    def design(self, read, write):
+        return {"words": self.words, "bits": self.bits, "rbl_split": self.groups,
+                "periphery": periphery_data(read, write)}
 
-    def write(self, write):
-        return (self.words * self.cell(write.wwl_driver)
-                + 2 * self.bits * self.cell(write.write_driver))
+    def own(self, read, write):
+        """Kit cell area and own gate area of a periphery (um2), the tie-break."""
+        data = periphery_data(read, write)
+        enables = len(periphery.enable_cells(self.design(read, write))) - 2
+        cells = (self.words * (self.cell(read.rwl_driver) + self.cell(write.wwl_driver))
+                 + enables * self.cell(periphery.FIRST_OR)
+                 + self.cell(read.enable[0]) + self.cell(read.enable[1])
+                 + self.bits * (self.cell(write.write_driver)
+                                + self.cell(periphery.inverse(write.write_driver))))
+        keeper = data["keeper"]
+        gates = 2 * sum(keeper[kind]["w"] * keeper[kind]["l"] for kind in ("nfet", "pfet"))
+        gates += sum(fet["w"] * fet["l"] for stage in data["dataout"].values()
+                     for fet in stage.values())
+        return cells + self.bits * gates
+
+    def combinations(self, array, reads, writes):
+        """(block um2, write, read) that the leaves can draw, least block first."""
+        key = (array["tile_width_um"], array["array_width_um"], array["array_height_um"],
+               tuple(reads), tuple(writes))
+        if key in self.ranked:
+            return self.ranked[key]
+        tile_width = array["tile_width_um"]
+        box = periphery.array_box(array, self.words)
+        if not reads or not writes:
+            return []
+        reads = [read for read in reads if self._draws(read, writes[0], tile_width, "read")]
+        writes = [write for write in writes if self._draws(reads[0] if reads else PLACEHOLDER_READ,
+                                                           write, tile_width, "write")]
+        ranked = []
+        for write in writes:
+            for read in reads:
+                data = self.design(read, write)
+                _, wldrv = periphery.wldrv_rows(data, self.sizes)
+                enable = max(width for _, width in periphery.enable_rows(data, self.sizes))
+                outline = periphery.outline(box, tile_width, self.words, self.bits,
+                                            wldrv, enable)
+                ranked.append((periphery.box_area(outline), self.own(read, write),
+                               _order(write), _order(read), write, read))
+        ranked.sort(key=lambda item: item[:4])
+        self.ranked[key] = [(block, write, read) for block, _, _, _, write, read in ranked]
+        return self.ranked[key]
+
+    def _draws(self, read, write, tile_width, part):
+        data = self.design(read, write)
+        try:
+            if part == "read":
+                colend.check(data, tile_width)
+            else:
+                _, lower = periphery.colend_lower(data, self.sizes)
+                if lower > tile_width + EPSILON:
+                    return False
+            return True
+        except DesignError:
+            return False
 
 
-def leaf_area(read):
-    """Estimated area of one data-out leaf with its gated keeper (um2)."""
-    columns = 0.0
-    for nfet, pfet in (read.inv1, read.inv2):
-        fingers = max(math.ceil(nfet / LEAF_MAX_FINGER["nfet"] - EPSILON),
-                      math.ceil(pfet / LEAF_MAX_FINGER["pfet"] - EPSILON))
-        columns += fingers * LEAF_PITCH
-
-    # Enable and data devices of the keeper in series, one column each
-    columns += 2 * (LEAF_PITCH + read.keeper_length - MIN_LENGTH)
-    return (LEAF_END + columns) * LEAF_HEIGHT
-
-
-def kit_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DesignError("PDK_ROOT is not set")
-    return Path(root) / LEF
-
-
-def kit_cells(path):
-    """Areas of the kit's standard cells by name (um2), from its LEF."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DesignError(f"missing {path}") from None
-    cells = {}
-    for match in re.finditer(r"MACRO (\S+)(.*?)END \1", text, re.S):
-        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(2))
-        if size:
-            cells[match.group(1)] = float(size.group(1)) * float(size.group(2))
-    if not cells:
-        raise DesignError(f"{path}: no cell sizes")
-    return cells
+def periphery_data(read, write):
+    """The design file's periphery section of a read and write periphery."""
+    fet = lambda w, l: {"w": w, "l": l}
+    return {
+        "rwl_driver":   read.rwl_driver,
+        "wwl_driver":   write.wwl_driver,
+        "write_driver": write.write_driver,
+        "keeper": {
+            "kind":       "gated",
+            "enable_or":  read.enable[0],
+            "enable_nor": read.enable[1],
+            "nfet":       fet(KEEPER_WIDTH, read.keeper_length),
+            "pfet":       fet(KEEPER_WIDTH, read.keeper_length),
+        },
+        "dataout": {
+            "inv1": {"nfet": fet(read.inv1[0], MIN_LENGTH), "pfet": fet(read.inv1[1], MIN_LENGTH)},
+            "inv2": {"nfet": fet(read.inv2[0], MIN_LENGTH), "pfet": fet(read.inv2[1], MIN_LENGTH)},
+        },
+    }
 
 
 # =============================================================================
@@ -508,9 +526,9 @@ class Choice:
 def search(pair_list, reads, writes, areas, evaluator, screen=None):
     """Least array area, then least block area, over the whole grid.
 
-    Pairs are taken in order of array area and peripheries in order of their
-    own area, so the first pair that passes with some periphery has the least
-    array area. Pairs of the same array area are tried on, each against only
+    Pairs are taken in order of array area and peripheries in order of the
+    block area they give, so the first pair that passes with some periphery
+    has the least array area. Pairs of the same array area are tried on, each against only
     the peripheries that would make the block smaller than the best so far.
     Nothing else is left out. screen, when given, is called once, after
     SCREEN_AFTER refused checks while no candidate has passed, and may end
@@ -524,9 +542,6 @@ def search(pair_list, reads, writes, areas, evaluator, screen=None):
             continue
         ranked.append((array["per_bit_um2"], pair.width(), _order(pair), pair, array))
     ranked.sort(key=lambda item: item[:3])
-    reads = sorted(reads, key=lambda read: (areas.read(read), _order(read)))
-    writes = sorted(writes, key=lambda write: (areas.write(write), _order(write)))
-    read_floor = areas.read(reads[0]) if reads else 0.0
 
     best = None
     taken = 0
@@ -546,37 +561,43 @@ def search(pair_list, reads, writes, areas, evaluator, screen=None):
         if best is not None and per_bit > best.array["per_bit_um2"] + EPSILON:
             break
         taken += 1
-        choice = _periphery(pair, array, best, reads, writes, read_floor, areas, evaluator,
-                            passes)
+        choice = _periphery(pair, array, best, reads, writes, areas, evaluator, passes)
         if choice is not None:
             best = choice
     return best, taken
 
 
-def _periphery(pair, array, best, reads, writes, read_floor, areas, evaluator,
+def _periphery(pair, array, best, reads, writes, areas, evaluator,
                passes=lambda check: check()):
-    """The pair with its least periphery, if that beats the best so far."""
+    """The pair with its least periphery, if that beats the best so far.
+
+    Peripheries are taken least block first, each write and read judged once.
+    """
     known = evaluator.known("storage", pair.storage_key())
     if known is not None and not known.ok:
         return None
-    ceiling = math.inf if best is None else best.block_um2 - array["array_um2"]
+    ceiling = math.inf if best is None else best.block_um2
 
     # The storage check is the slowest of one candidate, so once a design has
     # passed it comes last, where the area ceiling may have ruled the pair out
     if best is None and not passes(lambda: evaluator.storage(pair).ok):
         return None
-    write = _first(writes, areas.write, ceiling - read_floor,
-                   lambda item: passes(lambda: evaluator.write(pair, item).ok))
-    if write is None:
-        return None
-    read = _first(reads, areas.read, ceiling - areas.write(write),
-                  lambda item: passes(lambda: evaluator.read(pair, item).ok))
-    if read is None or not passes(lambda: evaluator.storage(pair).ok):
-        return None
-    block = array["array_um2"] + areas.write(write) + areas.read(read)
-    if best is not None and block >= best.block_um2 - EPSILON:
-        return None
-    return Choice(pair, read, write, array, block)
+    judged = {}
+
+    def ok(part, item):
+        if (part, item) not in judged:
+            check = evaluator.write if part == "write" else evaluator.read
+            judged[(part, item)] = passes(lambda: check(pair, item).ok)
+        return judged[(part, item)]
+
+    for block, write, read in areas.combinations(array, reads, writes):
+        if block >= ceiling - EPSILON:
+            return None
+        if ok("write", write) and ok("read", read):
+            if not passes(lambda: evaluator.storage(pair).ok):
+                return None
+            return Choice(pair, read, write, array, block)
+    return None
 
 
 def screen(pair_list, reads, writes, evaluator):
@@ -665,16 +686,6 @@ def describe(pair, read=None, write=None):
     return ", ".join(words)
 
 
-def _first(items, area, ceiling, passes):
-    """The first item below the area ceiling that passes, in the given order."""
-    for item in items:
-        if area(item) >= ceiling - EPSILON:
-            return None
-        if passes(item):
-            return item
-    return None
-
-
 def _order(item):
     return repr(item)
 
@@ -694,12 +705,12 @@ def size(words=16, bits=16, rbl_split=1, cell="andnor-pair", corners=(), kit=des
     extra = [limits_data.point(text) for text in corners]
     _tools()
     cellcap = read_cellcap(cellcap_path)
-    cells = kit_cells(kit_lef())
+    sizes = periphery.kit_sizes()
     points, sources = load_points(limits_data, extra, char, limits_path)
     rule_set = rules(limits_data)
     area_limit = limits_data.goal("area_per_bit_um2")
 
-    areas = Areas(words, bits, cells, rbl_split)
+    areas = Areas(words, bits, sizes, rbl_split)
     evaluator = Evaluator(cellcap, points, rule_set, words, bits, rbl_split)
     pair_list = [pair for pair in pairs()
                  if (areas.array(pair) or {}).get("per_bit_um2", math.inf) <= area_limit + EPSILON]
@@ -1097,7 +1108,7 @@ def render_table(data):
                  f"write trip {figures['write_trip_mv']:g} mV")
     area = data["sizing"]["area"]
     lines.append(f"area per bit {area['per_bit_um2']:.3f} um2 (array), "
-                 f"{area['block_per_bit_um2']:.3f} um2 (block estimate)")
+                 f"{area['block_per_bit_um2']:.3f} um2 (block, drawn leaves)")
     return "\n".join(lines)
 
 

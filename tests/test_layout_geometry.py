@@ -10,10 +10,12 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO
-from gosport import design, tile
+from gosport import design, geometry, periphery, tile
+from gosport.design import DesignError
 
 BOUNDARY = (235, 4)
 WIDE     = REPO / "designs" / "rf_pair_wide.json"
+DEFAULT  = REPO / "designs" / "rf16x16.json"
 
 
 def draw(design, build):
@@ -144,3 +146,55 @@ def test_area_model_matches_drawn_tile(write_design, tmp_path, change):
     assert box.width() == pytest.approx(model["array_width_um"], rel=0.005)
     assert box.height() == pytest.approx(model["array_height_um"], rel=0.005)
     assert box.width() * box.height() / 256 == pytest.approx(model["per_bit_um2"], rel=0.005)
+
+
+# =============================================================================
+# Periphery leaves against the array and the area model
+# =============================================================================
+
+LEAVES = {"rf_wldrv": "wldrv", "rf_colend": "colend", "rf_enable": "enable"}
+
+
+@pytest.mark.parametrize("name", sorted(LEAVES))
+def test_leaf_matches_the_area_model(default_gds, name):
+    model = periphery.areas(design.load(DEFAULT))["leaves"][LEAVES[name]]
+    box = extent(default_gds, name)
+    assert box.width() * box.height() == pytest.approx(model["area_um2"], rel=0.01)
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx(model["extent_um"], abs=1e-6)
+
+    _, _, abutment = outline(default_gds, name)
+    assert (abutment.width(), abutment.height()) == pytest.approx(
+        (model["width_um"], model["height_um"]), abs=1e-6)
+
+
+def test_leaf_pins_meet_the_array(default_gds):
+    geometry.check(default_gds, design.load(DEFAULT))
+
+
+def moved_copy(gds, name, dx, dy, folder):
+    """The cell with everything but its abutment box moved by (dx, dy) um."""
+    layout = db.Layout()
+    layout.read(str(gds / f"{name}.gds"))
+    cell = layout.cell(name)
+    shift = db.DCplxTrans(dx, dy)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) != BOUNDARY:
+            cell.shapes(index).transform(shift)
+    for instance in cell.each_inst():
+        instance.transform(shift)
+    folder.mkdir(exist_ok=True)
+    for other in gds.glob("*.gds"):
+        if other.name != f"{name}.gds":
+            (folder / other.name).write_bytes(other.read_bytes())
+    layout.write(str(folder / f"{name}.gds"))
+    return folder
+
+
+@pytest.mark.parametrize("name, dx, dy", [("rf_colend", 0.005, 0.0), ("rf_colend", -0.005, 0.0),
+                                          ("rf_wldrv", 0.0, 0.005), ("rf_wldrv", 0.0, -0.005),
+                                          ("rf_wldrv", -0.005, 0.0)])
+def test_leaf_moved_one_grid_step_fails(default_gds, tmp_path, name, dx, dy):
+    moved = moved_copy(default_gds, name, dx, dy, tmp_path / "moved")
+    with pytest.raises(DesignError, match=name):
+        geometry.check(moved, design.load(DEFAULT))

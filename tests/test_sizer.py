@@ -5,12 +5,12 @@
 import itertools
 import json
 import random
-from dataclasses import dataclass
+from dataclasses import astuple, dataclass
 
 import pytest
 
 from conftest import DESIGN, REPO
-from gosport import limits, model, sizer
+from gosport import limits, model, periphery, sizer, tile
 from gosport.design import DesignError
 from gosport.validate import Characterisation
 
@@ -101,11 +101,15 @@ class Areas:
     def array(self, pair):
         return {"per_bit_um2": pair.array, "array_um2": 256 * pair.array}
 
-    def read(self, item):
-        return self.reads[item]
+    def combinations(self, array, reads, writes):
+        return sorted((array["array_um2"] + self.writes[write] + self.reads[read], write, read)
+                      for write in writes for read in reads)
 
     def write(self, item):
         return self.writes[item]
+
+    def read(self, item):
+        return self.reads[item]
 
 
 class Result:
@@ -278,29 +282,11 @@ def test_grid_fingers_fit_their_rows():
 
 
 def test_kit_cell_area_by_hand():
-    cells = sizer.kit_cells(sizer.kit_lef())
-    assert cells["sky130_fd_sc_hd__buf_1"] == pytest.approx(1.38 * 2.72)
-    assert cells["sky130_fd_sc_hd__buf_2"] == pytest.approx(1.84 * 2.72)
-
-
-def test_kit_cells_missing_or_garbled(tmp_path):
-    with pytest.raises(DesignError, match="missing"):
-        sizer.kit_cells(tmp_path / "absent.lef")
-    garbled = tmp_path / "garbled.lef"
-    garbled.write_text("MACRO x\n  CLASS CORE ;\nEND x\n")
-    with pytest.raises(DesignError, match="no cell sizes"):
-        sizer.kit_cells(garbled)
-
-
-def test_leaf_area_by_hand():
-    # inv1 one column, inv2 two columns (1.68 um over 1.0 um fingers),
-    # keeper two columns at 0.15 um: five columns of 0.46 um and the end
-    read = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_1", sizer.ENABLES[0], 0.15,
-                               (0.42, 0.84), (0.84, 1.68))
-    assert sizer.leaf_area(read) == pytest.approx((0.46 + 5 * 0.46) * 2.72)
-    longer = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_1", sizer.ENABLES[0], 0.5,
-                                 (0.42, 0.84), (0.84, 1.68))
-    assert sizer.leaf_area(longer) - sizer.leaf_area(read) == pytest.approx(2 * 0.35 * 2.72)
+    areas = sizer.Areas(16, 16, periphery.kit_sizes())
+    assert areas.cell("sky130_fd_sc_hd__buf_1") == pytest.approx(1.38 * 2.72)
+    assert areas.cell("sky130_fd_sc_hd__buf_2") == pytest.approx(1.84 * 2.72)
+    with pytest.raises(DesignError, match="nokit_cell is not in the kit's LEF"):
+        areas.cell("nokit_cell")
 
 
 def test_step_up_knobs():
@@ -632,23 +618,65 @@ def _figure(evaluator, data, figure, point):
 
 
 # =============================================================================
-# Periphery area of split bit lines
+# Block area from the drawn leaves
 # =============================================================================
 
-def test_read_periphery_of_two_groups_by_hand():
-    cells = {name: 1.0 for name in (sizer.DRIVERS + designs_enables())}
-    read = sizer.PLACEHOLDER_READ
-    one = sizer.Areas(16, 16, cells, 1).read(read)
-    two = sizer.Areas(16, 16, cells, 2).read(read)
-    leaf = sizer.leaf_area(read)
-
-    # 16 drivers; per group a first level of 4 or 2 or4_1, the two enables and 16 leaves
-    assert one == pytest.approx(16 + (4 + 2) + 16 * leaf)
-    assert two == pytest.approx(16 + 2 * ((2 + 2) + 16 * leaf))
+def real_array():
+    data = json.loads(DESIGN.read_text())
+    return data, tile.area(data, data["words"], data["bits"])
 
 
-def designs_enables():
-    return tuple(name for pair in sizer.ENABLES for name in pair) + (sizer.ENABLE_FIRST,)
+def periphery_of(data):
+    p = data["periphery"]
+    keeper, dataout = p["keeper"], p["dataout"]
+    read = sizer.ReadPeriphery(p["rwl_driver"], (keeper["enable_or"], keeper["enable_nor"]),
+                               keeper["nfet"]["l"],
+                               (dataout["inv1"]["nfet"]["w"], dataout["inv1"]["pfet"]["w"]),
+                               (dataout["inv2"]["nfet"]["w"], dataout["inv2"]["pfet"]["w"]))
+    return read, sizer.WritePeriphery(p["wwl_driver"], p["write_driver"])
+
+
+def test_block_area_of_the_search_is_the_leaves_model():
+    data, array = real_array()
+    read, write = periphery_of(data)
+    areas = sizer.Areas(16, 16, periphery.kit_sizes())
+    [(block, got_write, got_read)] = areas.combinations(array, [read], [write])
+    assert (got_write, got_read) == (write, read)
+    assert block == pytest.approx(periphery.areas(data)["block_um2"], rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tie_of_block_area_keeps_the_smaller_cells(order):
+    # buf_2 and buf_4 read drivers both leave the driver column narrower than the corner
+    data, array = real_array()
+    read, write = periphery_of(data)
+    small = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_2", *astuple(read)[1:])
+    large = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_4", *astuple(read)[1:])
+    reads = [small, large] if order == 0 else [large, small]
+    areas = sizer.Areas(16, 16, periphery.kit_sizes())
+    combos = areas.combinations(array, reads, [write])
+    assert combos[0][0] == pytest.approx(combos[1][0])
+    assert combos[0][2] == small
+
+
+def test_wider_corner_costs_block_area():
+    data, array = real_array()
+    read, write = periphery_of(data)
+    wide = sizer.ReadPeriphery(read.rwl_driver, ("sky130_fd_sc_hd__or4_4", "sky130_fd_sc_hd__nor4_4"),
+                               *astuple(read)[2:])
+    areas = sizer.Areas(16, 16, periphery.kit_sizes())
+    combos = areas.combinations(array, [wide, read], [write])
+    assert combos[0][2] == read
+    assert combos[1][0] > combos[0][0]
+
+
+def test_write_drivers_past_the_column_end_are_left_out():
+    # buf_16 and inv_16 with a tap do not fit a 5.26 um column end's lower row
+    data, array = real_array()
+    read, write = periphery_of(data)
+    strong = sizer.WritePeriphery(write.wwl_driver, "sky130_fd_sc_hd__buf_16")
+    areas = sizer.Areas(16, 16, periphery.kit_sizes())
+    assert [item[1] for item in areas.combinations(array, [read], [strong, write])] == [write]
 
 
 # =============================================================================
