@@ -146,13 +146,20 @@ def colend_height(drawn):
     return box.top
 
 
-def check(gds, design):
-    """Refuse leaves whose pins miss the array's; gds is the folder of the drawn cells."""
+def check(gds, design, names=None):
+    """Refuse leaves whose pins miss the array's; gds is the folder of the drawn cells.
+
+    names limits the check to the leaves of those cell names.
+    """
     from gosport import colend, netlist, wldrv
     gds = Path(gds)
+    names = {colend.NAME, wldrv.NAME} if names is None else set(names)
     array = Drawn(gds / f"{netlist.array_name(design)}.gds", netlist.array_name(design))
-    problems = colend_pins(Drawn(gds / f"{colend.NAME}.gds", colend.NAME), array, design)
-    problems += wldrv_pins(Drawn(gds / f"{wldrv.NAME}.gds", wldrv.NAME), array, design)
+    problems = []
+    if colend.NAME in names:
+        problems += colend_pins(Drawn(gds / f"{colend.NAME}.gds", colend.NAME), array, design)
+    if wldrv.NAME in names:
+        problems += wldrv_pins(Drawn(gds / f"{wldrv.NAME}.gds", wldrv.NAME), array, design)
     if problems:
         raise DesignError("; ".join(problems[:4]) + (f" and {len(problems) - 4} more"
                                                       if len(problems) > 4 else ""))

@@ -44,7 +44,7 @@ def run(design, design_path, build="build", pair=None, blocks=()):
         _write_scripts(design, work, pair, blocks)
         _run_magic(magic, magicrc, work, cells)
         if pair is None:
-            geometry.check(work / "gds", design)
+            geometry.check(work / "gds", design, [leaf.NAME for leaf in LEAVES])
         _collect(work, build)
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)

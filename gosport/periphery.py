@@ -34,9 +34,16 @@ TAP      = KIT + "tapvpwrvgnd_1"
 FIRST_OR = KIT + "or4_1"
 
 # What a kit cell draws past its abutment box: n-well at the sides, and the
-# metal-1 rails centred on the row's edges (um)
+# metal-1 rails centred on the row's edges (um); its n-well's band in the row
 WELL_SIDE = 0.19
 RAIL_HALF = 0.24
+KIT_WELL  = (1.305, 2.91)
+
+# The kit cells' implants along their rails are of the other type than the
+# tile's edge taps, and the tile's tap li leaves a notch against theirs, so
+# the driver column keeps one site clear of FEOL at the array's edge, with
+# only the rails and the n-well carried across
+WLDRV_SPACER = 0.46
 
 # Keeper enable straps across the column ends and out of the enable corner,
 # metal-3 centre lines in the leaves' own coordinates (um)
@@ -128,9 +135,13 @@ def inverse(driver):
         raise DesignError(f"write driver {driver!r} has no inverting cell of equal drive") from None
 
 
-def row_extent(row_width, rows):
-    """Drawn extent of a leaf of kit-cell rows that start and end with a kit cell."""
-    return Box(-WELL_SIDE, -RAIL_HALF, r(row_width + WELL_SIDE), r(rows * ROW + RAIL_HALF))
+def row_extent(row_width, rows, right=WELL_SIDE):
+    """Drawn extent of a leaf of kit-cell rows that start with a kit cell.
+
+    right is what the leaf draws past its right edge: a kit cell's n-well,
+    or nothing where the rows end in a spacer.
+    """
+    return Box(-WELL_SIDE, -RAIL_HALF, r(row_width + right), r(rows * ROW + RAIL_HALF))
 
 
 # =============================================================================
@@ -145,14 +156,15 @@ def _periphery(design):
 
 
 def wldrv_rows(design, sizes=None):
-    """Cells of one word's row of the driver column, left to right, with x (um)."""
+    """Cells of one word's row of the driver column, left to right, with x, and
+    the column's width with the spacer at the array's edge (um)."""
     periphery = _periphery(design)
     row, x = [], 0.0
     for role, cell in (("rwl", periphery["rwl_driver"]), ("wwl", periphery["wwl_driver"]),
                        ("tap", TAP)):
         row.append((role, cell, r(x)))
         x += cell_width(cell, sizes)
-    return row, r(x)
+    return row, r(x + WLDRV_SPACER)
 
 
 def colend_lower(design, sizes=None):
@@ -211,7 +223,7 @@ def leaf_boxes(design, tile_width, sizes=None):
     from gosport import colend
     words = design["words"]
     _, wl_width = wldrv_rows(design, sizes)
-    wldrv = (wl_width, r(words // 2 * 2 * ROW), row_extent(wl_width, words))
+    wldrv = (wl_width, r(words // 2 * 2 * ROW), row_extent(wl_width, words, 0.0))
 
     colend.check(design, tile_width)
     _, lower = colend_lower(design, sizes)
@@ -243,7 +255,7 @@ def places(design, tile_width, sizes=None):
 
 def outline(array_box, tile_width, words, bits, wldrv_width, enable_width):
     """Drawn extent of the block from the array's extent and the leaves' widths (um)."""
-    wldrv = moved(row_extent(wldrv_width, words), -wldrv_width, 0.0)
+    wldrv = moved(row_extent(wldrv_width, words, 0.0), -wldrv_width, 0.0)
     enable = moved(row_extent(enable_width, 2), -enable_width, -2 * ROW)
     ends = Box(-WELL_SIDE, -2 * ROW - RAIL_HALF,
                r(bits * tile_width + WELL_SIDE), RAIL_HALF)

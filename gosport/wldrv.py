@@ -198,8 +198,9 @@ def plan(design):
     words = _words(design)
     lines = word_lines(design)
 
-    result = {"width": width, "height": _grid(words * periphery.ROW), "words": words,
-              "cells": row, "out": {}, "in": {}}
+    kit = _grid(row[-1][2] + periphery.cell_width(row[-1][1]))
+    result = {"width": width, "kit": kit, "height": _grid(words * periphery.ROW),
+              "words": words, "cells": row, "out": {}, "in": {}}
     for word in range(words):
         for role in ROLES:
             cell, x = cells[role]
@@ -302,6 +303,9 @@ def ports(design):
 def tcl(design):
     result = plan(design)
     lines = [f"set wldrv(width)  {result['width']}",
+             f"set wldrv(kit)    {result['kit']}",
+             f"set wldrv(rail)   {periphery.RAIL_HALF}",
+             f"set wldrv(well)   {{{' '.join(map(str, periphery.KIT_WELL))}}}",
              f"set wldrv(height) {result['height']}",
              f"set wldrv(words)  {result['words']}",
              f"set wldrv(row)    {periphery.ROW}",

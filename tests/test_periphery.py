@@ -64,7 +64,7 @@ def test_rows_of_the_committed_design():
     row, width = periphery.wldrv_rows(DATA)
     assert [(cell, x) for _, cell, x in row] == [
         (KIT + "buf_2", 0.0), (KIT + "buf_1", 1.84), (KIT + "tapvpwrvgnd_1", 3.22)]
-    assert width == 3.68
+    assert width == pytest.approx(3.68 + 0.46)
 
     lower, width = periphery.colend_lower(DATA)
     assert [cell for _, cell, _ in lower] == [KIT + "buf_1", KIT + "inv_1", KIT + "tapvpwrvgnd_1"]
@@ -94,16 +94,16 @@ def test_block_area_by_hand():
     height = 8 * 5.44 + 0.255 + 2 * 2.72 + 0.24
     assert figures["block_um2"] == pytest.approx(width * height, rel=1e-9)
     assert figures["block_per_bit_um2"] == pytest.approx(width * height / 256, rel=1e-9)
-    assert figures["leaves"]["wldrv"]["area_um2"] == pytest.approx((3.68 + 0.38) * (43.52 + 0.48))
+    assert figures["leaves"]["wldrv"]["area_um2"] == pytest.approx((4.14 + 0.19) * (43.52 + 0.48))
     assert figures["leaves"]["colend"]["area_um2"] == pytest.approx((5.26 + 0.38) * (5.44 + 0.48))
     assert figures["leaves"]["enable"]["area_um2"] == pytest.approx((8.74 + 0.38) * (5.44 + 0.48))
 
 
 @pytest.mark.parametrize("wider", ["wldrv", "enable"])
 def test_block_takes_the_wider_of_column_and_corner(wider):
-    # buf_16 read drivers make the column 11.96 um wide, past the 8.74 um corner
+    # buf_16 read drivers make the column 12.42 um wide, past the 8.74 um corner
     data = changed(rwl_driver=KIT + "buf_16") if wider == "wldrv" else DATA
-    left = 10.12 + 1.38 + 0.46 if wider == "wldrv" else 8.74
+    left = 10.12 + 1.38 + 0.46 + 0.46 if wider == "wldrv" else 8.74
     extent = periphery.areas(data)["block_extent_um"]
     assert extent[0] == pytest.approx(-left - 0.19)
 

@@ -85,7 +85,7 @@ def test_word_lines_at_the_tile_levels(data):
     assert values["out,wwl,1"][1] == pytest.approx(5.44 - write)
     assert values["out,rwl,14"][1] == pytest.approx(7 * 5.44 + read)
     assert values["out,wwl,15"][1] == pytest.approx(8 * 5.44 - write)
-    assert values["width"] == [3.68] and values["height"] == [43.52]
+    assert values["width"] == [4.14] and values["height"] == [43.52]
 
 
 def test_other_levels_move_the_pins(data, monkeypatch):
@@ -181,11 +181,11 @@ def test_drawn_extent_and_pins(data, tmp_path, monkeypatch):
     drawn.read(str(tmp_path / "gds" / f"{wldrv.NAME}.gds"))
     cell = drawn.cell(wldrv.NAME)
 
-    extent = periphery.row_extent(3.68, 16)
+    extent = periphery.row_extent(4.14, 16, 0.0)
     box = cell.dbbox()
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx(tuple(extent), abs=1e-6)
     boundary = [shape.dbox for shape in cell.shapes(drawn.layer(*BOUNDARY)).each()]
-    assert [(b.left, b.bottom, b.right, b.top) for b in boundary] == [(0, 0, 3.68, 43.52)]
+    assert [(b.left, b.bottom, b.right, b.top) for b in boundary] == [(0, 0, 4.14, 43.52)]
 
     # kit cells by reference, three a row
     children = sorted(instance.cell.name for instance in cell.each_inst())

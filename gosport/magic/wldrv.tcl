@@ -37,6 +37,18 @@ proc draw_wldrv {name} {
         }
     }
 
+    # spacer at the array's edge: rails and n-well carried across, no FEOL
+    set kit $wldrv(kit)
+    lassign $wldrv(well) well_low well_high
+    for {set row 0} {$row <= $wldrv(words)} {incr row} {
+        set y [expr {$row * $wldrv(row)}]
+        rect m1 $kit [expr {$y - $wldrv(rail)}] $width [expr {$y + $wldrv(rail)}]
+    }
+    for {set row 0} {$row < $wldrv(words)} {incr row 2} {
+        set y [expr {$row * $wldrv(row)}]
+        rect nwell $kit [expr {$y + $well_low}] $width [expr {$y + 2 * $wldrv(row) - $well_low}]
+    }
+
     for {set word 0} {$word < $wldrv(words)} {incr word} {
         foreach role {rwl wwl} {
             lassign $wldrv(port,$role) input output
