@@ -122,3 +122,26 @@ def test_write_drivers_too_wide_for_the_column_end_are_refused():
     with pytest.raises(DesignError, match="5.52 um, more than the tile's 5.26 um"):
         periphery.areas(changed(write_driver=KIT + "buf_4"))
     periphery.areas(changed(write_driver=KIT + "buf_2"))
+
+
+# =============================================================================
+# Kit cell overhangs against the kit's GDS
+# =============================================================================
+
+@pytest.mark.parametrize("cell", ["buf_1", "buf_2", "inv_1", "or4_1", "nor4_1", "tapvpwrvgnd_1"])
+def test_kit_overhangs_are_the_kit_gds(cell):
+    import os
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                             "gds", "sky130_fd_sc_hd.gds"))
+    name = KIT + cell
+    drawn = layout.cell(name)
+    width, height = periphery.kit_sizes()[name]
+    well = drawn.dbbox_per_layer(layout.layer(64, 20))
+    metal = drawn.dbbox_per_layer(layout.layer(68, 20))
+    assert (well.left, well.right) == pytest.approx((-periphery.WELL_SIDE, width + periphery.WELL_SIDE))
+    assert (well.bottom, well.top) == pytest.approx(periphery.KIT_WELL)
+    assert (metal.bottom, metal.top) == pytest.approx((-periphery.RAIL_HALF, height + periphery.RAIL_HALF))
+    box = drawn.dbbox()
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx(tuple(periphery.row_extent(width, 1)))
