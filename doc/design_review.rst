@@ -234,8 +234,11 @@ and the margins bench of rows 4 and 5 on the extracted pair tile.
        5.44 um, so the driver column would drift off the array's rails.
      - The tile is exactly 5.44 um tall, and the nfet and pfet rows may add
        up to 0.875 um at most ("Pair tile plan", section 1).
-     - tests/test_tile.py refuses rows that would need a taller tile. The
-       top block's DRC and LVS wait for the top block.
+     - tests/test_tile.py refuses rows that would need a taller tile.
+       rf_wldrv is two sc_hd rows a pair row and is clean in DRC placed
+       against the array ("Periphery leaves", section 2), and
+       tests/test_layout_geometry.py holds its word-line heights to the
+       array's. The top block's DRC and LVS wait for the top block.
    * - gated keeper
      - medium
      - The gated keeper's enables come from the OR of the RSEL bits through two
@@ -248,7 +251,9 @@ and the margins bench of rows 4 and 5 on the extracted pair tile.
        and the keeper rule is judged with the keeper disabled during reads.
      - The read benches of "Sizing equations", section 3, carry the or4_1,
        or4 and nor4 enable tree, and the read of 0 from idle agrees within
-       7.2 %. The top block's DRC and LVS wait for the data-out leaf.
+       7.2 %. rf_colend draws the keeper with its enables on the straps
+       ANY and ANYB, clean in DRC and matched in LVS by signoff. The top
+       block's DRC and LVS wait for the top block.
 
 2. Second review cases
 ======================
@@ -391,9 +396,12 @@ below, with the repairs of the tool that followed from them.
        the driver column, so the block takes about 17 um² per bit.
      - rf_colend is two sc_hd rows tall, the corner is placed beyond the
        driver column, and both enter the block's area model (section 1.3).
-     - The block's drawn area against the model within 1 %, with the top
-       block (pending rows gosport:cell:top and
-       rf16x16:goals:block_area_per_bit_um2).
+     - tests/test_layout_geometry.py holds each drawn leaf's extent and
+       abutment box to the area model, and tests/test_periphery.py the
+       block's extent by hand; the column end and the corner are drawn as
+       two-row leaves ("Periphery leaves", sections 1 and 5). The block's
+       drawn area against the model waits for the top block (pending rows
+       gosport:cell:top and rf16x16:goals:block_area_per_bit_um2).
    * - DR25
      - low
      - The stretch row access64 has no cell to run on, because the split is
@@ -430,3 +438,66 @@ The same review showed the faults below in the tool, each repaired with a test.
    * - An output marked read-only is refused, even where the process could
        replace it.
      - tests/test_cli.py.
+
+4. Review of the periphery plan, as drawn
+=========================================
+
+The leaves of "Periphery leaves" were drawn against the findings that touch
+them. The table below lists what drawing them showed, with the change and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 28 30 28
+
+   * - finding
+     - severity
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - DR1, DR11
+     - high
+     - The keeper must be the project's own, sized with the read devices.
+     - rf_colend paints the gated keeper and both data-out inverters from the
+       design file's sizes with the tile's primitives; no kit cell serves in
+       the read path after RBL.
+     - LVS of rf_colend with device sizes by signoff, and
+       tests/test_colend.py (devices and sizes of the rendered schematic).
+   * - DR24
+     - low
+     - The column end and the enable corner do not fit one row or the space
+       below the driver column.
+     - rf_colend is two rows tall and rf_enable stands left of column end 0,
+       wider than the driver column; the sizer's block area is the drawn
+       leaves' extent.
+     - tests/test_layout_geometry.py and tests/test_periphery.py (section 1
+       above), tests/test_sizer.py (the search's block area equals the
+       model's).
+   * - driver edge
+     - medium
+     - rf_wldrv abutted directly against the array broke nsdm.1, psdm.2 and
+       li.3 at every row of the shared edge, because the kit cells' implants
+       along their rails are of the other type than the tile's edge taps.
+     - One clear site at the array's edge carries only the metal-1 rails and
+       the n-well across.
+     - A DRC run of rf_wldrv placed against rf16x16_array on the full deck
+       (scratch run of 2026-12-24); the top block's DRC waits for the top
+       block.
+   * - metal-3 tracks
+     - low
+     - The review held four metal-3 tracks a row in the driver column, but
+       with the word lines at the tile's heights only one more 0.30 um track
+       fits a row.
+     - The RSEL and WSEL inputs run on metal 4 from the outer edge.
+     - tests/test_wldrv.py (spacing of every drawn metal in the plan) and DRC
+       of rf_wldrv by signoff.
+   * - write drivers
+     - medium
+     - A buf_4 write driver with its inv_4 and a tap needs 5.52 um, more than
+       the 5.26 um tile, and a keeper of 1.0 um needs an upper row past the
+       tile, yet the sizer searched both.
+     - The sizer leaves out every periphery that the column end can't draw,
+       through the column end's own width check.
+     - tests/test_sizer.py (a buf_16 write driver and a 1.0 um keeper left
+       out) and tests/test_colend.py (sizes just inside and just past the
+       row).

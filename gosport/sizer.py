@@ -295,9 +295,13 @@ class Areas:
             raise DesignError(f"{name} is not in the kit's LEF") from None
         return width * height
 
-    def design(self, read, write):
-        return {"words": self.words, "bits": self.bits, "rbl_split": self.groups,
+    def design(self, read, write, pair=None):
+        data = {"words": self.words, "bits": self.bits, "rbl_split": self.groups,
                 "periphery": periphery_data(read, write)}
+        if pair is not None:
+            data["tile"] = {"nfet_row": pair.rows[0], "pfet_row": pair.rows[1]}
+            data["devices"] = pair.devices()
+        return data
 
     def own(self, read, write):
         """Kit cell area and own gate area of a periphery (um2), the tie-break."""
@@ -314,19 +318,19 @@ class Areas:
                      for fet in stage.values())
         return cells + self.bits * gates
 
-    def combinations(self, array, reads, writes):
+    def combinations(self, pair, array, reads, writes):
         """(block um2, write, read) that the leaves can draw, least block first."""
-        key = (array["tile_width_um"], array["array_width_um"], array["array_height_um"],
-               tuple(reads), tuple(writes))
+        key = (pair, tuple(reads), tuple(writes))
         if key in self.ranked:
             return self.ranked[key]
         tile_width = array["tile_width_um"]
         box = periphery.array_box(array, self.words)
         if not reads or not writes:
             return []
-        reads = [read for read in reads if self._draws(read, writes[0], tile_width, "read")]
-        writes = [write for write in writes if self._draws(reads[0] if reads else PLACEHOLDER_READ,
-                                                           write, tile_width, "write")]
+        reads = [read for read in reads if self._draws(pair, read, writes[0], tile_width, "read")]
+        writes = [write for write in writes
+                  if self._draws(pair, reads[0] if reads else PLACEHOLDER_READ, write,
+                                 tile_width, "write")]
         ranked = []
         for write in writes:
             for read in reads:
@@ -341,8 +345,8 @@ class Areas:
         self.ranked[key] = [(block, write, read) for block, _, _, _, write, read in ranked]
         return self.ranked[key]
 
-    def _draws(self, read, write, tile_width, part):
-        data = self.design(read, write)
+    def _draws(self, pair, read, write, tile_width, part):
+        data = self.design(read, write, pair)
         try:
             if part == "read":
                 colend.check(data, tile_width)
@@ -590,7 +594,7 @@ def _periphery(pair, array, best, reads, writes, areas, evaluator,
             judged[(part, item)] = passes(lambda: check(pair, item).ok)
         return judged[(part, item)]
 
-    for block, write, read in areas.combinations(array, reads, writes):
+    for block, write, read in areas.combinations(pair, array, reads, writes):
         if block >= ceiling - EPSILON:
             return None
         if ok("write", write) and ok("read", read):

@@ -101,7 +101,7 @@ class Areas:
     def array(self, pair):
         return {"per_bit_um2": pair.array, "array_um2": 256 * pair.array}
 
-    def combinations(self, array, reads, writes):
+    def combinations(self, pair, array, reads, writes):
         return sorted((array["array_um2"] + self.writes[write] + self.reads[read], write, read)
                       for write in writes for read in reads)
 
@@ -626,6 +626,17 @@ def real_array():
     return data, tile.area(data, data["words"], data["bits"])
 
 
+class DrawnPair:
+    """The committed design's pair, as the search hands it to the areas."""
+
+    def __init__(self, data):
+        self.rows = (data["tile"]["nfet_row"], data["tile"]["pfet_row"])
+        self.data = data
+
+    def devices(self):
+        return self.data["devices"]
+
+
 def periphery_of(data):
     p = data["periphery"]
     keeper, dataout = p["keeper"], p["dataout"]
@@ -640,7 +651,7 @@ def test_block_area_of_the_search_is_the_leaves_model():
     data, array = real_array()
     read, write = periphery_of(data)
     areas = sizer.Areas(16, 16, periphery.kit_sizes())
-    [(block, got_write, got_read)] = areas.combinations(array, [read], [write])
+    [(block, got_write, got_read)] = areas.combinations(DrawnPair(data), array, [read], [write])
     assert (got_write, got_read) == (write, read)
     assert block == pytest.approx(periphery.areas(data)["block_um2"], rel=1e-9)
 
@@ -654,7 +665,7 @@ def test_tie_of_block_area_keeps_the_smaller_cells(order):
     large = sizer.ReadPeriphery("sky130_fd_sc_hd__buf_4", *astuple(read)[1:])
     reads = [small, large] if order == 0 else [large, small]
     areas = sizer.Areas(16, 16, periphery.kit_sizes())
-    combos = areas.combinations(array, reads, [write])
+    combos = areas.combinations(DrawnPair(data), array, reads, [write])
     assert combos[0][0] == pytest.approx(combos[1][0])
     assert combos[0][2] == small
 
@@ -665,7 +676,7 @@ def test_wider_corner_costs_block_area():
     wide = sizer.ReadPeriphery(read.rwl_driver, ("sky130_fd_sc_hd__or4_4", "sky130_fd_sc_hd__nor4_4"),
                                *astuple(read)[2:])
     areas = sizer.Areas(16, 16, periphery.kit_sizes())
-    combos = areas.combinations(array, [wide, read], [write])
+    combos = areas.combinations(DrawnPair(data), array, [wide, read], [write])
     assert combos[0][2] == read
     assert combos[1][0] > combos[0][0]
 
@@ -676,7 +687,7 @@ def test_write_drivers_past_the_column_end_are_left_out():
     read, write = periphery_of(data)
     strong = sizer.WritePeriphery(write.wwl_driver, "sky130_fd_sc_hd__buf_16")
     areas = sizer.Areas(16, 16, periphery.kit_sizes())
-    assert [item[1] for item in areas.combinations(array, [read], [strong, write])] == [write]
+    assert [item[1] for item in areas.combinations(DrawnPair(data), array, [read], [strong, write])] == [write]
 
 
 # =============================================================================
@@ -832,3 +843,14 @@ def test_gated_keeper_level_names_no_device():
     rows = {row["row"]: row for row in json.loads(DESIGN.read_text())["sizing"]["rows"]}
     assert rows["keeper_level"]["device"] is None
     assert "leakage" in rows["keeper_level"]["source"]
+
+
+def test_keeper_the_column_end_cannot_draw_is_left_out():
+    # a 1.0 um keeper needs an upper row past the 5.26 um tile; 0.5 um fits
+    data, array = real_array()
+    read, write = periphery_of(data)
+    longest = sizer.ReadPeriphery(read.rwl_driver, read.enable, 1.0, read.inv1, read.inv2)
+    longer = sizer.ReadPeriphery(read.rwl_driver, read.enable, 0.5, read.inv1, read.inv2)
+    areas = sizer.Areas(16, 16, periphery.kit_sizes())
+    combos = areas.combinations(DrawnPair(data), array, [longest, longer, read], [write])
+    assert [item[2] for item in combos] == [read, longer]

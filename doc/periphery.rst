@@ -1,0 +1,162 @@
+====================
+Periphery leaves
+====================
+
+The periphery of rf16x16 is drawn as three leaves around the bit array, each a
+signoff cell of its own: the word-line driver column rf_wldrv at the array's
+left edge, one column end rf_colend under each column, and the enable corner
+rf_enable under the driver column. Each leaf is two sc_hd rows tall for every
+pair row it serves, with the lower row as drawn and the upper row mirrored, so
+its rails are the pair tile's rails ("Pair tile plan", section 1). The kit's
+sc_hd cells are placed by reference, and the column end's own devices are
+painted with the pair tile's primitives (gosport/magic/pair.tcl). The drawing
+plans are in gosport/wldrv.py, colend.py and enable.py, and their shared rows
+and the area model in gosport/periphery.py.
+
+1. Placement
+============
+
+The leaves are placed in the block as listed below, with the array's lower
+left corner at the origin. Sizes are for designs/rf16x16.json.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 20 26
+
+   * - leaf
+     - contents
+     - abutment box (um)
+     - lower left corner in the block (um)
+   * - rf_wldrv
+     - 16 read word-line drivers (buf_2), 16 write word-line drivers (buf_1),
+       16 tap cells
+     - 4.14 x 43.52
+     - (-4.14, 0)
+   * - rf_colend
+     - the data drivers of one column (buf_1 for WBL, inv_1 for WBLB), a tap
+       cell, the two data-out inverters and the gated keeper
+     - 5.26 x 5.44
+     - (5.26 c, -5.44) for column c
+   * - rf_enable
+     - four first-level or4_1 of the RSEL bits, the keeper's enable_or
+       (or4_1) and enable_nor (nor4_1), two tap cells
+     - 8.74 x 5.44
+     - (-8.74, -5.44)
+
+The corner is wider than the driver column, because its six cells need 16.1
+um of row and the driver column leaves 4.14 um. The space above the corner
+and left of the driver column is kept for the RSEL lines that the corner
+reads.
+
+2. Word-line driver column
+==========================
+
+Word k occupies sc_hd row k, which is drawn as the kit cell for even k and
+mirrored for odd k. Each row holds the read driver, the write driver and a tap
+cell from the outer edge inwards, then one clear site of 0.46 um at the
+array's edge. The kit cells carry n implant along their ground rail and p
+implant along their power rail, the opposite of the tile's edge taps, and the
+tile's tap li leaves a notch against the kit rail's li. Abutted directly, the
+column broke nsdm.1, psdm.2 and li.3 at every row of the shared edge, so the
+clear site carries only the metal-1 rails and the n-well across. With it, the
+column placed against rf16x16_array is clean on the full deck (scratch run
+of 2026-12-24).
+
+The driver outputs reach metal 3 through a via stack on each X pin and run to
+the array-facing edge at the tile's word-line heights, so the array's word
+lines continue them by abutment. Metal 3 has room for only the two word lines
+and about one more track a row at those heights, so the inputs run on metal 4
+from the outer edge. The pins are listed in the following table, with heights
+above the lower edge of the word's row for an even word (an odd word's are
+mirrored).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 56
+
+   * - port
+     - layer
+     - edge
+     - height
+   * - RWL[k]
+     - metal 3
+     - right
+     - the tile's RWL level (1.58 um in the lower row of a pair row)
+   * - WWL[k]
+     - metal 3
+     - right
+     - the tile's WWL level (0.61 um)
+   * - RSEL[k]
+     - metal 4
+     - left
+     - 1.90 um
+   * - WSEL[k]
+     - metal 4
+     - left
+     - 0.80 um, below the read word line that passes over the write driver
+   * - VPWR, VGND
+     - metal 2
+     - straps
+     - one strap of each joins every rail of its net in the column
+
+3. Column end
+=============
+
+The lower row holds the write driver of the design file (buf_1) for WBL, the
+inverting cell of the same drive (inv_1) for WBLB, both fed from D, and a tap
+cell, which also taps the n-well that the upper row shares. The upper row
+holds the own devices of the following circuit, with the sizes of the design
+file's periphery section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 38 36
+
+   * - device
+     - type
+     - drain, gate, source
+     - size (um)
+   * - inv1p, inv1n
+     - p, n
+     - RBLB, RBL, supply
+     - 0.42/0.15 each
+   * - inv2p, inv2n
+     - p, n
+     - Q, RBLB, supply
+     - 0.84/0.15 and 0.42/0.15
+   * - kp, kpe
+     - p
+     - kpm, RBLB, VPWR and RBL, ANY, kpm
+     - 0.42/0.15 each
+   * - kn, kne
+     - n
+     - knm, RBLB, VGND and RBL, ANYB, knm
+     - 0.42/0.15 each
+
+The upper row's diffusions are 0.64 um (n) and 0.84 um (p) tall. Its p
+diffusion starts at the middle rail, so its implant meets the kit cells'
+implant below with no gap. A device wider than its diffusion is drawn in
+fingers, and a folded keeper stack as separate stacks with their own inner
+nodes. colend.check refuses sizes that the row can't hold in the tile's
+width, and the sizer leaves those peripheries out. In the 5.26 um tile the
+keeper may be up to 0.71 um long with the other sizes as designed, so the
+sizer's keeper length of 1.0 um is never drawable.
+
+WBL, WBLB and RBL enter at the top edge on metal 2 at the array's pin
+positions (0.28, 2.55 and 4.98 um), and the VGND and VPWR straps of the array
+continue into the leaf at the tile's strap positions. D and Q leave at the
+bottom edge on metal 2. ANY and ANYB cross the leaf as metal-3 straps at
+3.45 and 4.45 um, so sixteen abutted column ends join them.
+
+4. Enable corner
+================
+
+5. Area model
+=============
+
+The area model gives each leaf's abutment box and its drawn extent, which
+holds what the kit cells draw past their boxes (0.19 um of n-well at the
+sides, and the metal-1 rails, 0.24 um past the row edges). The block's extent
+is the union of the array's extent and the leaves' at their places, and the
+sizer takes it as the block area. The model is compared with the drawn leaves
+in the following table.
