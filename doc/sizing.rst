@@ -21,14 +21,19 @@ supply) points of the specification's ranges, so the five corners give the 20
 PVT points that sign-off judges. Each corner is written to
 build/char/CORNER.json, and nothing is written unless every corner succeeded.
 
-Each corner takes three processes, each with its own run folder and one load
+Each corner takes four processes, each with its own run folder and one load
 of the models: the DC tables, the transient runs of the kit cells and the
-capacitances, and the mismatch samples (which load the corner's ``_mm``
-section). One circuit holding all three ran the table sweeps 10 to 40 times
-slower, because ngspice solves every device at every sweep point, and a second
+capacitances, the mismatch samples (which load the corner's ``_mm``
+section), and the timing and drive of the write drivers' inverses. One
+circuit holding the first three ran the table sweeps 10 to 40 times slower,
+because ngspice solves every device at every sweep point, and a second
 circuit loaded into one process took about three times as long as the first.
-On the 8-core machine of 2026-12-24 ``make char`` took 75 to 86 s for the five
-corners, about 420 s of processor time.
+The inverses run on their own because, added to the transient of the other
+cells, they moved its adaptive time steps and with them those cells' slews
+into 5 fF by up to 40 %, and added to the mismatch deck they moved every
+sample's draw. On the 8-core machine of 2026-12-24
+``gosport characterise -j 2`` took 6 min 16 s for the five corners, 11 min
+53 s of processor time, of which the inverses' runs took about 23 s a corner.
 
 The data held for each point are listed below.
 
@@ -58,7 +63,8 @@ The data held for each point are listed below.
        the equations build from the tables
    * - kit cells
      - delay, output slew and output resistance of the sc_hd buffers, or4,
-       nor4 and inv_1 into seven loads, with the input driven by a buf_1
+       nor4 and inv_1 to inv_16 into seven loads, with the input driven by a
+       buf_1, or for inv_N by buf_N
 
 A device between grid sizes takes the current per width interpolated
 linearly in width, and the current of a long device is interpolated in 1/L.
@@ -244,15 +250,54 @@ VDD, WBLB at VDD and WBL swept. The trip is the bit-line voltage at which the
 lobe holding q = 1 closes. The qb curve does not depend on WBL, so it is built
 once, and the q curve is solved for 65 bit-line levels at a time. A second row
 of 65 levels spans the step in which the lobe closed, which puts the trip
-within 0.25 mV. The write time runs from WWL at 50 % at its driver's output to
-the crossing of q and qb while a 0 is written over a 1. The write driver's
-output resistance lifts WBL by the cell's current, and each word's WWL carries
-the gates of its own access devices.
+within 0.25 mV.
+
+In the column end WBL is driven by the write driver of the design file
+(buf_N) and WBLB by the kit's inverter of the same drive (inv_N), both from
+D. D settles before WWL rises, so each bit line enters the write as the
+characterised output resistance of its own cell in the state that it holds.
+The cell's current lifts the low line and pulls down the high line through
+those resistances. The write time runs from WWL at 50 % at its driver's
+output to the crossing of q and qb, and each word's WWL carries the gates of
+its own access devices. The cell that drives each line in the two directions
+of a write is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - write
+     - low bit line
+     - high bit line
+   * - 0 over a 1 on q (D low)
+     - WBL, pull-down of buf_N
+     - WBLB, pull-up of inv_N
+   * - 1 over a 0 on q (D high)
+     - WBLB, pull-down of inv_N
+     - WBL, pull-up of buf_N
 
 Word 1 is drawn mirrored with its own wiring and devices, and a cell can be
 unbalanced by its sizes. Both figures are therefore taken for both words and
 for both sides (a 1 on q pulled down through WBL, and a 1 on qb through WBLB),
 and the write rows take the least trip and the longest time of the four.
+
+From buf_2 upward the last stage of the buffer and the inverter of the same
+drive have equal output resistances to the five characterised digits, so the
+inverse changes the write of buf_1 alone. At ss, -40 C, 1.62 V inv_1 holds
+its output low through 1738 ohm and high through 6633 ohm, where buf_1 takes
+2312 ohm and 8742 ohm. For designs/rf16x16.json (buf_1) at that point the
+write of a 1 over a 0 moved from 0.6150 ns to 0.5960 ns, and the longest
+write, a 0 over a 1 in word 1, from 0.6608 ns to 0.6604 ns. ``gosport size``
+with the options of ``make size`` on 2026-12-24 chose the same devices and
+periphery with the inverse in the equations, and gave a worst write time of
+0.6604 ns at ss, -40 C, 1.62 V, limited by the write word-line driver.
+
+The write-time bench of section 3 drives its far column in the same way, from
+one DC source on D. Rendered for designs/rf16x16.json at sf, -40 C, 1.62 V it
+writes a 0 over a 1 in 0.3992 ns against 0.3809 ns predicted (-4.6 %), where
+the deck with two buf_1 gave 0.3998 ns against 0.3813 ns. Both decks were
+run with ngspice 45 on 2026-12-24. The validation designs of section 3 use
+buf_2, whose rows are unchanged.
 
 2.6 Hold SNM
 ------------

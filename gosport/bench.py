@@ -17,6 +17,7 @@ from gosport.cellcap import SCHEMATIC_KEYS, SIDES, parse_netlist
 from gosport.design import DesignError, atomic_write
 from gosport.model import ENABLE_WIRE, LOAD_Q_FF, WINDOW_NS
 from gosport.netlist import PAIR, REPO, TEMPLATES, source_name
+from gosport.periphery import inverse
 
 ESTIMATE     = "rf_pair_est"
 FOLDER       = Path("benches") / "validation"
@@ -322,8 +323,9 @@ def render(design, design_path, cellcap, case, out_dir):
         "inv2": {kind: periphery_fet(kind, periphery["dataout"]["inv2"][kind], length)
                  for kind in ("nfet", "pfet")},
         "cells": {"rwl_driver": periphery["rwl_driver"], "wwl_driver": periphery["wwl_driver"],
-                  "write_driver": periphery["write_driver"], "bench_buffer": BENCH_BUFFER,
-                  "first_or": FIRST_OR},
+                  "write_driver": periphery["write_driver"],
+                  "write_inverse": inverse(periphery["write_driver"]),
+                  "bench_buffer": BENCH_BUFFER, "first_or": FIRST_OR},
         "columns": design["bits"],
         "active": design["bits"] - 1,
         "pair_rows": pair_rows,
@@ -424,6 +426,7 @@ def read_scenario(case, vdd, context):
 
 
 def write_time_scenario(case, vdd, context):
+    # A 0 on D writes the 0 over the stored 1 of q
     row = _rows(context)["A"]
     columns, active = context["columns"], context["active"]
     initial = _storage(f"r{row}c{active}", 1, 0, vdd)
@@ -433,7 +436,8 @@ def write_time_scenario(case, vdd, context):
     fixed = [other for other in range(context["pair_rows"] - 1, -1, -1) if other != row]
     for other in fixed:
         initial += _storage(f"r{other}c{active}", *_alternate(other), vdd)
-    return {"row": row, "words": (2 * row, 2 * row + 1), "fixed": fixed, "initial": initial}
+    return {"row": row, "words": (2 * row, 2 * row + 1), "fixed": fixed, "initial": initial,
+            "data": _level(0, vdd)}
 
 
 def write_trip_scenario(case, vdd, context):

@@ -17,6 +17,7 @@ import jinja2
 
 from gosport import limits as limits_file
 from gosport.design import KIT, DesignError, atomic_write, read_json
+from gosport.periphery import INVERSE
 
 PACKAGE      = Path(__file__).resolve().parent
 TEMPLATES    = PACKAGE / "templates"
@@ -62,11 +63,23 @@ SAMPLES   = 64
 GM_STEP_V = 0.01
 
 # Standard cells
-BUFFER   = "sky130_fd_sc_hd__buf_1"
-CELLS    = tuple(f"sky130_fd_sc_hd__{name}" for name in (
+BUFFER    = "sky130_fd_sc_hd__buf_1"
+KIT_CELLS = tuple(f"sky130_fd_sc_hd__{name}" for name in (
     "buf_1", "buf_2", "buf_4", "buf_8", "buf_16", "or4_1", "or4_2", "or4_4",
     "nor4_1", "nor4_2", "nor4_4", "inv_1"))
-LOADS_FF = (5, 10, 20, 40, 80, 160, 320)
+LOADS_FF  = (5, 10, 20, 40, 80, 160, 320)
+
+# The inverse of each write driver, which drives WBLB, runs in a phase of its
+# own. Added to the transient of the other cells it moved their adaptive time
+# steps, and their slews into 5 fF by up to 40 %, and added to the mismatch
+# deck it moved every sample's draw.
+INVERSES = tuple(cell for cell in dict.fromkeys(INVERSE.values()) if cell not in KIT_CELLS)
+CELLS    = KIT_CELLS + INVERSES
+
+# Behind buf_1 the input of inv_16 took 0.41 ns to swing (tt, -40 C, 1.98 V)
+# and its output fell 57 ps before the input's 50 %, so each inverse is
+# driven by the write driver of its own drive.
+BENCH_BUFFERS = {inverse: driver for driver, inverse in INVERSE.items()}
 
 # Transient timing in ns. The slowest outputs, both at sf, -40 C, 1.62 V,
 # passed 90 % of their swing 12.4 ns after the first edge (buf_1 into
@@ -97,7 +110,7 @@ RUN_MEMORY_KB = 1_100_000
 # the table sweeps many times over. A second circuit in the same process
 # loaded in about 13 s against 4.5 s for the first, and .if blocks broke
 # the kit's parameter ordering, so the phases run as separate processes.
-PHASES = ("tran", "dc", "mismatch")
+PHASES = ("tran", "dc", "mismatch", "inverse")
 
 
 def run(limits_path, corners=None, out_dir="build/char", points=None, jobs=None,
@@ -225,16 +238,18 @@ def _plan(corner, points):
     plan = {"corner": corner.name, "process": corner.process, "points": []}
     for index, point in enumerate(points):
         plan["points"].append({
-            "temp":          point.temp,
-            "vdd":           point.vdd,
-            "step":          _number(point.vdd / STEPS),
-            "gm_gate":       _number(point.vdd - GM_STEP_V),
-            "sweep":         f"dc_p{index}.txt",
-            "gm_on":         f"gm_p{index}_on.txt",
-            "gm_step":       f"gm_p{index}_step.txt",
-            "output":        f"tran_p{index}.txt",
-            "drive_output":  f"drive_p{index}.txt",
-            "sample_output": f"samples_p{index}.txt",
+            "temp":           point.temp,
+            "vdd":            point.vdd,
+            "step":           _number(point.vdd / STEPS),
+            "gm_gate":        _number(point.vdd - GM_STEP_V),
+            "sweep":          f"dc_p{index}.txt",
+            "gm_on":          f"gm_p{index}_on.txt",
+            "gm_step":        f"gm_p{index}_step.txt",
+            "output":         f"tran_p{index}.txt",
+            "drive_output":   f"drive_p{index}.txt",
+            "inverse_output": f"inverse_p{index}.txt",
+            "inverse_drive":  f"inverse_drive_p{index}.txt",
+            "sample_output":  f"samples_p{index}.txt",
         })
     return plan
 
@@ -389,19 +404,24 @@ def _other_inputs(cell):
     return ["b", "c", "d"] if _short(cell).startswith(("or4", "nor4")) else []
 
 
+def bench_buffer(cell):
+    return BENCH_BUFFERS.get(cell, BUFFER)
+
+
 def bench_names(cell_index, load_index):
     stem = f"{cell_index}_{load_index}"
     return {"input": f"a{stem}", "output": f"o{stem}", "meter": f"va{stem}"}
 
 
-def cell_benches():
+def cell_benches(cells=KIT_CELLS):
     benches = []
-    for cell_index, cell in enumerate(CELLS):
+    for cell_index, cell in enumerate(cells):
         for load_index, load in enumerate(LOADS_FF):
             names = bench_names(cell_index, load_index)
             stem = f"{cell_index}_{load_index}"
             benches.append({
                 "cell": cell, "name": f"xc{stem}", "buffer": f"xb{stem}",
+                "buffer_cell": bench_buffer(cell),
                 "buffered": f"b{stem}", "meter": names["meter"],
                 "input": names["input"], "output": names["output"],
                 "others": _other_inputs(cell), "load": f"cl{stem}",
@@ -409,13 +429,15 @@ def cell_benches():
     return benches
 
 
-def tran_vectors():
+def tran_vectors(cells=KIT_CELLS, caps=True):
     names = []
-    for cell_index in range(len(CELLS)):
+    for cell_index in range(len(cells)):
         for load_index in range(len(LOADS_FF)):
             bench = bench_names(cell_index, load_index)
             names += [f"v({bench['input']})", f"v({bench['output']})"]
         names.append(f"i({bench_names(cell_index, 0)['meter']})")
+    if not caps:
+        return names
     for kind in TYPES:
         for group, count in (("g", len(GATE_SIZES)), ("o", len(OVERLAP_SIZES)),
                              ("j", 1 + len(JUNCTION_PERIMETER_UM))):
@@ -427,9 +449,9 @@ def drive_meter(cell_index, state):
     return f"vr{cell_index}{state}"
 
 
-def drives():
+def drives(cells=KIT_CELLS):
     result = []
-    for cell_index, cell in enumerate(CELLS):
+    for cell_index, cell in enumerate(cells):
         for state, fraction in (("low", 0.1), ("high", 0.9)):
             # Input level that puts the output in this state
             high_input = (state == "low") == inverting(cell)
@@ -445,9 +467,9 @@ def drives():
     return result
 
 
-def drive_vectors():
+def drive_vectors(cells=KIT_CELLS):
     return [f"i({drive_meter(cell_index, state)})"
-            for cell_index in range(len(CELLS)) for state in ("l", "h")]
+            for cell_index in range(len(cells)) for state in ("l", "h")]
 
 
 def sample_meter(kind, size_index, sample):
@@ -492,6 +514,10 @@ def _render(plan, library, cell_library):
     common = {"points": plan["points"], "library": os.fspath(library),
               "cell_library": os.fspath(cell_library)}
     fets, stacks, inverters = dc_devices()
+    edges = {"edges": [_number(edge) for edge in EDGES_NS], "ramp": _number(RAMP_NS),
+             "high": _number(EDGES_NS[1] - EDGES_NS[0] - RAMP_NS),
+             "period": _number(4 * STOP_NS), "step": _number(STEP_NS),
+             "stop": _number(STOP_NS)}
     jobs = {
         "dc": ("char/dc", {
             "sources": source_levels(),
@@ -503,13 +529,9 @@ def _render(plan, library, cell_library):
         "tran": ("char/tran", {
             "title": f"gosport characterise {corner}: cells and capacitances",
             "process": process, "cells": cell_benches(), "caps": cap_devices(),
-            "buffer_cell": BUFFER, "edges": [_number(edge) for edge in EDGES_NS],
-            "ramp": _number(RAMP_NS),
-            "high": _number(EDGES_NS[1] - EDGES_NS[0] - RAMP_NS),
-            "period": _number(4 * STOP_NS),
+            **edges,
             "cap_start": _number(CAP_START_NS * 1e-9),
             "cap_ramp": _number(CAP_RAMP_NS * 1e-9),
-            "step": _number(STEP_NS), "stop": _number(STOP_NS),
             "vectors": " ".join(tran_vectors())}),
         "mismatch": ("char/mismatch", {
             "title": f"gosport characterise {corner}: mismatch and drive",
@@ -517,6 +539,12 @@ def _render(plan, library, cell_library):
             "seed": SEED,
             "drive_vectors": " ".join(drive_vectors()),
             "sample_vectors": " ".join(sample_vectors())}),
+        "inverse": ("char/inverse", {
+            "title": f"gosport characterise {corner}: inverses of the write drivers",
+            "process": process, "cells": cell_benches(INVERSES),
+            "drives": drives(INVERSES), **edges,
+            "vectors": " ".join(tran_vectors(INVERSES, caps=False)),
+            "drive_vectors": " ".join(drive_vectors(INVERSES))}),
     }
     decks = {}
     for phase, (template, variables) in jobs.items():
@@ -647,13 +675,16 @@ def _collect(plan, folder):
         entry = {"temp": float(point["temp"]), "vdd": float(point["vdd"])}
         entry.update(_sweeps(point, folder / "dc"))
         path = folder / "tran" / point["output"]
-        transient = read_columns(path, tran_vectors(), minimum=10)
-        if transient[SCALE][-1] < STOP_NS * 1e-9 * (1 - 1e-6):
-            raise DesignError(f"{path}: ends at {transient[SCALE][-1]:g} s, "
-                              f"before {STOP_NS:g} ns")
+        transient = _transient(path, tran_vectors())
         entry["caps"] = _caps(point, transient, path)
         entry["mismatch"] = _mismatch(point, folder / "dc", folder / "mismatch")
-        entry["cells"] = _cells(point, transient, path, folder / "mismatch")
+        entry["cells"] = _cells(point, transient, path,
+                                folder / "mismatch" / point["drive_output"], KIT_CELLS)
+
+        inverse_path = folder / "inverse" / point["inverse_output"]
+        inverses = _transient(inverse_path, tran_vectors(INVERSES, caps=False))
+        entry["cells"].update(_cells(point, inverses, inverse_path,
+                                     folder / "inverse" / point["inverse_drive"], INVERSES))
         points.append(_ordered(entry))
     return {
         "format":    FORMAT,
@@ -664,6 +695,14 @@ def _collect(plan, folder):
         "models":    f"{LIBRARY.as_posix()} {plan['process']}",
         "points":    points,
     }
+
+
+def _transient(path, names):
+    columns = read_columns(path, names, minimum=10)
+    if columns[SCALE][-1] < STOP_NS * 1e-9 * (1 - 1e-6):
+        raise DesignError(f"{path}: ends at {columns[SCALE][-1]:g} s, "
+                          f"before {STOP_NS:g} ns")
+    return columns
 
 
 def _ordered(entry):
@@ -869,17 +908,15 @@ def edge(times, values, vdd, rising, start, stop, where):
     return result
 
 
-def _cells(point, columns, path, drive_folder):
+def _cells(point, columns, path, drive_path, cells):
     vdd = point["vdd"]
     times = columns[SCALE]
     stop = STOP_NS * 1e-9
     windows = ((0.0, EDGES_NS[1] * 1e-9), (EDGES_NS[1] * 1e-9, stop))
-
-    drive_path = drive_folder / point["drive_output"]
-    forced = read_columns(drive_path, drive_vectors(), rows=1)
+    forced = read_columns(drive_path, drive_vectors(cells), rows=1)
 
     result = {}
-    for cell_index, cell in enumerate(CELLS):
+    for cell_index, cell in enumerate(cells):
         where = f"{path}: {_short(cell)}"
         first = bench_names(cell_index, 0)
         pin = columns[f"v({first['input']})"]
@@ -1041,8 +1078,9 @@ def _check_point(point, where):
         for key in ("input_slew_ns", "input_ff", "r_low_ohm", "r_high_ohm"):
             _positive(entry[key], f"{label}.{key}")
 
-        # Every delay is taken 50 % to 50 % behind a buf_1 edge into at least
-        # 5 fF, so one at or below zero is a sign or crossing error
+        # Every delay is taken 50 % to 50 % behind the edge of the cell's bench
+        # buffer into at least 5 fF, so one at or below zero is a sign or
+        # crossing error
         for edge_name in ("rise", "fall"):
             _keys(entry[edge_name], ("delay_ns", "slew_ns"), f"{label}.{edge_name}")
             for key in ("delay_ns", "slew_ns"):

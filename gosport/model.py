@@ -8,6 +8,7 @@ import numpy as np
 
 from gosport.design import DesignError
 from gosport.parasitics import Tile, half
+from gosport.periphery import inverse
 
 LOAD_Q_FF      = 10.0
 WINDOW_NS      = 4.0
@@ -688,6 +689,22 @@ class Circuit:
         inverter = self.pfet(pull_up, vin, vout) - self.nfet(pull_down, vin, vout)
         return inverter - self.nfet(access, wwl, vout, bit_line)
 
+    def data_drivers(self, side):
+        """Cells that drive the low and the high bit line of a write of side.
+
+        WBL is driven by the write driver and WBLB by its inverse, both from
+        D, so side "q" pulls WBL low and side "qb" pulls WBLB low.
+        """
+        writer = self.periphery["write_driver"]
+        inverting = inverse(writer)
+        return (writer, inverting) if side == "q" else (inverting, writer)
+
+    def driver_resistance(self, cell, level):
+        """Output resistance of a data driver holding its output low or high (ohm)."""
+        if cell not in self.point.raw["cells"]:
+            raise ModelError(f"no characterisation of {cell} at {self.point.label}")
+        return self.point.cell_resistance(cell, level)
+
     def write_time(self, word=0, side="q"):
         """WWL 50 % at its driver to the flip of q and qb (ns).
 
@@ -700,9 +717,9 @@ class Circuit:
         _, slew = point.cell(driver, "rise", load)
         wire = 0.5 * self.tile.rwl_resistance() * self.design["bits"] * load * 1e-6
         wwl = Ramp(0.0, vdd, wire, slew)
-        writer = self.periphery["write_driver"]
-        low_ohm = point.cell_resistance(writer, "low")
-        high_ohm = point.cell_resistance(writer, "high")
+        low_cell, high_cell = self.data_drivers(side)
+        low_ohm = self.driver_resistance(low_cell, "low")
+        high_ohm = self.driver_resistance(high_cell, "high")
         high, low = (side, OTHER[side])
         nodes = {name: f"{name}{word}" for name in ("q", "qb")}
         access = {name: self.fets[NODE_DEVICES[(word, name)][2]] for name in ("q", "qb")}
@@ -716,7 +733,7 @@ class Circuit:
             into_high = self.storage_current(word, high, v_low, v_high, gate, lines["low"])
             into_low = self.storage_current(word, low, v_high, v_low, gate, lines["high"])
 
-            # The write driver's output resistance lifts the low bit line by the cell current
+            # The drivers' output resistances move each bit line by the cell current
             lines["low"] = self.nfet(access[high], gate, v_high, lines["low"]) * low_ohm * 1e-6
             lines["high"] = vdd - self.nfet(access[low], gate, lines["high"], v_low) * high_ohm * 1e-6
             return [into_high, into_low]

@@ -408,6 +408,46 @@ def test_static_keeper_is_an_inverter(tmp_path, write_design):
 
 
 # =============================================================================
+# Data drivers of the write
+# =============================================================================
+
+@pytest.mark.parametrize("drive", [1, 2, 16])
+def test_write_deck_drives_wblb_from_the_inverse(tmp_path, write_design, drive):
+    def change(data):
+        data["periphery"]["write_driver"] = f"sky130_fd_sc_hd__buf_{drive}"
+
+    lines = logical_lines(render(tmp_path, "write_time", write_design(change)))
+    drivers = {line.split()[0]: line.split()[1:] for line in lines
+               if line.split()[0] in ("Xwdrv", "Xwdrvb")}
+    assert drivers == {
+        "Xwdrv":  ["d", "0", "0", "vpwr", "vpwr", "wbl", f"sky130_fd_sc_hd__buf_{drive}"],
+        "Xwdrvb": ["d", "0", "0", "vpwr", "vpwr", "wblb", f"sky130_fd_sc_hd__inv_{drive}"]}
+
+    # One D source at a DC level, so both bit lines settle before WWL rises
+    sources = [line.split() for line in lines if line[0] in "Vv" and " d " in f"{line} "]
+    assert sources == [["Vdata", "d", "0", "0"]]
+    assert ".ic v(xr7c15.q0)=1.62" in lines
+    assert ".ic v(xr7c15.qb0)=0" in lines
+
+
+def test_write_drivers_only_in_the_write_deck(tmp_path):
+    for case in bench.CASES:
+        lines = logical_lines(render(tmp_path, case, folder=case))
+        found = [line for line in lines if line.startswith("Xwdrv")]
+        assert len(found) == (2 if case == "write_time" else 0), case
+
+
+def test_write_driver_without_an_inverse_refused(tmp_path, write_design):
+    def change(data):
+        data["periphery"]["write_driver"] = "sky130_fd_sc_hd__buf_6"
+
+    path = write_design(change)
+    data = json.loads(Path(path).read_text())
+    with pytest.raises(DesignError, match="no inverting cell"):
+        bench.render(data, path, json.loads(CELLCAP.read_text()), "write_time", tmp_path / "decks")
+
+
+# =============================================================================
 # Log parsing
 # =============================================================================
 

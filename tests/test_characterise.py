@@ -9,11 +9,13 @@ import os
 import re
 import sys
 
+import shutil
+
 import pytest
 
 from conftest import REPO, gosport, python_only
 from conftest import assert_refused as refused
-from gosport import characterise
+from gosport import characterise, design, limits, periphery
 from gosport.design import DesignError
 
 CASES  = REPO / "tests" / "cases" / "char"
@@ -468,6 +470,15 @@ def test_load_refuses(tmp_path, change, word):
         characterise.load(write_document(tmp_path, change))
 
 
+@pytest.mark.parametrize("cell", list(dict.fromkeys(periphery.INVERSE.values())))
+def test_load_refuses_a_missing_inverse(tmp_path, cell):
+    def drop(data):
+        del data["points"][0]["cells"][cell]
+
+    with pytest.raises(DesignError, match=f"no key '{cell}'"):
+        characterise.load(write_document(tmp_path, drop))
+
+
 def test_load_refuses_nan(tmp_path):
     text = json.dumps(document()).replace('"input_ff": 1.5', '"input_ff": NaN', 1)
     with pytest.raises(DesignError, match="NaN"):
@@ -531,6 +542,15 @@ def test_real_file_passes(real_file, tmp_path):
     path = tmp_path / "tt.json"
     path.write_text(json.dumps(real_file))
     characterise.load(path)
+
+
+def test_real_file_without_inv_16_refused(real_file, tmp_path):
+    data = copy.deepcopy(real_file)
+    del data["points"][0]["cells"]["sky130_fd_sc_hd__inv_16"]
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(DesignError, match="points.0..cells has no key 'sky130_fd_sc_hd__inv_16'"):
+        characterise.load(path)
 
 
 CAP      = ("caps", "nfet", "gate_area_ff_um2")
@@ -895,3 +915,97 @@ def test_stack_orders_agree_with_both_gates_on(corners, kind):
         for drain in range(1, SIZE):
             assert top[drain] == pytest.approx(bottom[drain], rel=0.005), drain
         assert top[-1] > 10.0
+
+
+# =============================================================================
+# Inverses of the write drivers
+# =============================================================================
+
+@pytest.mark.parametrize("driver", design.BUFFERS)
+def test_every_write_driver_and_its_inverse_are_characterised(driver):
+    inverse = periphery.inverse(driver)
+    assert driver in characterise.CELLS
+    assert inverse in characterise.CELLS
+    assert characterise.inverting(inverse)
+    assert not characterise.inverting(driver)
+    assert characterise._other_inputs(inverse) == []
+    assert characterise.bench_buffer(inverse) == driver
+
+
+def rendered(corner="tt"):
+    limits_data = limits.load(LIMITS)
+    plan = characterise._plan(limits_data.corner(corner), limits_data.points([corner]))
+    return plan, characterise._render(plan, "models.lib", "cells.spice")
+
+
+def measured_cells(deck, prefix):
+    """Kit cells of the deck's instances named prefix and a cell index."""
+    return {line.split()[-1] for line in deck.splitlines()
+            if re.match(rf"{prefix}\d", line)}
+
+
+def test_inverses_run_in_their_own_phase():
+    # Added to the other cells' transient they moved its time steps and slews
+    _, decks = rendered()
+    kit, inverses = set(characterise.KIT_CELLS), set(characterise.INVERSES)
+    assert measured_cells(decks["tran"]["tran.sp"], "xc") == kit
+    assert measured_cells(decks["mismatch"]["mismatch.sp"], "xr") == kit
+    assert measured_cells(decks["inverse"]["inverse.sp"], "xc") == inverses
+    assert measured_cells(decks["inverse"]["inverse.sp"], "xr") == inverses
+    assert measured_cells(decks["inverse"]["inverse.sp"], "xb") == {
+        driver for driver, inverse in periphery.INVERSE.items()
+        if inverse in inverses}
+    assert characterise.INVERSES == tuple(
+        f"sky130_fd_sc_hd__inv_{drive}" for drive in (2, 4, 8, 16))
+
+
+@pytest.fixture
+def inverse_folder(tmp_path):
+    source = BUILT / "tt" / "inverse"
+    if not source.is_dir():
+        pytest.fail(f"{source} is missing, run `make char` first")
+    folder = tmp_path / "inverse"
+    shutil.copytree(source, folder)
+    return folder
+
+
+def read_inverses(folder, point):
+    path = folder / point["inverse_output"]
+    columns = characterise._transient(path, characterise.tran_vectors(characterise.INVERSES,
+                                                                      caps=False))
+    return characterise._cells(point, columns, path, folder / point["inverse_drive"],
+                               characterise.INVERSES)
+
+
+def test_inverse_phase_gives_the_corner_file(inverse_folder):
+    plan, _ = rendered()
+    built = characterise.load(BUILT / "tt.json")
+    for index, point in enumerate(plan["points"]):
+        cells = read_inverses(inverse_folder, point)
+        assert list(cells) == list(characterise.INVERSES)
+        for cell, entry in cells.items():
+            assert entry == built["points"][index]["cells"][cell]
+
+        # Each doubling of the drive halves the output resistance
+        resistances = [cells[cell]["r_low_ohm"] for cell in characterise.INVERSES]
+        for weaker, stronger in zip(resistances, resistances[1:]):
+            assert stronger == pytest.approx(weaker / 2, rel=0.02)
+
+
+def test_inverse_phase_without_its_drive_file_fails(inverse_folder):
+    plan, _ = rendered()
+    point = plan["points"][0]
+    (inverse_folder / point["inverse_drive"]).unlink()
+    with pytest.raises(DesignError, match="inverse_drive_p0.txt: missing"):
+        read_inverses(inverse_folder, point)
+
+
+def test_inverse_phase_with_a_garbled_output_fails(inverse_folder):
+    plan, _ = rendered()
+    point = plan["points"][0]
+    path = inverse_folder / point["inverse_output"]
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DesignError, match="inverse_p0.txt:6: line does not parse"):
+        read_inverses(inverse_folder, point)

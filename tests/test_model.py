@@ -302,3 +302,98 @@ def test_write_figures_of_a_design_file_with_a_weak_word(design, cellcap, typica
     assert figures["write_trip_mv"] < 1000.0 * circuit.write_trip(1 - weak) - 100.0
     assert figures["write_time_ns"] >= circuit.write_time(weak)
     assert figures["write_time_ns"] > circuit.write_time(1 - weak)
+
+
+# =============================================================================
+# Data drivers of a write
+# =============================================================================
+
+WRITER  = "sky130_fd_sc_hd__buf_1"
+INVERSE = "sky130_fd_sc_hd__inv_1"
+
+# Least change of the write time for a four-fold change of one resistance
+# (ns). The pull-down carries the flipping node's current, while the pull-up
+# only holds the other line, so it moves the time about fifty times less.
+SHIFT = {"low": 0.01, "high": 0.0001}
+
+
+def driven(resistances):
+    """A typical point whose write driver and inverse have the given (low, high) ohms."""
+    data = synthetic.point()
+    for cell, (low, high) in resistances.items():
+        data["cells"][cell]["r_low_ohm"] = low
+        data["cells"][cell]["r_high_ohm"] = high
+    return PointData("tt", "tt", data)
+
+
+def side_times(design, cellcap, resistances):
+    circuit = model.Circuit(design, cellcap, driven(resistances))
+    return {side: circuit.write_time(0, side) for side in ("q", "qb")}
+
+
+@pytest.mark.parametrize("driver", ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_16"])
+def test_each_line_takes_its_own_cell(design, cellcap, typical, driver):
+    design["periphery"]["write_driver"] = driver
+    inverse = driver.replace("buf_", "inv_")
+    circuit = model.Circuit(design, cellcap, typical)
+    assert circuit.data_drivers("q") == (driver, inverse)
+    assert circuit.data_drivers("qb") == (inverse, driver)
+
+
+@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["inverse higher", "inverse lower"])
+@pytest.mark.parametrize("level, moved", [("low", "qb"), ("high", "q")])
+def test_write_time_follows_the_inverse_on_wblb(design, cellcap, factor, level, moved):
+    # The inverse drives WBLB, which is the low line of side qb and the high line of side q
+    equal = {WRITER: (1000.0, 2000.0), INVERSE: (1000.0, 2000.0)}
+    changed = dict(equal)
+    low, high = equal[INVERSE]
+    changed[INVERSE] = (low * factor, high) if level == "low" else (low, high * factor)
+    before, after = side_times(design, cellcap, equal), side_times(design, cellcap, changed)
+    kept = model.OTHER[moved]
+    assert after[kept] == before[kept]
+    if factor > 1:
+        assert after[moved] > before[moved] + SHIFT[level]
+    else:
+        assert after[moved] < before[moved] - SHIFT[level]
+
+
+@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["buffer higher", "buffer lower"])
+@pytest.mark.parametrize("level, moved", [("low", "q"), ("high", "qb")])
+def test_write_time_follows_the_buffer_on_wbl(design, cellcap, factor, level, moved):
+    equal = {WRITER: (1000.0, 2000.0), INVERSE: (1000.0, 2000.0)}
+    changed = dict(equal)
+    low, high = equal[WRITER]
+    changed[WRITER] = (low * factor, high) if level == "low" else (low, high * factor)
+    before, after = side_times(design, cellcap, equal), side_times(design, cellcap, changed)
+    kept = model.OTHER[moved]
+    assert after[kept] == before[kept]
+    if factor > 1:
+        assert after[moved] > before[moved] + SHIFT[level]
+    else:
+        assert after[moved] < before[moved] - SHIFT[level]
+
+
+@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["inverse higher", "inverse lower"])
+def test_write_figure_takes_the_slower_side(design, cellcap, factor):
+    # A weak inverse makes the write of qb through WBLB the longest, a strong one leaves q's
+    resistances = {WRITER: (1000.0, 2000.0), INVERSE: (1000.0 * factor, 2000.0)}
+    point = driven(resistances)
+    times = model.Circuit(design, cellcap, point).write_times()
+    figure = model.figures(design, cellcap, point, ["write_time_ns"])["write_time_ns"]
+    assert figure == max(times.values())
+    slowest = max(times, key=times.get)
+    assert slowest[1] == ("qb" if factor > 1 else "q")
+
+
+def test_characterisation_without_the_inverse_fails(design, cellcap):
+    data = synthetic.point()
+    del data["cells"][INVERSE]
+    point = PointData("tt", "tt", data)
+    with pytest.raises(model.ModelError, match=f"no characterisation of {INVERSE}"):
+        model.figures(design, cellcap, point, ["write_time_ns"])
+
+
+def test_write_driver_without_an_inverse_fails(design, cellcap, typical):
+    design["periphery"]["write_driver"] = "sky130_fd_sc_hd__buf_6"
+    with pytest.raises(model.DesignError, match="no inverting cell"):
+        model.Circuit(design, cellcap, typical).write_time(0, "q")

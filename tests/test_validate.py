@@ -89,6 +89,20 @@ def test_bench_still_gives_the_committed_read(tmp_path):
     assert figures["read_ns"] == pytest.approx(row["simulated"], rel=0.01)
 
 
+def test_sized_write_with_unequal_drivers_agrees_with_the_bench(tmp_path, characterisation):
+    # buf_1 and inv_1 have different output devices, so this write tells the lines apart
+    path = REPO / "designs" / "rf16x16.json"
+    design = load(path)
+    assert design["periphery"]["write_driver"] == "sky130_fd_sc_hd__buf_1"
+    deck = bench.render(design, path, CELLCAP, "write_time", tmp_path / "decks")
+    assert "wblb sky130_fd_sc_hd__inv_1" in open(deck, encoding="utf-8").read()
+    simulated = bench.run(deck, tmp_path / "run")["write_ns"]
+    point = characterisation.point(bench.CASES["write_time"].point, limits.load(REPO / limits.LIMITS))
+    predicted = model.Circuit(design, CELLCAP, point).write_time(0, "q")
+    _, within, shown = validate.compare(validate.BY_FIGURE["write_time_ns"], predicted, simulated)
+    assert within, f"predicted {predicted:.4f} ns, bench {simulated:.4f} ns, {shown}"
+
+
 # =============================================================================
 # Comparison rules
 # =============================================================================

@@ -9,11 +9,12 @@
 {{ parts.select("w", words[0], "rise", cells.wwl_driver) }}
 {{ parts.select("w", words[1], "low", cells.wwl_driver) }}
 
-* far column data from the write drivers, the other columns written the same
-Xwdrv wbl_in 0 0 vpwr vpwr wbl {{ cells.write_driver }}
-Xwdrvb wblb_in 0 0 vpwr vpwr wblb {{ cells.write_driver }}
-Vwbl wbl_in 0 0
-Vwblb wblb_in 0 {vdd}
+* far column data, settled before WWL rises. WBL is driven by the write
+* driver and WBLB by its inverse, both from D, and the other columns are
+* written the same.
+Vdata d 0 {{ data }}
+Xwdrv d 0 0 vpwr vpwr wbl {{ cells.write_driver }}
+Xwdrvb d 0 0 vpwr vpwr wblb {{ cells.write_inverse }}
 
 * the written pair row, every column
 {%- for column in range(columns) %}

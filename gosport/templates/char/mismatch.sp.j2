@@ -6,11 +6,7 @@
 .include {{ cell_library }}
 
 * cells with the output held near a rail
-{%- for drive in drives %}
-{{ drive.name }} {{ drive.input }}{% for pin in drive.others %} 0{% endfor %} 0 0 vdd vdd {{ drive.output }} {{ drive.cell }}
-{{ drive.force }} {{ drive.output }} {{ drive.held }} 0
-{{ drive.level }} {{ drive.held }} 0 vdd 0 {{ drive.fraction }}
-{%- endfor %}
+{%- for drive in drives %}{{ parts.held_output(drive) }}{% endfor %}
 
 * mismatch samples, each instance draws its own offsets
 {%- for device in samples %}{{ parts.fet(device) }}{% endfor %}

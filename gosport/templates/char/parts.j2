@@ -30,3 +30,21 @@ alterparam supply={{ point.vdd }}
 option temp={{ point.temp }}
 reset
 {%- endmacro -%}
+
+{%- macro input_edges() -%}
+* ideal input edges of the bench buffers
+Vin in 0 pulse(0 {supply} {{ edges[0] }}n {{ ramp }}n {{ ramp }}n {{ high }}n {{ period }}n)
+{%- endmacro -%}
+
+{%- macro cell_bench(bench) %}
+{{ bench.buffer }} in 0 0 vdd vdd {{ bench.buffered }} {{ bench.buffer_cell }}
+{{ bench.meter }} {{ bench.buffered }} {{ bench.input }} 0
+{{ bench.name }} {{ bench.input }}{% for pin in bench.others %} 0{% endfor %} 0 0 vdd vdd {{ bench.output }} {{ bench.cell }}
+{{ bench.load }} {{ bench.output }} 0 {{ bench.load_ff }}f
+{%- endmacro -%}
+
+{%- macro held_output(drive) %}
+{{ drive.name }} {{ drive.input }}{% for pin in drive.others %} 0{% endfor %} 0 0 vdd vdd {{ drive.output }} {{ drive.cell }}
+{{ drive.force }} {{ drive.output }} {{ drive.held }} 0
+{{ drive.level }} {{ drive.held }} 0 vdd 0 {{ drive.fraction }}
+{%- endmacro -%}

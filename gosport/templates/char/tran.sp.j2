@@ -5,8 +5,7 @@
 {{ parts.header(title, library, process) }}
 .include {{ cell_library }}
 
-* ideal input edges of the bench buffers
-Vin in 0 pulse(0 {supply} {{ edges[0] }}n {{ ramp }}n {{ ramp }}n {{ high }}n {{ period }}n)
+{{ parts.input_edges() }}
 
 * Raised-cosine ramp for the capacitances, mirrored for the pfet. Its
 * charging current starts and ends at zero instead of stepping, which kept
@@ -15,12 +14,7 @@ Bramp rn 0 V = v(vdd) * 0.5 * (1 - cos(pi * min(max((time - {{ cap_start }}) / {
 Eramp rp 0 vdd rn 1
 
 * cells, each driven by its own bench buffer
-{%- for bench in cells %}
-{{ bench.buffer }} in 0 0 vdd vdd {{ bench.buffered }} {{ buffer_cell }}
-{{ bench.meter }} {{ bench.buffered }} {{ bench.input }} 0
-{{ bench.name }} {{ bench.input }}{% for pin in bench.others %} 0{% endfor %} 0 0 vdd vdd {{ bench.output }} {{ bench.cell }}
-{{ bench.load }} {{ bench.output }} 0 {{ bench.load_ff }}f
-{%- endfor %}
+{%- for bench in cells %}{{ parts.cell_bench(bench) }}{% endfor %}
 
 * capacitance devices
 {%- for device in caps %}{{ parts.fet(device) }}{% endfor %}

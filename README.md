@@ -23,7 +23,7 @@ The sizing equations are compared with schematic-level benches by `python3 -m go
 
 `python3 -m gosport netlist DESIGN` also renders the margins bench, `benches/margins.sp`, which signoff runs on the extracted pair tile. After each run signoff calls `python3 -m gosport margins`, which reads the bench's tables in `$SIGNOFF_DIR` (or a folder given as its argument) and prints the hold SNM and write trip. The bench and its checks are described in `doc/sizing.rst`, section 5.
 
-`python3 -m gosport characterise [--corner NAME] [--out DIR] [-j N]` runs ngspice for every corner of the limits copy and writes `DIR/CORNER.json` (default `build/char`). By default the number of ngspice runs at once is the free memory (MemAvailable) over 1.1 GB, the peak of the largest run, limited to the core count; `-j N` sets it. A line is printed on stderr as each corner ends. On this machine (8 cores, 23 GB) the default chose 8 and all five corners took 1 min 53 s (run of 2026-12-24). A corner file with a zero or negative capacitance, delay, slew, input capacitance, resistance, mismatch sigma or on current is refused when it is read, and so is a limits copy with an infinite limit or a row given twice.
+`python3 -m gosport characterise [--corner NAME] [--out DIR] [-j N]` runs ngspice for every corner of the limits copy and writes `DIR/CORNER.json` (default `build/char`). By default the number of ngspice runs at once is the free memory (MemAvailable) over 1.1 GB, the peak of the largest run, limited to the core count; `-j N` sets it. A line is printed on stderr as each corner ends. Each corner is four ngspice runs, the last of which characterises the inverse of every write driver (inv_2 to inv_16) on its own, so that the other cells' data do not move with it. On this machine (8 cores, 23 GB) `-j 2` took 6 min 16 s for the five corners, 11 min 53 s of processor time (run of 2026-12-24). A corner file with a zero or negative capacitance, delay, slew, input capacitance, resistance, mismatch sigma or on current is refused when it is read, and so is one that lacks a cell, the inverse of any write driver included, and a limits copy with an infinite limit or a row given twice.
 
 The number of parallel signoff jobs is set from the free memory, because each whole-array ngspice run holds about 2.6 GB. It can be given as `make JOBS=N`.
 
