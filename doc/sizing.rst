@@ -522,8 +522,9 @@ is the middle-tile extraction of this design (``gosport cellcap`` of
 same devices and periphery, so size, layout and extraction settle at the first
 pass. On the middle tile the predicted worst read access moved from 1.221 ns
 to 1.2865 ns (ss:1.62:-40) and the worst write time from 0.6395 ns to
-0.6608 ns against the tile extracted alone, with the sizing equations of this
-release at the 20 points.
+0.6608 ns against the tile extracted alone, with the sizing equations of the
+earlier release at the 20 points. With WBLB driven by the inverse (section
+2.5) the worst write time is 0.6604 ns.
 
 Every row is met with every pair device at the logic minimum, in rows of
 0.42 um. Speed is bought in the periphery alone. The sized devices are listed
@@ -573,8 +574,8 @@ is measured to the limit, not to the bound.
      - g5 to g8
      - yes
    * - write time
-     - 0.6608 ns
-     - 0.3392 ns
+     - 0.6604 ns
+     - 0.3396 ns
      - ss:1.62:-40
      - write word-line driver
      - yes
@@ -603,13 +604,14 @@ is measured to the limit, not to the bound.
      - none (no drawable step gains)
      - yes
 
-The array takes 14.483 um² per bit by the area model, and the block about
-16.06 um² per bit with the estimated periphery. One run of ``gosport size``
-with the options of ``make size`` took 76 s (75.5 s of processor time on
-one core, with other runs on the machine) on 2026-12-24 and wrote the
-committed file. The search judged 25
-pairs of the least array area, with one storage, 11 write and 150 read
-checks, and the screen did not run.
+The array takes 14.483 um² per bit by the area model, and the block 18.020
+um² per bit by the area model of the drawn leaves ("Periphery leaves",
+section 5). The estimate of the earlier release, which added the kit cells'
+areas to a one-row data-out leaf, gave 16.06 um² per bit. One run of
+``gosport size`` with the options of ``make size`` took 70 s (70.0 s of
+processor time on one core, with other runs on the machine) on 2026-12-24 and
+wrote the committed file. The search judged 25 pairs of the least array area,
+with one storage, one write and 73 read checks, and the screen did not run.
 
 The limiting read was compared with its schematic-level deck by ``gosport
 validate`` on 2026-12-24. The equations predict 1.2865 ns and the deck gives

@@ -449,10 +449,6 @@ def test_unreachable_read_is_found_by_the_search(monkeypatch):
     assert row["point"] == label
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "designs/rf16x16.json was sized with WBLB driven by a second write driver and holds "
-    "the characterisation digests without the inverses; a fresh make size gives write "
-    "times up to 0.5 ps shorter and new digests, the same devices and periphery"))
 def test_committed_design_is_a_fresh_run():
     """designs/rf16x16.json is what make size writes from the committed inputs."""
     data = sizer.size(words=16, bits=16, rbl_split=1, corners=["ss:1.62:125"])

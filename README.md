@@ -64,7 +64,7 @@ The drawn array is larger than the abutted tiles by 0.255 um above and below, wh
 | Row                 | Worst predicted | Limit        | Point        |
 |---------------------|-----------------|--------------|--------------|
 | read access         | 1.287 ns        | 1.5 ns       | ss:1.62:-40  |
-| write time          | 0.661 ns        | 1.0 ns       | ss:1.62:-40  |
+| write time          | 0.660 ns        | 1.0 ns       | ss:1.62:-40  |
 | hold SNM            | 580.7 mV        | 250 mV       | sf:1.62:-40  |
 | write margin        | 435.7 mV        | 300 mV       | fs:1.62:125  |
 
