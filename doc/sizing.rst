@@ -292,12 +292,17 @@ with the options of ``make size`` on 2026-12-24 chose the same devices and
 periphery with the inverse in the equations, and gave a worst write time of
 0.6604 ns at ss, -40 C, 1.62 V, limited by the write word-line driver.
 
-The write-time bench of section 3 drives its far column in the same way, from
-one DC source on D. Rendered for designs/rf16x16.json at sf, -40 C, 1.62 V it
-writes a 0 over a 1 in 0.3992 ns against 0.3809 ns predicted (-4.6 %), where
-the deck with two buf_1 gave 0.3998 ns against 0.3813 ns. Both decks were
-run with ngspice 45 on 2026-12-24. The validation designs of section 3 use
-buf_2, whose rows are unchanged.
+The write-time benches of section 3 drive their far column in the same way,
+from one DC source on D. There is one bench for each direction of a write in
+word 0, a 0 over a 1 (D low, q falls through qb) and a 1 over a 0 (D high, q
+rises through qb). Each is compared with the write time of its own word and
+side in the equations, not with the longest of the four that the write row
+takes. Rendered for designs/rf16x16.json at sf, -40 C, 1.62 V the first writes
+in 0.3992 ns against 0.3809 ns predicted (-4.6 %), where the deck with two
+buf_1 gave 0.3998 ns against 0.3813 ns. The second writes in 0.3231 ns against
+0.3164 ns predicted (-2.1 %). The decks were run with ngspice 45 on
+2026-12-24. The validation designs of section 3 use buf_2, whose rows are
+unchanged.
 
 2.6 Hold SNM
 ------------

@@ -52,7 +52,8 @@ CASES = {
     "read1_after0_same":  Case("ss:1.62:-40", "bench/read.sp.j2"),
     "read1_after0_other": Case("ss:1.62:-40", "bench/read.sp.j2"),
     "dip":                Case("ss:1.62:125", "bench/read.sp.j2"),
-    "write_time":         Case("sf:1.62:-40", "bench/write_time.sp.j2"),
+    "write0_word0":       Case("sf:1.62:-40", "bench/write_time.sp.j2"),
+    "write1_word0":       Case("sf:1.62:-40", "bench/write_time.sp.j2"),
     "write_trip":         Case("fs:1.62:125", "bench/write_trip.sp.j2"),
     "hold_snm":           Case("tt:1.62:125", "bench/hold_snm.sp.j2"),
     "keeper_level":       Case("sf:1.62:-40", "bench/keeper_level.sp.j2"),
@@ -67,7 +68,8 @@ TITLES = {
     "read1_after0_same":  "read of 1 after a 0 of the same pair",
     "read1_after0_other": "read of 1 after a 0 of another pair",
     "dip":                "RBL dip, read of 1 after 1 elsewhere",
-    "write_time":         "write of 0 over 1 at the far column",
+    "write0_word0":       "write of 0 over 1 in word 0 at the far column",
+    "write1_word0":       "write of 1 over 0 in word 0 at the far column",
     "write_trip":         "bit-line level that flips a stored 1",
     "hold_snm":           "storage inverter transfer curves, loop broken",
     "keeper_level":       "RBL level against the enabled keeper",
@@ -88,11 +90,20 @@ READS = {
     "dip":                Read({"A": (1, 0), "B": (1, 0)}, ("A", 0), ("B", 0), 1),
 }
 
+# Write scenarios. D is written over its complement in word 0, and edge is
+# the way q crosses qb when the cell flips.
+Write = namedtuple("Write", "data edge")
+
+WRITES = {
+    "write0_word0": Write(0, "fall"),
+    "write1_word0": Write(1, "rise"),
+}
+
 # Printed figures
 FIGURES = {
     **{name: ("read_ns",) for name in READS if name != "dip"},
     "dip":          ("dip_v", "qmin_v"),
-    "write_time":   ("write_ns",),
+    **{name: ("write_ns",) for name in WRITES},
     "write_trip":   ("trip_mv", "held_v"),
     "hold_snm":     ("hold_points",),
     "keeper_level": ("level1_v", "level0_v", "stored1_v", "stored0_v"),
@@ -105,7 +116,7 @@ NO_EVENT = {"read_ns": WINDOW_NS, "write_ns": WINDOW_NS, "trip_mv": 0.0, "snm_mv
 # Measures whose event may never come
 MAY_FAIL = {
     **{name: ("q_edge",) for name in READS if name != "dip"},
-    "write_time": ("flip_edge",),
+    **{name: ("flip_edge",) for name in WRITES},
     "write_trip": ("flip_wbl",),
 }
 
@@ -426,18 +437,20 @@ def read_scenario(case, vdd, context):
 
 
 def write_time_scenario(case, vdd, context):
-    # A 0 on D writes the 0 over the stored 1 of q
+    # D is written over its complement in word 0, word 1 holds D
+    write = WRITES[case]
     row = _rows(context)["A"]
     columns, active = context["columns"], context["active"]
-    initial = _storage(f"r{row}c{active}", 1, 0, vdd)
+    initial = _storage(f"r{row}c{active}", not write.data, write.data, vdd)
     for column in range(columns):
         if column != active:
             initial += _storage(f"r{row}c{column}", *_alternate(column), vdd)
     fixed = [other for other in range(context["pair_rows"] - 1, -1, -1) if other != row]
     for other in fixed:
         initial += _storage(f"r{other}c{active}", *_alternate(other), vdd)
+    lines = ("vpwr", "0") if write.data else ("0", "vpwr")
     return {"row": row, "words": (2 * row, 2 * row + 1), "fixed": fixed, "initial": initial,
-            "data": _level(0, vdd)}
+            "data": _level(write.data, vdd), "other_lines": lines, "flip": write.edge}
 
 
 def write_trip_scenario(case, vdd, context):

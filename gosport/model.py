@@ -961,6 +961,8 @@ FIGURES = {
     "fight_level0_v":  lambda circuit: circuit.fight_levels()[1],
     "keeper_margin_mv": lambda circuit: circuit.keeper_margin(),
     "write_time_ns":   lambda circuit: max(circuit.write_times().values()),
+    "write0_word0_ns": lambda circuit: circuit.write_time(0, "q"),
+    "write1_word0_ns": lambda circuit: circuit.write_time(0, "qb"),
     "write_trip_mv":   lambda circuit: 1000.0 * min(circuit.write_trips().values()),
     "hold_snm_mv":     lambda circuit: 1000.0 * circuit.hold_snm(),
     "c_rbl_ff":        lambda circuit: circuit.c_rbl(),

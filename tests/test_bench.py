@@ -411,12 +411,13 @@ def test_static_keeper_is_an_inverter(tmp_path, write_design):
 # Data drivers of the write
 # =============================================================================
 
+@pytest.mark.parametrize("case", bench.WRITES)
 @pytest.mark.parametrize("drive", [1, 2, 16])
-def test_write_deck_drives_wblb_from_the_inverse(tmp_path, write_design, drive):
+def test_write_deck_drives_wblb_from_the_inverse(tmp_path, write_design, drive, case):
     def change(data):
         data["periphery"]["write_driver"] = f"sky130_fd_sc_hd__buf_{drive}"
 
-    lines = logical_lines(render(tmp_path, "write_time", write_design(change)))
+    lines = logical_lines(render(tmp_path, case, write_design(change)))
     drivers = {line.split()[0]: line.split()[1:] for line in lines
                if line.split()[0] in ("Xwdrv", "Xwdrvb")}
     assert drivers == {
@@ -425,16 +426,52 @@ def test_write_deck_drives_wblb_from_the_inverse(tmp_path, write_design, drive):
 
     # One D source at a DC level, so both bit lines settle before WWL rises
     sources = [line.split() for line in lines if line[0] in "Vv" and " d " in f"{line} "]
-    assert sources == [["Vdata", "d", "0", "0"]]
-    assert ".ic v(xr7c15.q0)=1.62" in lines
-    assert ".ic v(xr7c15.qb0)=0" in lines
+    assert len(sources) == 1 and sources[0][:3] == ["Vdata", "d", "0"]
+
+
+# Level of D, start state of the far column's word 0, and the edge of q that ends the write
+WRITTEN = {
+    "write0_word0": ("0",    {"q0": "1.62", "qb0": "0",    "q1": "0",    "qb1": "1.62"}, "fall"),
+    "write1_word0": ("1.62", {"q0": "0",    "qb0": "1.62", "q1": "1.62", "qb1": "0"},    "rise"),
+}
+
+
+def test_every_write_case_is_listed():
+    assert set(WRITTEN) == set(bench.WRITES)
+    assert {case for case, (_, template) in bench.CASES.items()
+            if template == "bench/write_time.sp.j2"} == set(WRITTEN)
+
+
+@pytest.mark.parametrize("case", WRITTEN)
+def test_write_deck_data_and_start_state(tmp_path, case):
+    data, stored, edge = WRITTEN[case]
+    lines = logical_lines(render(tmp_path, case))
+    assert [line.split() for line in lines if line.startswith("Vdata ")] == [["Vdata", "d", "0", data]]
+    for node, level in stored.items():
+        assert [line for line in lines if line.startswith(f".ic v(xr7c15.{node})=")] == \
+            [f".ic v(xr7c15.{node})={level}"], node
+    assert [line for line in lines if line.startswith("meas tran flip_edge ")] == \
+        [f"meas tran flip_edge when v(xr7c15.q0)=v(xr7c15.qb0) {edge}=1"]
+
+    # Word 0 of the top pair row is selected, word 1 held low
+    sources = {line.split()[0]: " ".join(line.split()[3:]) for line in lines
+               if line.startswith("Vwsel")}
+    assert sources == {"Vwsel14": "pwl(0 0 0.5n 0 0.6n {vdd})", "Vwsel15": "0"}
+
+    # The other columns are written the same data from fixed bit lines
+    lines_of = {"0": ["0", "vpwr"], "1.62": ["vpwr", "0"]}[data]
+    for column in range(15):
+        tile = next(line.split() for line in lines if line.startswith(f"Xr7c{column} "))
+        assert tile[1:3] == lines_of, column
+    tile = next(line.split() for line in lines if line.startswith("Xr7c15 "))
+    assert tile[1:3] == ["wbl", "wblb"]
 
 
 def test_write_drivers_only_in_the_write_deck(tmp_path):
     for case in bench.CASES:
         lines = logical_lines(render(tmp_path, case, folder=case))
         found = [line for line in lines if line.startswith("Xwdrv")]
-        assert len(found) == (2 if case == "write_time" else 0), case
+        assert len(found) == (2 if case in bench.WRITES else 0), case
 
 
 def test_write_driver_without_an_inverse_refused(tmp_path, write_design):
@@ -444,7 +481,7 @@ def test_write_driver_without_an_inverse_refused(tmp_path, write_design):
     path = write_design(change)
     data = json.loads(Path(path).read_text())
     with pytest.raises(DesignError, match="no inverting cell"):
-        bench.render(data, path, json.loads(CELLCAP.read_text()), "write_time", tmp_path / "decks")
+        bench.render(data, path, json.loads(CELLCAP.read_text()), "write1_word0", tmp_path / "decks")
 
 
 # =============================================================================
@@ -563,12 +600,28 @@ def test_write_trip_start_state(held, good):
             bench.parse(log, "write_trip")
 
 
-def test_write_that_never_flips():
+@pytest.mark.parametrize("case, edge", [("write0_word0", "fall"), ("write1_word0", "rise")])
+def test_write_that_never_flips(case, edge):
     log = HEAD + ("wwl_edge            =  9.1e-10\n"
                   "Error: measure  flip_edge  when(WHEN) : out of interval\n"
-                  " meas tran flip_edge when v(xr7c15.q0)=v(xr7c15.qb0) fall=1 failed!\n"
+                  f" meas tran flip_edge when v(xr7c15.q0)=v(xr7c15.qb0) {edge}=1 failed!\n"
                   "write_ns = 4.000000e+00\n") + TAIL
-    assert bench.parse(log, "write_time") == {"write_ns": 4.0}
+    assert bench.parse(log, case) == {"write_ns": 4.0}
+
+
+@pytest.mark.parametrize("case", ["write0_word0", "write1_word0"])
+def test_write_with_a_failed_word_line_edge(case):
+    log = HEAD + ("Error: measure  wwl_edge  when(WHEN) : out of interval\n"
+                  " meas tran wwl_edge when v(wwl14)=vh rise=1 failed!\n"
+                  "write_ns = 4.000000e+00\n") + TAIL
+    with pytest.raises(DesignError, match="wwl_edge"):
+        bench.parse(log, case)
+
+
+@pytest.mark.parametrize("case", ["write0_word0", "write1_word0"])
+def test_write_without_its_figure(case):
+    with pytest.raises(DesignError, match="no write_ns"):
+        bench.parse(HEAD + "wwl_edge            =  9.1e-10\n" + TAIL, case)
 
 
 # =============================================================================

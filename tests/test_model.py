@@ -385,6 +385,22 @@ def test_write_figure_takes_the_slower_side(design, cellcap, factor):
     assert slowest[1] == ("qb" if factor > 1 else "q")
 
 
+@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["inverse higher", "inverse lower"])
+def test_word_0_figures_are_their_own_sides(design, cellcap, factor):
+    # The validation compares these with the benches, so each must follow its own low line
+    resistances = {WRITER: (1000.0, 2000.0), INVERSE: (1000.0 * factor, 2000.0)}
+    point = driven(resistances)
+    times = model.Circuit(design, cellcap, point).write_times()
+    names = ["write0_word0_ns", "write1_word0_ns", "write_time_ns"]
+    figures = model.figures(design, cellcap, point, names)
+    assert figures["write0_word0_ns"] == times[(0, "q")]
+    assert figures["write1_word0_ns"] == times[(0, "qb")]
+    slower, faster = ("write1_word0_ns", "write0_word0_ns") if factor > 1 else \
+        ("write0_word0_ns", "write1_word0_ns")
+    assert figures[slower] > figures[faster] + SHIFT["low"]
+    assert figures["write_time_ns"] == max(times.values())
+
+
 def test_characterisation_without_the_inverse_fails(design, cellcap):
     data = synthetic.point()
     del data["cells"][INVERSE]

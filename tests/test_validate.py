@@ -89,18 +89,64 @@ def test_bench_still_gives_the_committed_read(tmp_path):
     assert figures["read_ns"] == pytest.approx(row["simulated"], rel=0.01)
 
 
-def test_sized_write_with_unequal_drivers_agrees_with_the_bench(tmp_path, characterisation):
-    # buf_1 and inv_1 have different output devices, so this write tells the lines apart
+@pytest.mark.parametrize("case", bench.WRITES)
+def test_sized_write_with_unequal_drivers_agrees_with_the_bench(tmp_path, characterisation, case):
+    # buf_1 and inv_1 have different output devices, so these writes tell the lines apart
     path = REPO / "designs" / "rf16x16.json"
     design = load(path)
     assert design["periphery"]["write_driver"] == "sky130_fd_sc_hd__buf_1"
-    deck = bench.render(design, path, CELLCAP, "write_time", tmp_path / "decks")
+    deck = bench.render(design, path, CELLCAP, case, tmp_path / "decks")
     assert "wblb sky130_fd_sc_hd__inv_1" in open(deck, encoding="utf-8").read()
     simulated = bench.run(deck, tmp_path / "run")["write_ns"]
-    point = characterisation.point(bench.CASES["write_time"].point, limits.load(REPO / limits.LIMITS))
-    predicted = model.Circuit(design, CELLCAP, point).write_time(0, "q")
-    _, within, shown = validate.compare(validate.BY_FIGURE["write_time_ns"], predicted, simulated)
+    kind = next(kind for kind in validate.KINDS if kind.case == case)
+    point = characterisation.point(bench.CASES[case].point, limits.load(REPO / limits.LIMITS))
+    predicted = validate.predict(design, CELLCAP, point, [kind])[kind.figure]
+    _, within, shown = validate.compare(kind, predicted, simulated)
     assert within, f"predicted {predicted:.4f} ns, bench {simulated:.4f} ns, {shown}"
+
+
+def written_side(deck):
+    """Word and side of the write that a rendered write deck runs.
+
+    The side is the storage node that starts at 1 and is pulled low, read
+    from the deck's start state and its data level, not from the case name.
+    """
+    lines = [" ".join(line.split()) for line in open(deck, encoding="utf-8")]
+    data = next(line.split()[3] for line in lines if line.startswith("Vdata "))
+    measure = next(line for line in lines if line.startswith("meas tran flip_edge "))
+    node = measure.split("v(")[1].split(")")[0]
+    word = int(node[-1])
+    stored = next(line for line in lines if line.startswith(f".ic v({node})="))
+    q = float(stored.split("=")[1])
+    assert (q > 0) != (float(data) > 0), "the deck writes the value already stored"
+    return word, "q" if q > 0 else "qb"
+
+
+def test_each_write_case_has_the_figure_of_its_own_side(tmp_path, characterisation):
+    # At the sized design's point the two sides differ by far more than the
+    # tolerance of a comparison, so a swapped pair cannot pass
+    path = REPO / "designs" / "rf16x16.json"
+    design = load(path)
+    writes = [kind for kind in validate.KINDS if kind.bench_figure == "write_ns"]
+    assert {kind.case for kind in writes} == set(bench.WRITES)
+    sides = set()
+    for kind in writes:
+        deck = bench.render(design, path, CELLCAP, kind.case, tmp_path / "decks")
+        word, side = written_side(deck)
+        sides.add((word, side))
+        point = characterisation.point(bench.CASES[kind.case].point, limits.load(REPO / limits.LIMITS))
+        circuit = model.Circuit(design, CELLCAP, point)
+        own, other = circuit.write_time(word, side), circuit.write_time(word, model.OTHER[side])
+        assert abs(own - other) > 0.1 * own
+        assert validate.predict(design, CELLCAP, point, [kind])[kind.figure] == own, kind.case
+    assert sides == {(0, "q"), (0, "qb")}
+
+
+def test_committed_write_rows_are_the_cases_own_figures():
+    for row in ROWS:
+        kind = validate.BY_FIGURE[row["figure"]]
+        assert (row["case"], row["kind"]) == (kind.case, kind.name), row_id(row)
+    assert "write_time_ns" not in validate.BY_FIGURE
 
 
 # =============================================================================
@@ -130,8 +176,12 @@ def test_voltage_tolerance_edges(predicted, simulated, figure, within):
     ("read1_idle_ns", 4.0, 4.0, "model and bench"),
     ("read0_after1_other_ns", 4.0, 3.6, "model"),
     ("read0_after1_other_ns", 3.6, 4.0, "bench"),
-    ("write_time_ns", 4.0, 4.0, "model and bench"),
-    ("write_time_ns", 0.2, 4.0, "bench"),
+    ("write0_word0_ns", 4.0, 4.0, "model and bench"),
+    ("write0_word0_ns", 4.0, 0.2, "model"),
+    ("write0_word0_ns", 0.2, 4.0, "bench"),
+    ("write1_word0_ns", 4.0, 4.0, "model and bench"),
+    ("write1_word0_ns", 4.0, 0.2, "model"),
+    ("write1_word0_ns", 0.2, 4.0, "bench"),
     ("write_trip_mv", 0.0, 0.0, "model and bench"),
     ("write_trip_mv", 0.0, 30.0, "model"),
     ("write_trip_mv", 30.0, 0.0, "bench"),
@@ -227,7 +277,12 @@ def committed_rows(tmp_path):
     ("read1_idle", model.WINDOW_NS, model.WINDOW_NS),
     ("read1_idle", model.WINDOW_NS, 3.6),
     ("read1_idle", 3.6, model.WINDOW_NS),
-    ("write_time", model.WINDOW_NS, model.WINDOW_NS),
+    ("write0_word0", model.WINDOW_NS, model.WINDOW_NS),
+    ("write0_word0", model.WINDOW_NS, 0.2),
+    ("write0_word0", 0.2, model.WINDOW_NS),
+    ("write1_word0", model.WINDOW_NS, model.WINDOW_NS),
+    ("write1_word0", model.WINDOW_NS, 0.2),
+    ("write1_word0", 0.2, model.WINDOW_NS),
     ("write_trip", 0.0, 0.0),
     ("write_trip", 0.0, 30.0),
     ("write_trip", 30.0, 0.0),
@@ -239,6 +294,24 @@ def test_no_event_never_agrees(tmp_path, monkeypatch, case, predicted, simulated
     rows = committed_rows(tmp_path)
     assert [row["within"] for row in rows] == [False]
     assert "no event" in rows[0]["error"]
+
+
+def test_run_pairs_each_write_case_with_its_own_figure(tmp_path, monkeypatch):
+    # Figures 25 % apart, so a row that took the other side's figure would miss
+    predicted = {"write0_word0_ns": 0.20, "write1_word0_ns": 0.16}
+    simulated = {"write0_word0": 0.20, "write1_word0": 0.16}
+    monkeypatch.setattr(validate, "Characterisation", Points)
+    monkeypatch.setattr(validate, "predict", lambda design, cellcap, point, chosen:
+                        {kind.figure: predicted[kind.figure] for kind in chosen})
+    monkeypatch.setattr(validate, "_bench", lambda path, data, cellcap, name:
+                        (f"{name}.sp", {"write_ns": simulated[name]}))
+    monkeypatch.setattr(validate, "scaling", lambda *arguments, **options: [])
+    validate.run(design_paths=["tests/cases/design_min.json"], cases=list(simulated),
+                 out=tmp_path / "v.json", table=tmp_path / "v.rst")
+    rows = committed_rows(tmp_path)
+    assert [(row["case"], row["figure"], row["predicted"], row["simulated"], row["within"])
+            for row in rows] == [("write0_word0", "write0_word0_ns", 0.20, 0.20, True),
+                                 ("write1_word0", "write1_word0_ns", 0.16, 0.16, True)]
 
 
 def test_real_figures_near_the_window_agree(tmp_path, monkeypatch):

@@ -11,7 +11,7 @@
 
 * far column data, settled before WWL rises. WBL is driven by the write
 * driver and WBLB by its inverse, both from D, and the other columns are
-* written the same.
+* written the same data from fixed bit lines.
 Vdata d 0 {{ data }}
 Xwdrv d 0 0 vpwr vpwr wbl {{ cells.write_driver }}
 Xwdrvb d 0 0 vpwr vpwr wblb {{ cells.write_inverse }}
@@ -21,7 +21,7 @@ Xwdrvb d 0 0 vpwr vpwr wblb {{ cells.write_inverse }}
 {%- if column == active %}
 {{ parts.tile("r" ~ row ~ "c" ~ column, "wbl", "wblb", "rbl_c" ~ column, "wwl" ~ words[0] ~ "_c" ~ column, "wwl" ~ words[1] ~ "_c" ~ column, "0", "0") }}
 {%- else %}
-{{ parts.tile("r" ~ row ~ "c" ~ column, "0", "vpwr", "rbl_c" ~ column, "wwl" ~ words[0] ~ "_c" ~ column, "wwl" ~ words[1] ~ "_c" ~ column, "0", "0") }}
+{{ parts.tile("r" ~ row ~ "c" ~ column, other_lines[0], other_lines[1], "rbl_c" ~ column, "wwl" ~ words[0] ~ "_c" ~ column, "wwl" ~ words[1] ~ "_c" ~ column, "0", "0") }}
 {%- endif %}
 {%- endfor %}
 
@@ -44,7 +44,7 @@ meas tran wwl_edge when v(wwl{{ words[0] }})=vh rise=1
 
 * A cell that never flips leaves flip_edge at -1 and prints the window
 let flip_edge = -1
-meas tran flip_edge when v(xr{{ row }}c{{ active }}.q0)=v(xr{{ row }}c{{ active }}.qb0) fall=1
+meas tran flip_edge when v(xr{{ row }}c{{ active }}.q0)=v(xr{{ row }}c{{ active }}.qb0) {{ flip }}=1
 if flip_edge < 0
   let write_ns = {{ window_ns }}
 else
