@@ -343,8 +343,9 @@ extraction (rf_pair_wide), in section 3.1 of the included table. The
 junctions agree exactly, and the wiring of x, RWL0 and RWL1, which is not
 scaled for a folded tile, is listed there as a miss.
 
-The comparisons below were made by ``gosport validate -j 4`` on 2026-12-24,
-with the characterisation of that day and designs/cellcap.json of the tile in
+The comparisons below were made by ``gosport validate -j 2`` on 2026-12-24,
+with the characterisation of that day, which holds the inverses of the write
+drivers, and designs/cellcap.json of the tile in
 "Pair tile plan" (the middle tile of a three by three block). Every bench comparison lies within its tolerance. The reads are
 predicted 0.9 to 8.5 % fast, which the sizer's 10 % guard band on times
 covers.
@@ -375,7 +376,7 @@ The bounds are listed in the following table.
      - at most 1.5 ns
      - 1.35 ns
    * - write time (row 3)
-     - write of 0 over 1
+     - longest write of both words in both directions
      - at most 1.0 ns
      - 0.9 ns
    * - hold SNM (row 4)
