@@ -179,16 +179,43 @@ def enable_cells(design):
 def enable_rows(design, sizes=None):
     """The corner's two rows, lower first, each as (role, cell, x) left to right.
 
-    The cells go in order into the lower row until it holds half of their
-    width or more, the rest into the upper row; each row ends with a tap.
+    The RSEL pins run along the top edge in index order.  The lines at the
+    two ends of that bus can turn off near the edge, while the inner ones
+    pass on down, so the first-level ORs taken from the outside in fill the
+    upper row and the rest go into the lower row.  How many go up, and where
+    the enable gates go after them, is chosen for the narrowest corner; of
+    equally narrow ones, the most even split with the enable OR in the
+    upper row.  Each row ends with a tap.
     """
     cells = enable_cells(design)
-    total = sum(cell_width(cell, sizes) for _, cell in cells)
-    rows, placed = [[], []], 0.0
-    for role, cell in cells:
-        which = 0 if placed < total / 2.0 - 1e-9 else 1
-        rows[which].append((role, cell))
-        placed += cell_width(cell, sizes)
+    firsts = [entry for entry in cells if entry[0].startswith("first")]
+    enables = [entry for entry in cells if not entry[0].startswith("first")]
+    outside = []
+    while firsts:
+        outside.append(firsts.pop(0))
+        if firsts:
+            outside.append(firsts.pop())
+
+    def index(entry):
+        return int(entry[0][len("first"):])
+
+    def width(row):
+        return sum(cell_width(cell, sizes) for _, cell in row)
+
+    # the enable gates one in each row, or both in one row
+    enable_or, enable_nor = enables
+    splits = (([enable_or], [enable_nor]), ([enable_nor], [enable_or]),
+              ([enable_or, enable_nor], []), ([], [enable_or, enable_nor]))
+    choices = []
+    for up in range(len(outside) + 1):
+        for order, (upper_enables, lower_enables) in enumerate(splits):
+            upper = sorted(outside[:up], key=index) + upper_enables
+            lower = sorted(outside[up:], key=index) + lower_enables
+            if not upper or not lower:
+                continue
+            preference = (abs(up - (len(outside) + 1) // 2), order)
+            choices.append((r(max(width(upper), width(lower))), preference, [lower, upper]))
+    _, _, rows = min(choices, key=lambda choice: choice[:2])
     placed_rows = []
     for row in rows:
         x, entries = 0.0, []
