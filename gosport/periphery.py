@@ -181,11 +181,11 @@ def enable_rows(design, sizes=None):
 
     The RSEL pins run along the top edge in index order.  The lines at the
     two ends of that bus can turn off near the edge, while the inner ones
-    pass on down, so the first-level ORs taken from the outside in fill the
-    upper row and the rest go into the lower row.  How many go up, and where
-    the enable gates go after them, is chosen for the narrowest corner; of
-    equally narrow ones, the most even split with the enable OR in the
-    upper row.  Each row ends with a tap.
+    pass on down, so the first-level ORs taken from the outside in, half of
+    them rounded up, go into the upper row and the rest into the lower row.
+    The enable gates follow, one in each row or both in one, as makes the
+    corner narrowest, the enable OR in the upper row when that is as narrow.
+    Each row ends with a tap.
     """
     cells = enable_cells(design)
     firsts = [entry for entry in cells if entry[0].startswith("first")]
@@ -206,15 +206,13 @@ def enable_rows(design, sizes=None):
     enable_or, enable_nor = enables
     splits = (([enable_or], [enable_nor]), ([enable_nor], [enable_or]),
               ([enable_or, enable_nor], []), ([], [enable_or, enable_nor]))
+    up = (len(outside) + 1) // 2
     choices = []
-    for up in range(len(outside) + 1):
-        for order, (upper_enables, lower_enables) in enumerate(splits):
-            upper = sorted(outside[:up], key=index) + upper_enables
-            lower = sorted(outside[up:], key=index) + lower_enables
-            if not upper or not lower:
-                continue
-            preference = (abs(up - (len(outside) + 1) // 2), order)
-            choices.append((r(max(width(upper), width(lower))), preference, [lower, upper]))
+    for order, (upper_enables, lower_enables) in enumerate(splits):
+        upper = sorted(outside[:up], key=index) + upper_enables
+        lower = sorted(outside[up:], key=index) + lower_enables
+        if upper and lower:
+            choices.append((r(max(width(upper), width(lower))), order, [lower, upper]))
     _, _, rows = min(choices, key=lambda choice: choice[:2])
     placed_rows = []
     for row in rows:
