@@ -256,7 +256,7 @@ MIRRORED = ("first",)
 def placement(design):
     """Every kit cell with its x, row and mirroring, and the leaf's width and height (um)."""
     rows = periphery.enable_rows(design)
-    width = max(row_width for _, row_width in rows)
+    width = periphery.enable_width(design)
     places = []
     for row, (entries, _) in enumerate(rows):
         for role, cell, x in entries:

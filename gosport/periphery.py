@@ -236,6 +236,16 @@ def enable_rows(design, sizes=None):
     return placed_rows
 
 
+def enable_width(design, sizes=None):
+    """The corner's width: its longer row and one clear site at its right end.
+
+    The corner's RSEL pins come down the channel left of the driver column,
+    whose clear site at the array's edge would narrow that channel, so the
+    corner carries a clear site of the same width at its right end.
+    """
+    return r(max(row_width for _, row_width in enable_rows(design, sizes)) + WLDRV_SPACER)
+
+
 # =============================================================================
 # Area model
 # =============================================================================
@@ -257,8 +267,7 @@ def leaf_boxes(design, tile_width, sizes=None):
                           f"more than the tile's {tile_width:.2f} um")
     end = (tile_width, r(2 * ROW), row_extent(tile_width, 2))
 
-    rows = enable_rows(design, sizes)
-    en_width = max(row_width for _, row_width in rows)
+    en_width = enable_width(design, sizes)
     enable = (en_width, r(2 * ROW), row_extent(en_width, 2))
     return Leaves(wldrv, end, enable)
 

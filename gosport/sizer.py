@@ -336,7 +336,7 @@ class Areas:
             for read in reads:
                 data = self.design(read, write)
                 _, wldrv = periphery.wldrv_rows(data, self.sizes)
-                enable = max(width for _, width in periphery.enable_rows(data, self.sizes))
+                enable = periphery.enable_width(data, self.sizes)
                 outline = periphery.outline(box, tile_width, self.words, self.bits,
                                             wldrv, enable)
                 ranked.append((periphery.box_area(outline), self.own(read, write),

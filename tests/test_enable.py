@@ -131,7 +131,7 @@ def plan(design):
 
 def test_leaf_size_from_the_area_model(design, plan):
     width, height, extent = periphery.leaf_boxes(design, 5.26).enable
-    assert (plan.width, plan.height) == (width, height) == (8.74, 5.44)
+    assert (plan.width, plan.height) == (width, height) == (9.2, 5.44)
     drawn = [rect for layer, rect in plan.rects if layer != "nwell"]
     assert min(rect.x0 for rect in drawn) >= 0
     assert max(rect.x1 for rect in drawn) == enable.units(width)

@@ -71,9 +71,10 @@ def test_rows_of_the_committed_design():
     assert width == 3.22
 
     (first, first_width), (second, second_width) = periphery.enable_rows(DATA)
-    assert [role for role, _, _ in first] == ["first0", "first1", "first2", "tap"]
-    assert [role for role, _, _ in second] == ["first3", "enable_or", "enable_nor", "tap"]
-    assert (first_width, second_width) == (8.74, 8.28)
+    assert [role for role, _, _ in first] == ["first1", "first2", "enable_nor", "tap"]
+    assert [role for role, _, _ in second] == ["first0", "first3", "enable_or", "tap"]
+    assert (first_width, second_width) == (8.28, 8.74)
+    assert periphery.enable_width(DATA) == pytest.approx(8.74 + 0.46)
 
 
 def test_corner_of_a_static_keeper_is_refused():
@@ -86,24 +87,24 @@ def test_corner_of_a_static_keeper_is_refused():
 # =============================================================================
 
 def test_block_area_by_hand():
-    # corner 8.74 wide with its n-well past the left side, column ends with
+    # corner 9.20 wide with its n-well past the left side, column ends with
     # theirs past the right, array tap strips 0.255 past its top, column
     # end rails 0.24 past its foot
     figures = periphery.areas(DATA)
-    width = 8.74 + 0.19 + 16 * 5.26 + 0.19
+    width = 9.20 + 0.19 + 16 * 5.26 + 0.19
     height = 8 * 5.44 + 0.255 + 2 * 2.72 + 0.24
     assert figures["block_um2"] == pytest.approx(width * height, rel=1e-9)
     assert figures["block_per_bit_um2"] == pytest.approx(width * height / 256, rel=1e-9)
     assert figures["leaves"]["wldrv"]["area_um2"] == pytest.approx((4.14 + 0.19) * (43.52 + 0.48))
     assert figures["leaves"]["colend"]["area_um2"] == pytest.approx((5.26 + 0.38) * (5.44 + 0.48))
-    assert figures["leaves"]["enable"]["area_um2"] == pytest.approx((8.74 + 0.38) * (5.44 + 0.48))
+    assert figures["leaves"]["enable"]["area_um2"] == pytest.approx((9.20 + 0.38) * (5.44 + 0.48))
 
 
 @pytest.mark.parametrize("wider", ["wldrv", "enable"])
 def test_block_takes_the_wider_of_column_and_corner(wider):
-    # buf_16 read drivers make the column 12.42 um wide, past the 8.74 um corner
+    # buf_16 read drivers make the column 12.42 um wide, past the 9.20 um corner
     data = changed(rwl_driver=KIT + "buf_16") if wider == "wldrv" else DATA
-    left = 10.12 + 1.38 + 0.46 + 0.46 if wider == "wldrv" else 8.74
+    left = 10.12 + 1.38 + 0.46 + 0.46 if wider == "wldrv" else 9.20
     extent = periphery.areas(data)["block_extent_um"]
     assert extent[0] == pytest.approx(-left - 0.19)
 
