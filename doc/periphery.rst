@@ -40,13 +40,15 @@ left corner at the origin. Sizes are for designs/rf16x16.json.
    * - rf_enable
      - four first-level or4_1 of the RSEL bits, the keeper's enable_or
        (or4_1) and enable_nor (nor4_1), two tap cells
-     - 8.74 x 5.44
-     - (-8.74, -5.44)
+     - 9.20 x 5.44
+     - (-9.20, -5.44)
 
 The corner is wider than the driver column, because its six cells need 16.1
 um of row and the driver column leaves 4.14 um. The space above the corner
 and left of the driver column is kept for the RSEL lines that the corner
-reads.
+reads. The driver column, the sixteen column ends and the corner placed
+around rf16x16_array as listed are clean in DRC on the full deck (scratch
+run of 2026-12-24, without the block's own wiring).
 
 2. Word-line driver column
 ==========================
@@ -151,6 +153,45 @@ bottom edge on metal 2. ANY and ANYB cross the leaf as metal-3 straps at
 4. Enable corner
 ================
 
+The corner holds the first level of the keeper's enable, one or4_1 for each
+four RSEL bits, and the second level, enable_or (ANY, the OR of all RSEL
+bits) and enable_nor (ANYB). The upper row takes the first-level ORs of the
+outer RSEL groups (first0 and first3) with enable_or, the lower row the inner
+ones (first1 and first2) with enable_nor, and each row ends with a tap cell.
+A row that leaves its end empty has its n-well filled to the corner's edge,
+so the well meets the first column end's. The corner carries one clear site
+at its right end, as the driver column does at the array, so that the
+channel left of the driver column keeps the width of the corner's kit rows.
+
+Its wiring runs on metal 1 and metal 2 between the kit cells' li pins and is
+found by a grid router in gosport/enable.py, which places each contact on its
+pin, checks the spacing between nets and the width of every shape, and
+refuses a corner that does not route. The generator only paints the result.
+For designs/rf16x16.json the routing takes about 12 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 56
+
+   * - port
+     - layer
+     - edge
+     - place
+   * - RSEL[15:0]
+     - metal 2
+     - top
+     - in index order from the left, in four groups of four at a 0.28 um
+       pitch with 0.46 um between groups, from x = 0.25 to 4.99 um, all
+       inside the channel left of the driver column
+   * - ANY, ANYB
+     - metal 3
+     - right
+     - straps at y = 3.45 and 4.45 um, which continue into the column ends
+   * - VPWR, VGND
+     - metal 1
+     - rails
+     - the ground rails are joined by a metal-2 strap near the right edge
+
 5. Area model
 =============
 
@@ -160,3 +201,45 @@ sides, and the metal-1 rails, 0.24 um past the row edges). The block's extent
 is the union of the array's extent and the leaves' at their places, and the
 sizer takes it as the block area. The model is compared with the drawn leaves
 in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 16 16
+
+   * - leaf
+     - abutment box (um)
+     - drawn extent (um)
+     - model (um²)
+     - drawn (um²)
+   * - rf_wldrv
+     - 4.14 x 43.52
+     - -0.19 to 4.14, -0.24 to 43.76
+     - 190.52
+     - 190.52
+   * - rf_colend
+     - 5.26 x 5.44
+     - -0.19 to 5.45, -0.24 to 5.68
+     - 33.39
+     - 33.39
+   * - rf_enable
+     - 9.20 x 5.44
+     - -0.19 to 9.39, -0.24 to 5.68
+     - 56.71
+     - 56.71
+
+The drawn figures are signoff's area figures of its run of 2026-12-24 (drc,
+lvs and pex of every cell), and tests/test_layout_geometry.py holds each
+drawn extent to the model. With the leaves at their places the block's
+extent runs from -9.39 to 84.35 um and from -5.68 to 43.775 um, which is
+4635.9 um², or 18.11 um² per bit. The estimate of the earlier release, with a
+one-row data-out leaf and the kit cells' areas added, was 16.06 um² per bit.
+The block's drawn area against the model waits for the top block.
+
+6. Sign-off
+===========
+
+Each leaf is a cell of signoff/rf16x16.toml with its ports, DRC clean on
+the full deck, matched in LVS with device sizes (the kit cells as the kit's
+subcircuits) and extracted. ``gosport layout`` refuses a column end whose
+bit-line pins or a driver column whose word-line pins miss the array's
+(gosport/geometry.py), before any file is written.

@@ -610,11 +610,11 @@ is measured to the limit, not to the bound.
      - none (no drawable step gains)
      - yes
 
-The array takes 14.483 um² per bit by the area model, and the block 18.020
+The array takes 14.483 um² per bit by the area model, and the block 18.109
 um² per bit by the area model of the drawn leaves ("Periphery leaves",
 section 5). The estimate of the earlier release, which added the kit cells'
 areas to a one-row data-out leaf, gave 16.06 um² per bit. One run of
-``gosport size`` with the options of ``make size`` took 70 s (70.0 s of
+``gosport size`` with the options of ``make size`` took 84 s (84.2 s of
 processor time on one core, with other runs on the machine) on 2026-12-24 and
 wrote the committed file. The search judged 25 pairs of the least array area,
 with one storage, one write and 73 read checks, and the screen did not run.
