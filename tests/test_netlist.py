@@ -41,7 +41,7 @@ def instances(text):
 @pytest.fixture
 def rendered(tmp_path):
     design = load(DESIGN)
-    pair, array = netlist.render(design, DESIGN, tmp_path)
+    pair, array, *_ = netlist.render(design, DESIGN, tmp_path)
     return design, open(pair).read(), open(array).read()
 
 
@@ -132,7 +132,7 @@ def test_changed_width_rendered(tmp_path, write_design):
         data["tile"]["nfet_row"] = 0.455
         data["devices"]["n3"]["w"] = 0.455
     path = write_design(change)
-    pair, _ = netlist.render(load(path), path, tmp_path / "cells")
+    pair, *_ = netlist.render(load(path), path, tmp_path / "cells")
     lines = [line for line in open(pair) if line.startswith("Xn3 ")]
     assert lines == [
         "Xn3 RBL RWL1 rd1 VGND sky130_fd_pr__nfet_01v8 w=0.455 l=0.15\n"]
@@ -155,7 +155,7 @@ def render_plan(tmp_path, write_design, *changes):
         for step in changes:
             step(data)
     path = write_design(change)
-    pair, _ = netlist.render(load(path), path, tmp_path / "cells")
+    pair, *_ = netlist.render(load(path), path, tmp_path / "cells")
     return open(pair).read()
 
 
@@ -223,7 +223,7 @@ def test_folded_pair_keeps_ports_and_takes_no_multiplier(tmp_path, write_design)
 
 
 def test_one_finger_design_keeps_committed_devices(tmp_path):
-    pair, _ = netlist.render(load(DESIGN), DESIGN, tmp_path)
+    pair, *_ = netlist.render(load(DESIGN), DESIGN, tmp_path)
     committed = (REPO / "cells" / "rf_pair.spice").read_text()
     assert instances(open(pair).read()) == instances(committed)
     assert len(instances(committed)) == 25

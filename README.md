@@ -37,11 +37,11 @@ The following tools must be installed and on `PATH`.
 
 | Tool        | Use                                            |
 |-------------|------------------------------------------------|
-| Python 3.11 | gosport itself, with Jinja2, NumPy and pytest  |
-| Magic       | layout of the pair cell and array              |
+| Python 3.11 | gosport itself, with Jinja2, NumPy, the klayout module and pytest |
+| Magic       | layout of the pair cell, the array and the periphery leaves |
 | Netgen      | signoff checks                                 |
 | ngspice     | signoff checks                                 |
-| KLayout     | signoff checks                                 |
+| KLayout     | signoff checks, and its Python module for the leaf pin check |
 | `signoff`   | runs the signoff checks and reports the result; a separate command installed on the machine, not part of gosport |
 
 The SKY130 PDK must be installed under `$PDK_ROOT` (as `$PDK_ROOT/sky130A`).
@@ -56,6 +56,16 @@ The pair tile, the 16x16 bit array and the pair tile at the reference point of t
 | bit array, as drawn           | 84.205 um by 44.03 um (3707.5 um²)           |
 | area per bit (row 1)          | 14.48 um², against a limit of 20 um²         |
 | reference-point tile          | 7.18 um by 5.44 um, 19.77 um² per bit in a 16x16 array (area model) |
+
+The periphery leaves are drawn as cells of their own, each clean in DRC, matched in LVS and extracted by signoff (`doc/periphery.rst`): the word-line driver column `rf_wldrv`, the column end `rf_colend` with the data drivers, the data-out inverters and the gated keeper, and the enable corner `rf_enable`. The kit's sc_hd cells are placed by reference. `gosport netlist` renders their schematics into `cells/`, and `gosport layout` draws them after the array and refuses a column end or driver column whose pins miss the array's. The figures below are from `signoff run signoff/rf16x16.toml --only drc,lvs,pex -j 4` of 2026-12-24.
+
+| Leaf        | Abutment box      | Drawn area  |
+|-------------|-------------------|-------------|
+| rf_wldrv    | 4.14 um by 43.52 um | 190.52 um² |
+| rf_colend   | 5.26 um by 5.44 um  | 33.39 um²  |
+| rf_enable   | 9.20 um by 5.44 um  | 56.71 um²  |
+
+With the leaves placed around the array, the block takes 4635.9 um², or 18.11 um² per bit, by the area model of the drawn leaves. The top block itself is not assembled yet.
 
 The drawn array is larger than the abutted tiles by 0.255 um above and below, where the substrate taps centred on the outer edges and their implant stick out, and by 0.045 um at the right, where the n-well encloses the last p diffusion.
 
