@@ -469,7 +469,8 @@ test or run that covers it.
        below the driver column.
      - rf_colend is two rows tall and rf_enable stands left of column end 0,
        wider than the driver column; the sizer's block area is the drawn
-       leaves' extent.
+       leaves' extent, 18.11 um² per bit for designs/rf16x16.json against
+       the review's 17.
      - tests/test_layout_geometry.py and tests/test_periphery.py (section 1
        above), tests/test_sizer.py (the search's block area equals the
        model's).
