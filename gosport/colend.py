@@ -17,7 +17,6 @@
 # meets the kit cells' below and leaves no gap narrower than psdm.1.
 
 import math
-import re
 from collections import namedtuple
 from functools import lru_cache
 
@@ -574,34 +573,10 @@ def row_width(design):
 # Lower row: kit cells and their pins
 # =============================================================================
 
-_PINS = {}
-
-
 def kit_pins(cell):
     """li rectangles of each pin of a kit cell, from the kit's LEF (nm)."""
-    path = periphery.kit_lef()
-    key = (str(path), cell)
-    if key in _PINS:
-        return _PINS[key]
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"missing {path}") from None
-    macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\n", text, re.S | re.M)
-    if not macro:
-        raise DesignError(f"{cell} is not in the kit's LEF")
-    pins = {}
-    for pin in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\n", macro.group(1), re.S | re.M):
-        rects, layer = [], None
-        for line in pin.group(2).splitlines():
-            fields = line.split()
-            if fields[:1] == ["LAYER"]:
-                layer = fields[1]
-            elif fields[:1] == ["RECT"] and layer == "li1":
-                rects.append(tuple(nm(float(value)) for value in fields[1:5]))
-        pins[pin.group(1)] = rects
-    _PINS[key] = pins
-    return pins
+    return {name: [tuple(nm(value) for value in rect) for rect in rects]
+            for name, (_, rects) in periphery.kit_pins(cell).items()}
 
 
 def _pin_rects(cell, pin):

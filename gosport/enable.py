@@ -17,10 +17,7 @@
 import heapq
 import itertools
 import math
-import os
-import re
 from collections import namedtuple
-from pathlib import Path
 
 import numpy
 
@@ -32,7 +29,6 @@ TCL      = "enable.tcl"
 PROC     = "draw_enable"
 TEMPLATE = "rf_enable.spice.j2"
 
-SPICE    = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 GROUND   = "VGND"
 POWER    = "VPWR"
 SUPPLIES = {"VGND": GROUND, "VNB": GROUND, "VPWR": POWER, "VPB": POWER}
@@ -45,72 +41,23 @@ WELL = (1.305, 2.91)
 # Kit cells
 # =============================================================================
 
-_LEF_PINS = {}
-_SPICE_PINS = {}
-
-
-def _kit_file(relative, path):
-    if path is not None:
-        return Path(path)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DesignError("PDK_ROOT is not set")
-    return Path(root) / relative
-
-
-def _read(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"missing {path}") from None
-
-
 def kit_pins(cell, path=None):
     """Input and output pins of a kit cell with their li1 rectangles (um), from the LEF."""
-    path = _kit_file(periphery.LEF, path)
-    key = (os.fspath(path), cell)
-    if key in _LEF_PINS:
-        return _LEF_PINS[key]
-    match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
-                      _read(path), re.S | re.M)
-    if match is None:
-        raise DesignError(f"{cell} is not in the kit's LEF")
     pins = {}
-    for pin in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", match.group(1), re.S | re.M):
-        name, body = pin.groups()
-        direction = re.search(r"DIRECTION (\w+)", body)
-        if direction is None or direction.group(1) not in ("INPUT", "OUTPUT"):
+    for name, (direction, rects) in periphery.kit_pins(cell, path).items():
+        if direction not in ("INPUT", "OUTPUT"):
             continue
-        rects = []
-        for layer in re.finditer(r"LAYER (\S+) ;(.*?)(?=LAYER|END)", body, re.S):
-            if layer.group(1) != "li1":
-                continue
-            for rect in re.finditer(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)",
-                                    layer.group(2)):
-                rects.append(tuple(float(value) for value in rect.groups()))
         if not rects:
             raise DesignError(f"{cell} pin {name} has no li1 shape in the kit's LEF")
-        pins[name] = (direction.group(1), rects)
+        pins[name] = (direction, [tuple(rect) for rect in rects])
     if not pins:
         raise DesignError(f"{cell} has no signal pins in the kit's LEF")
-    _LEF_PINS[key] = pins
     return pins
 
 
 def kit_order(cell, path=None):
     """The kit subcircuit's pin order, from its SPICE library."""
-    path = _kit_file(SPICE, path)
-    key = (os.fspath(path), cell)
-    if key in _SPICE_PINS:
-        return _SPICE_PINS[key]
-    text = _read(path)
-    match = re.search(rf"^\.subckt {re.escape(cell)}((?:[ \t]+\S+)*)[ \t]*\n((?:\+.*\n)*)",
-                      text, re.M | re.I)
-    if match is None:
-        raise DesignError(f"{cell} is not in the kit's SPICE library")
-    order = match.group(1).split() + match.group(2).replace("+", " ").split()
-    _SPICE_PINS[key] = order
-    return order
+    return periphery.kit_order(cell, path)
 
 
 def inputs_of(cell):

@@ -28,6 +28,7 @@ from pathlib import Path
 from gosport.errors import DesignError
 
 LEF      = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+SPICE    = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 KIT      = "sky130_fd_sc_hd__"
 ROW      = 2.72     # one sc_hd row (um)
 TAP      = KIT + "tapvpwrvgnd_1"
@@ -88,11 +89,68 @@ def r(value):
 # Kit cells
 # =============================================================================
 
-def kit_lef():
+def kit_file(relative):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DesignError("PDK_ROOT is not set")
-    return Path(root) / LEF
+    return Path(root) / relative
+
+
+def kit_lef():
+    return kit_file(LEF)
+
+
+_TEXTS = {}
+
+
+def _text(path):
+    key = os.fspath(path)
+    if key not in _TEXTS:
+        try:
+            _TEXTS[key] = Path(path).read_text()
+        except FileNotFoundError:
+            raise DesignError(f"missing {path}") from None
+    return _TEXTS[key]
+
+
+def lef_pins(text, cell):
+    """Each pin of a cell in LEF text, as (direction, li1 rectangles in um)."""
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                      text, re.S | re.M)
+    if macro is None:
+        raise DesignError(f"{cell} is not in the kit's LEF")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", macro.group(1), re.S | re.M):
+        name, body = pin.groups()
+        direction = re.search(r"DIRECTION (\w+)", body)
+        rects, layer = [], None
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"] and layer == "li1":
+                try:
+                    rects.append(Box(*(float(value) for value in words[1:5])))
+                except (TypeError, ValueError):
+                    raise DesignError(f"{cell} pin {name}: unparsed LEF line "
+                                      f"{line.strip()!r}") from None
+        pins[name] = (direction.group(1) if direction else None, rects)
+    return pins
+
+
+def kit_pins(cell, path=None):
+    """Each pin of a kit cell, as (direction, li1 rectangles in um), from the kit's LEF."""
+    return lef_pins(_text(kit_lef() if path is None else path), cell)
+
+
+def kit_order(cell, path=None):
+    """A kit cell's subcircuit pins in the kit's order, from its SPICE library."""
+    text = _text(kit_file(SPICE) if path is None else path)
+    match = re.search(rf"^\.subckt {re.escape(cell)}((?:[ \t]+\S+)*)[ \t]*\n((?:\+.*\n)*)",
+                      text, re.M | re.I)
+    if match is None:
+        raise DesignError(f"{cell} is not in the kit's SPICE library")
+    return match.group(1).split() + match.group(2).replace("+", " ").split()
 
 
 _SIZES = {}

@@ -13,11 +13,7 @@
 # odd k, so the rails fall on the pair tile's rails.  Every position below
 # is in um from the column's lower left corner.
 
-import functools
 import math
-import os
-import re
-from pathlib import Path
 
 from gosport import periphery, tile
 from gosport.errors import DesignError
@@ -26,8 +22,6 @@ NAME     = "rf_wldrv"
 TCL      = "wldrv.tcl"
 PROC     = "draw_wldrv"
 TEMPLATE = "rf_wldrv.spice.j2"
-
-SPICE = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 # Ports of each driver role: input on metal 4, word line on metal 3
 ROLES  = {"rwl": ("RSEL", "RWL"), "wwl": ("WSEL", "WWL")}
@@ -68,54 +62,20 @@ def _grid(value):
 # Kit cell views
 # =============================================================================
 
-def _kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DesignError("PDK_ROOT is not set")
-    return _read(Path(root) / relative)
-
-
-@functools.lru_cache(maxsize=4)
-def _read(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"missing {path}") from None
-
-
 def pin_rects(cell, pin, text=None):
     """The li1 rectangles of one pin of a kit cell, from the LEF (um)."""
-    text = _kit_file(periphery.LEF) if text is None else text
-    macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\b",
-                      text, re.S | re.M)
-    if macro is None:
-        raise DesignError(f"{cell} is not in the kit's LEF")
-    body = re.search(rf"^\s*PIN {re.escape(pin)}\n(.*?)^\s*END {re.escape(pin)}\b",
-                     macro.group(1), re.S | re.M)
-    if body is None:
+    pins = periphery.kit_pins(cell) if text is None else periphery.lef_pins(text, cell)
+    if pin not in pins:
         raise DesignError(f"{cell} has no pin {pin} in the kit's LEF")
-    rects, layer = [], None
-    for line in body.group(1).splitlines():
-        words = line.split()
-        if words[:1] == ["LAYER"]:
-            layer = words[1]
-        elif words[:1] == ["RECT"] and layer == "li1":
-            try:
-                rects.append(periphery.Box(*(float(value) for value in words[1:5])))
-            except (TypeError, ValueError):
-                raise DesignError(f"{cell} pin {pin}: unparsed LEF line {line.strip()!r}") from None
+    rects = pins[pin][1]
     if not rects:
         raise DesignError(f"{cell} pin {pin} has no li1 shape in the kit's LEF")
     return rects
 
 
-def kit_pins(cell, text=None):
+def kit_pins(cell):
     """A kit cell's subcircuit pins in the kit's order."""
-    text = _kit_file(SPICE) if text is None else text
-    match = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M | re.I)
-    if match is None:
-        raise DesignError(f"{cell} is not in the kit's SPICE library")
-    return match.group(1).split()
+    return periphery.kit_order(cell)
 
 
 def contact_x(cell, pin, y):

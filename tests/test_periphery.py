@@ -146,3 +146,35 @@ def test_kit_overhangs_are_the_kit_gds(cell):
     assert (metal.bottom, metal.top) == pytest.approx((-periphery.RAIL_HALF, height + periphery.RAIL_HALF))
     box = drawn.dbbox()
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx(tuple(periphery.row_extent(width, 1)))
+
+
+# =============================================================================
+# Kit pins and order, one reader for every leaf
+# =============================================================================
+
+def test_kit_pins_and_order_by_hand():
+    pins = periphery.kit_pins(KIT + "or4_1")
+    assert {name for name, (direction, _) in pins.items() if direction == "INPUT"} == set("ABCD")
+    assert pins["X"][0] == "OUTPUT" and pins["X"][1]
+    assert periphery.kit_order(KIT + "or4_1") == ["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+
+def test_kit_pins_missing_garbled_or_absent(tmp_path):
+    with pytest.raises(DesignError, match="missing"):
+        periphery.kit_pins(KIT + "buf_1", tmp_path / "absent.lef")
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text(f"MACRO {KIT}buf_1\n  PIN A\n    DIRECTION INPUT ;\n    PORT\n"
+                       f"      LAYER li1 ;\n        RECT 0 0 1 ;\n    END\n  END A\nEND {KIT}buf_1\n")
+    with pytest.raises(DesignError, match="unparsed LEF line"):
+        periphery.kit_pins(KIT + "buf_1", garbled)
+    with pytest.raises(DesignError, match="nokit_buf is not in the kit's LEF"):
+        periphery.kit_pins("nokit_buf")
+    with pytest.raises(DesignError, match="nokit_buf is not in the kit's SPICE library"):
+        periphery.kit_order("nokit_buf")
+
+
+def test_places_of_the_leaves():
+    where = periphery.places(DATA, 5.26)
+    assert where["wldrv"] == (-4.14, 0.0)
+    assert where["enable"] == (-9.2, -5.44)
+    assert where["colend"][0] == (0.0, -5.44) and where["colend"][15] == (78.9, -5.44)
