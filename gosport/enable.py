@@ -695,30 +695,28 @@ class Router:
 # Notches and spacing
 # =============================================================================
 
-def _grow(mask, low, high, axis):
-    """Binary dilation: a pixel is set when any pixel from -low to +high of it is."""
+def _window(mask, low, high, axis):
+    """Set pixels from -low to +high of each pixel along axis, and that window's length."""
     counts = numpy.cumsum(mask, axis=axis, dtype=numpy.int32)
     counts = numpy.concatenate([numpy.zeros_like(counts.take([0], axis=axis)), counts], axis=axis)
-    size = mask.shape[axis]
-    index = numpy.arange(size)
-    top = numpy.minimum(index + high + 1, size)
+    index = numpy.arange(mask.shape[axis])
+    top = numpy.minimum(index + high + 1, mask.shape[axis])
     bottom = numpy.maximum(index - low, 0)
-    return (counts.take(top, axis=axis) - counts.take(bottom, axis=axis)) > 0
+    return counts.take(top, axis=axis) - counts.take(bottom, axis=axis), top - bottom
+
+
+def _grow(mask, low, high, axis):
+    """Binary dilation: a pixel is set when any pixel from -low to +high of it is."""
+    return _window(mask, low, high, axis)[0] > 0
 
 
 def _shrink(mask, low, high, axis):
     """Binary erosion: a pixel stays when every pixel from -low to +high of it is set."""
-    counts = numpy.cumsum(mask, axis=axis, dtype=numpy.int32)
-    counts = numpy.concatenate([numpy.zeros_like(counts.take([0], axis=axis)), counts], axis=axis)
-    size = mask.shape[axis]
-    index = numpy.arange(size)
-    top = numpy.minimum(index + high + 1, size)
-    bottom = numpy.maximum(index - low, 0)
-    full = (top - bottom) == low + high + 1
+    sums, length = _window(mask, low, high, axis)
+    span = low + high + 1
     shape = [1, 1]
-    shape[axis] = size
-    return ((counts.take(top, axis=axis) - counts.take(bottom, axis=axis)) == low + high + 1) \
-        & full.reshape(shape)
+    shape[axis] = mask.shape[axis]
+    return (sums == span) & (length == span).reshape(shape)
 
 
 def _raster(rects, margin):

@@ -340,30 +340,16 @@ def test_each_line_takes_its_own_cell(design, cellcap, typical, driver):
     assert circuit.data_drivers("qb") == (inverse, driver)
 
 
-@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["inverse higher", "inverse lower"])
-@pytest.mark.parametrize("level, moved", [("low", "qb"), ("high", "q")])
-def test_write_time_follows_the_inverse_on_wblb(design, cellcap, factor, level, moved):
-    # The inverse drives WBLB, which is the low line of side qb and the high line of side q
+@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["higher", "lower"])
+@pytest.mark.parametrize("cell, level, moved", [
+    (INVERSE, "low", "qb"), (INVERSE, "high", "q"), (WRITER, "low", "q"), (WRITER, "high", "qb")],
+    ids=["inverse low", "inverse high", "buffer low", "buffer high"])
+def test_write_time_follows_the_line_each_cell_drives(design, cellcap, factor, cell, level, moved):
+    # The buffer drives WBL, the low line of side q; the inverse WBLB, the low line of side qb
     equal = {WRITER: (1000.0, 2000.0), INVERSE: (1000.0, 2000.0)}
     changed = dict(equal)
-    low, high = equal[INVERSE]
-    changed[INVERSE] = (low * factor, high) if level == "low" else (low, high * factor)
-    before, after = side_times(design, cellcap, equal), side_times(design, cellcap, changed)
-    kept = model.OTHER[moved]
-    assert after[kept] == before[kept]
-    if factor > 1:
-        assert after[moved] > before[moved] + SHIFT[level]
-    else:
-        assert after[moved] < before[moved] - SHIFT[level]
-
-
-@pytest.mark.parametrize("factor", [4.0, 0.25], ids=["buffer higher", "buffer lower"])
-@pytest.mark.parametrize("level, moved", [("low", "q"), ("high", "qb")])
-def test_write_time_follows_the_buffer_on_wbl(design, cellcap, factor, level, moved):
-    equal = {WRITER: (1000.0, 2000.0), INVERSE: (1000.0, 2000.0)}
-    changed = dict(equal)
-    low, high = equal[WRITER]
-    changed[WRITER] = (low * factor, high) if level == "low" else (low, high * factor)
+    low, high = equal[cell]
+    changed[cell] = (low * factor, high) if level == "low" else (low, high * factor)
     before, after = side_times(design, cellcap, equal), side_times(design, cellcap, changed)
     kept = model.OTHER[moved]
     assert after[kept] == before[kept]
