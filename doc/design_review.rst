@@ -502,3 +502,9 @@ test or run that covers it.
      - tests/test_sizer.py (a buf_16 write driver and a 1.0 um keeper left
        out) and tests/test_colend.py (sizes just inside and just past the
        row).
+   * - read coupling
+     - high
+     - A change of D during a read swings the next column's WBL, which slows
+       the read past row 2's limit at ss, -40 C, 1.62 V.
+     - None; D must be held during a read.
+     - None until the access bench.

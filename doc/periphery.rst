@@ -101,6 +101,20 @@ mirrored).
      - straps
      - one strap of each joins every rail of its net in the column
 
+WSEL must be held beyond the write time, because the write word line rises
+slowly behind its buf_1 driver. At ss, -40 C, 1.62 V a pulse shorter than
+1.44 ns fails to write. The width is taken at 50 % of 100 ps edges at the
+input of a kit buf_1 that drives WSEL. In single-write runs of
+doc/studies/wsel_pulse.sp on 2026-12-25, on the extracted array with the
+drawn leaves (capacitance only), no column of words 1 and 14 took a 0 over a
+1 at 1.43 ns, and every column took both values at 1.44 ns, where the word
+line peaked at 1.28 V. Words 0, 2, 7, 8, 12, 13 and 15 took both values at
+1.44 ns in every column.
+
+As a hand check, the word line of word 14 crossed 50 % 0.88 ns after WSEL,
+and the predicted write time from there is 0.66 ns ("Sizing equations",
+section 2.5), 1.54 ns in all, 7 % above the shortest pulse.
+
 3. Column end
 =============
 

@@ -213,9 +213,11 @@ Six read cases are computed and the access is the slowest of them.
    * - read after a read, other pair
      - as above with the new word in another pair of the column
 
-The falling word line is placed by the difference of the driver's fall and rise
-delays and of the bench buf_1 that drives RSEL. A case in which Q never
-crosses gives the window of 4 ns, a failing figure.
+Every case counts RBL's coupling to the next column's WBL as a capacitance to
+ground, as if that WBL were still. The falling word line is placed by the
+difference of the driver's fall and rise delays and of the bench buf_1 that
+drives RSEL. A case in which Q never crosses gives the window of 4 ns, a
+failing figure.
 
 2.3 RBL dip
 -----------
@@ -621,8 +623,10 @@ with one storage, one write and 73 read checks, and the screen did not run.
 
 The limiting read was compared with its schematic-level deck by ``gosport
 validate`` on 2026-12-24. The equations predict 1.2865 ns and the deck gives
-1.3194 ns, 2.5 % slower, so the read also meets the bound of 1.35 ns on the
-bench.
+1.3194 ns, 2.5 % slower, so the read also meets the bound of 1.35 ns in that
+deck, which stands in loads for the periphery leaves and keeps the next
+column's WBL still. The drawn array with its leaves is slower, and misses row
+2 when that WBL moves during a read.
 
 
 5. Margins bench
@@ -631,7 +635,7 @@ bench.
 Rows 4 and 5 are judged by signoff on the extracted pair tile with the
 margins bench, benches/margins.sp, which ``gosport netlist`` renders from
 gosport/templates/bench/margins.sp.j2. signoff runs it at the 20 PVT points
-and for 40 fixed-seed mismatch samples at each corner's own point, and after
+and for 40 fixed-seed mismatch samples at each of the 20 points, and after
 each run ``gosport margins`` reads the bench's three tables and prints the
 figures. Both cells of the pair are measured in one run, so a mismatch sample
 is one tile.
@@ -751,8 +755,9 @@ on margins.
 5.3 Signed-off figures
 ----------------------
 
-The figures of the same run are listed below. The worst mismatch samples are
-at each corner's own point (sf: 1.62 V, -40 C; ss: 1.62 V, 125 C).
+The figures of the whole ``signoff run signoff/rf16x16.toml -j 6`` of
+2026-12-25 are listed below. Each mismatch row is the least of 40 fixed-seed
+samples at each of the 20 points, 800 samples in all.
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +775,7 @@ at each corner's own point (sf: 1.62 V, -40 C; ss: 1.62 V, 125 C).
      - every lobe alike
    * - hold SNM, mismatch
      - 493.2 mV
-     - sf, sample 37
+     - sf, -40 C, 1.62 V, sample 37
      - 243.2 mV
      - word 0, lobe at q = 0
    * - write margin
@@ -779,10 +784,15 @@ at each corner's own point (sf: 1.62 V, -40 C; ss: 1.62 V, 125 C).
      - 136.0 mV
      - word 0, 0 written over 1 (WBL swept)
    * - write margin, mismatch
-     - 400.5 mV
-     - ss, sample 18
-     - 100.5 mV
+     - 303.2 mV
+     - fs, 125 C, 1.62 V, sample 18
+     - 3.2 mV
      - word 0, 1 written over 0 (WBLB swept)
+
+Row 5 holds under mismatch by 3.2 mV only. Another draw of 40 samples at each
+point (``signoff run signoff/rf16x16.toml --only spec --seed 7311`` of
+2026-12-25) gives 298.6 mV at fs, 125 C, 1.62 V, under the limit, and is
+listed in signoff/pending.
 
 The write_access fault (tests/faults/write_access.patch, the four access
 devices at L 0.6 um) is caught by the write margin row in the same run, with
