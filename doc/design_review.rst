@@ -80,10 +80,11 @@ and the margins bench of rows 4 and 5 on the extracted pair tile.
        rbl_contact entry, access64 at the five corners only, and -j capped by
        measured peak memory (sections 6, 9).
      - CI runs signoff on the pair tile and the array, and the margins bench
-       on the tile. Its 220 runs (20 points and 200 mismatch samples) took 89 s
-       of the whole ``signoff run -j 6`` of 2026-12-24 on eight cores, and the
-       faults check, which re-runs the 20 points under write_access beside the
-       LVS of rbl_contact, took 23 s. The issue that lands the access bench
+       on the tile. Its 820 runs (20 points and 40 mismatch samples at each)
+       took 251 s of the whole ``signoff run -j 7`` that .ci/run made on a
+       clean clone on 2026-12-25 on eight cores, and the faults check, which
+       re-runs the 20 points under write_access beside the LVS of
+       rbl_contact, took 34 s. The issue that lands the access bench
        runs ``signoff run -j 2`` and replaces the budget table with measured
        times (the access bench, not built yet).
    * - DR5

@@ -82,7 +82,7 @@ Row 2 is not met. On the drawn array with its leaves the read at ss, -40 C, 1.62
 
 D must be held while a read is in progress. A change of D swings WBL of its column, which couples to RBL of the column to its left and slows that read past row 2's limit at ss, -40 C, 1.62 V.
 
-Rows 4 and 5 are met on the extracted pair tile at each of the 20 points, and in every one of 40 fixed-seed mismatch samples at each point. The figures below are from the whole `signoff run signoff/rf16x16.toml -j 6` of 2026-12-25, which ends in SIGNOFF OPEN with only rows, cells and faults of `signoff/pending` open. The sizer's predictions above lie within 2 mV of the bench at its worst points (`doc/sizing.rst`, section 5.2).
+Rows 4 and 5 are met on the extracted pair tile at each of the 20 points, and in every one of 40 fixed-seed mismatch samples at each point. The figures below are from the whole `signoff run signoff/rf16x16.toml -j 7` that `.ci/run` made on a clean clone on 2026-12-25, which ends in SIGNOFF OPEN with only rows, cells and faults of `signoff/pending` open. The sizer's predictions above lie within 2 mV of the bench at its worst points (`doc/sizing.rst`, section 5.2).
 
 | Row                         | Worst     | Limit    | Where                        |
 |-----------------------------|-----------|----------|------------------------------|
@@ -91,7 +91,7 @@ Rows 4 and 5 are met on the extracted pair tile at each of the 20 points, and in
 | write margin                | 436.0 mV  | 300 mV   | fs, 125 C, 1.62 V            |
 | write margin, mismatch      | 303.2 mV  | 300 mV   | fs, 125 C, 1.62 V, sample 18 |
 
-The mismatch write margin holds by 3.2 mV only. Another draw of the samples (`--seed 7311`, run of 2026-12-25) gives 298.6 mV at fs, 125 C, 1.62 V, under the limit, and is listed in `signoff/pending`.
+The mismatch write margin holds by 3.2 mV only. Another draw of the samples, `signoff run signoff/rf16x16.toml --only spec --seed 7311` of 2026-12-25, gives 298.6 mV at fs, 125 C, 1.62 V, under the limit, and is listed in `signoff/pending`.
 
 The write_access fault is caught by the write margin row (136.2 mV at fs, 125 C, 1.62 V in the same run).
 
