@@ -4,6 +4,8 @@ Shortest write-select pulse on the extracted array with its leaves
 
 * The run copy fills in $PDK_ROOT, $ROOT (a checkout after signoff extract of
 * the four cells), $WORD and $PW (the WSEL pulse at its source, 50 % to 50 %).
+* Each copy runs in a folder of its own with a .spiceinit that sets
+* ngbehavior=hsa, and holds about 3.3 GB.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
