@@ -108,7 +108,7 @@ input of a kit buf_1 that drives WSEL. In single-write runs of
 doc/studies/wsel_pulse.sp on 2026-12-25, on the extracted array with the
 drawn leaves (capacitance only), no column of words 1 and 14 took a 0 over a
 1 at 1.43 ns, and every column took both values at 1.44 ns, where the word
-line peaked at 1.28 V. Words 0, 2, 7, 8, 12, 13 and 15 took both values at
+line peaked at 1.26 to 1.28 V. Words 0, 2, 7, 8, 12, 13 and 15 took both values at
 1.44 ns in every column.
 
 As a hand check, the word line of word 14 crossed 50 % 0.88 ns after WSEL,

@@ -756,8 +756,9 @@ on margins.
 ----------------------
 
 The figures of the whole ``signoff run signoff/rf16x16.toml -j 7`` that
-.ci/run made on a clean clone on 2026-12-25 are listed below. Each mismatch row is the least of 40 fixed-seed
-samples at each of the 20 points, 800 samples in all.
+.ci/run made on a clean clone on 2026-12-25 are listed below. Each mismatch
+row is the least of 40 fixed-seed samples at each of the 20 points, 800
+samples in all.
 
 .. list-table::
    :header-rows: 1

@@ -188,6 +188,8 @@ meas tran wwl_delay0 trig v(wsel{$w}) val=vh rise=4 targ v(wwl{$w}) val=vh rise=
 meas tran wwl_peak1 max v(wwl{$w}) from=8n to=13.5n
 meas tran wwl_peak0 max v(wwl{$w}) from=21n to=26.5n
 
+* The probe times and peak windows are fixed, so PW must stay below 3 ns.
+
 * storage node of every column after each prewrite and each pulse; gt and lt
 * stand for the comparisons, because > in a control line redirects the output
 let pre0_max = 0
